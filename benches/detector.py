@@ -1,0 +1,128 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# signoff starts bench scripts by path, so the repository root is put on the import path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from titra import detector, harmonic, rawfile
+
+CARRIER_HZ = 2.45e9
+LEVEL_NS = 40.0
+WINDOW_NS = 10.0
+# available source power of each level in dBm, spanning about 4 to 17 dBm at the load
+LEVELS_DBM = (-21.0, -19.0, -17.0, -15.0, -13.0, -11.0, -8.5, -6.0)
+NOMINAL = {"vdd": 1.8, "vdd_pa": 3.3, "temp": 27.0}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"benches/detector.py: {name} is not set; this script runs as a signoff command bench")
+    return value
+
+
+def condition():
+    vdd = float(environment("SIGNOFF_VDD"))
+    vdd_pa = float(environment("SIGNOFF_VDD_PA"))
+    # the output-stage supply follows the 1.8 V supply to the same end of its range
+    if vdd < NOMINAL["vdd"] - 1e-6:
+        vdd_pa = 3.0
+    elif vdd > NOMINAL["vdd"] + 1e-6:
+        vdd_pa = 3.6
+    return {"vdd": vdd, "vdd_pa": vdd_pa, "temp": float(environment("SIGNOFF_TEMP"))}
+
+
+def level_source():
+    points = []
+    for index, level in enumerate(LEVELS_DBM):
+        start = index * LEVEL_NS
+        points.append(f"{start + (0.01 if index else 0):g}n {level:g}")
+        points.append(f"{start + LEVEL_NS:g}n {level:g}")
+    return "vlevel level 0 pwl(" + " ".join(points) + ")"
+
+
+def run_lines(name, settings):
+    stop = LEVEL_NS * len(LEVELS_DBM)
+    return [
+        f"alterparam vdd={settings['vdd']:g}",
+        f"alterparam vdd_pa={settings['vdd_pa']:g}",
+        "reset",
+        f"option temp={settings['temp']:g}",
+        f"tran 10p {stop:g}n 0 10p",
+        "linearize v(s0) v(load) v(xdut.det_out) v(xdut.det_ref)",
+        f"write {name}.raw v(s0) v(load) v(xdut.det_out) v(xdut.det_ref)",
+    ]
+
+
+def deck(folder, settings):
+    root = os.getcwd()
+    lines = [
+        "TITRA detector calibration and condition",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {os.path.join(root, 'benches', 'amplifier.inc')}",
+        level_source(),
+        "bsource s0 0 v = sqrt(0.4*pow(10, v(level)/10)) * sin(2*pi*2.45e9*time)",
+        "rsource s0 src 50",
+        "rload load 0 50",
+        "vsel0 sel0_drive 0 0",
+        "vsel1 sel1_drive 0 0",
+        "vsel2 sel2_drive 0 0",
+        ".save v(s0) v(load) v(xdut.det_out) v(xdut.det_ref)",
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        # calibration first, at 27 C and nominal supply of the same process and sample
+        *run_lines("calibration", NOMINAL),
+        *run_lines("condition", settings),
+        ".endc",
+        ".end",
+    ]
+    path = os.path.join(folder, "detector.sp")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def levels(path):
+    plot = rawfile.read(path)
+    time = plot.scale
+    vdet = rawfile.evaluate(plot, "v(xdut.det_out)-v(xdut.det_ref)")
+    power, reading = [], []
+    for index in range(len(LEVELS_DBM)):
+        stop = (index + 1) * LEVEL_NS * 1e-9
+        start = stop - WINDOW_NS * 1e-9
+        load = harmonic.phasor(time, plot["v(load)"], CARRIER_HZ, start, stop)
+        power.append(10.0 * np.log10(abs(load) ** 2 / (2 * 50.0) * 1e3))
+        reading.append(harmonic.window_mean(time, vdet, start, stop))
+    return np.array(power), np.array(reading)
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    settings = condition()
+    path = deck(folder, settings)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"benches/detector.py: ngspice failed with code {result.returncode}, see ngspice.log")
+    try:
+        cal_power, cal_vdet = levels(os.path.join(folder, "calibration.raw"))
+        test_power, test_vdet = levels(os.path.join(folder, "condition.raw"))
+        figures = detector.evaluate(cal_power, cal_vdet, test_power, test_vdet)
+    except (ValueError, OSError) as error:
+        sys.exit(f"benches/detector.py: {error}")
+    print(f"vdd_pa_volts = {settings['vdd_pa']:g}")
+    print(f"pout_low_dbm = {test_power.min():.4g}")
+    print(f"pout_high_dbm = {test_power.max():.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,42 @@
+import os
+import sys
+from pathlib import Path
+
+# signoff starts bench scripts by path, so the repository root is put on the import path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from titra import kick, readout, sparam, stress, sweep
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"benches/post.py: {name} is not set; this script runs after a signoff bench")
+    return value
+
+
+def main(bench):
+    folder = environment("SIGNOFF_DIR")
+    raw = os.path.join(folder, f"{bench}.raw")
+    if bench == "sweep":
+        return sweep.main([raw, "--steps", "16", "--step-ns", "50", "--window-ns", "20",
+                           "--vpa", environment("SIGNOFF_VDD_PA"), "--source", "v(s0)",
+                           "--min", "cs_min_v=v(xdut.xoutput.cs_p)",
+                           "--min", "drv_trough_v=v(drvp)"])
+    if bench == "sparam":
+        return sparam.main(["--two-port", raw, "--four-port", raw, "--ports", "3,4,5,6"])
+    if bench == "kick":
+        return kick.main([raw, "differential=v(outp)-v(outn)@20", "common=v(outp)+v(outn)@150"])
+    if bench == "stress":
+        cells = sorted(os.path.join("cells", name) for name in os.listdir("cells")
+                       if name.startswith("titra_") and name.endswith(".spice"))
+        return stress.main(["benches/amplifier.inc", "--cells", *cells, "--raw", raw])
+    if bench == "readout":
+        return readout.main([raw, "benches/readout.json"])
+    sys.exit(f"benches/post.py: no measurement for bench '{bench}'")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 benches/post.py BENCH")
+    sys.exit(main(sys.argv[1]))

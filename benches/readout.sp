@@ -1,0 +1,25 @@
+TITRA test-pin readout of every code with the amplifier at compression
+.include benches/amplifier.inc
+
+* RF at the typical input compression point (-5 dBm available) from 100 ns
+vlevel level 0 pwl(0 0 100n 0 100.1n 1)
+bsource s0 0 v = v(level) * sqrt(0.4*pow(10, -5/10)) * sin(2*pi*2.45e9*time)
+rsource s0 src 50
+rload load 0 50
+
+* codes 001 to 110 for 250 ns each from 300 ns, with 1 ns tester edges
+vsel0 sel0_drive 0 pwl(0 0 300n 0 301n 1.8 550n 1.8 551n 0 800n 0 801n 1.8 1050n 1.8 1051n 0
++ 1300n 0 1301n 1.8 1550n 1.8 1551n 0)
+vsel1 sel1_drive 0 pwl(0 0 550n 0 551n 1.8 1050n 1.8 1051n 0 1550n 0 1551n 1.8)
+vsel2 sel2_drive 0 pwl(0 0 1050n 0 1051n 1.8)
+
+.save v(test) v(xdut.vs_main) v(xdut.vs_aux) v(xdut.vs_drv) v(xdut.vs_ref) v(xdut.det_out) v(xdut.det_ref)
+.save @m.xdut.xoutput.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xoutput.xmmn.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xoutput.xmap.msky130_fd_pr__nfet_01v8[id] @m.xdut.xoutput.xman.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xdriver.xmdp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdriver.xmdn.msky130_fd_pr__nfet_01v8[id]
+.control
+tran 10p 1800n 0 10p
+set filetype=ascii
+write readout.raw
+.endc
+.end

@@ -1,0 +1,139 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from titra import readout
+
+CASES = Path(__file__).parent / "cases"
+RAW = CASES / "readout_mux.raw"
+DESCRIPTION = CASES / "readout.json"
+
+SOURCE = {"main": 0.6, "aux": 0.4, "drv": 0.3, "det": 1.1, "det_ref": 1.0, "ref": 0.5}
+RATIOS = {"main": 100.0, "aux": 50.0, "drv": 20.0}
+SIMULATED = {"main": 1.2e-3, "aux": 0.41e-3, "drv": 0.121e-3}
+
+
+def parse(output):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines()}
+
+
+def test_pin_errors_count_beyond_one_percent():
+    pin = dict(SOURCE, det=1.1 * 1.009, drv=0.3 * 0.985, aux=-0.4)
+    deviation, failures = readout.pin_errors(SOURCE, pin)
+    assert deviation["det"] == pytest.approx(0.9)
+    assert deviation["drv"] == pytest.approx(1.5)
+    assert deviation["aux"] == pytest.approx(200.0)
+    assert failures == 2
+
+
+def test_readback_of_known_currents():
+    # 100 x 10 uA x 0.6 V / 0.5 V = 1.2 mA, 50 x 10 uA x 0.4 / 0.5 = 0.4 mA, 20 x 10 uA x 0.3 / 0.5 = 0.12 mA
+    readings, failures = readout.readback_currents(SOURCE, RATIOS, 10e-6, SIMULATED)
+    assert readings["main"][0] == pytest.approx(1.2e-3)
+    assert readings["aux"][0] == pytest.approx(0.4e-3)
+    assert readings["drv"][0] == pytest.approx(0.12e-3)
+    assert readings["aux"][2] == pytest.approx(100 * 0.01 / 0.41)
+    assert failures == 0
+    # swapping the main and reference levels must change the readings
+    swapped = dict(SOURCE, main=0.5, ref=0.6)
+    readings, failures = readout.readback_currents(swapped, RATIOS, 10e-6, SIMULATED)
+    assert readings["main"][0] == pytest.approx(1e-3 * 0.5 / 0.6)
+    assert failures == 3
+
+
+def test_current_tolerance_is_five_percent():
+    over = dict(SIMULATED, drv=0.12e-3 / 1.06)
+    under = dict(SIMULATED, drv=0.12e-3 / 1.04)
+    assert readout.readback_currents(SOURCE, RATIOS, 10e-6, over)[1] == 1
+    assert readout.readback_currents(SOURCE, RATIOS, 10e-6, under)[1] == 0
+
+
+def test_evaluate_totals_both_checks():
+    pin = dict(SOURCE, det_ref=1.03)
+    results = readout.evaluate(SOURCE, pin, RATIOS, 10e-6, dict(SIMULATED, main=1.4e-3))
+    assert results["errors"] == 2
+    assert results["error_pct_det_ref"] == pytest.approx(3.0)
+    assert results["current_ma_main"] == pytest.approx(1.2)
+    assert results["current_sim_ma_main"] == pytest.approx(1.4)
+
+
+def test_unjudgeable_inputs_fail():
+    with pytest.raises(readout.ReadoutError, match="det"):
+        readout.pin_errors(SOURCE, {code: v for code, v in SOURCE.items() if code != "det"})
+    with pytest.raises(readout.ReadoutError, match="cannot be judged"):
+        readout.pin_errors(dict(SOURCE, det=0.0), SOURCE)
+    with pytest.raises(readout.ReadoutError, match="reference current"):
+        readout.readback_currents(SOURCE, RATIOS, 0.0, SIMULATED)
+    with pytest.raises(readout.ReadoutError, match="reference code"):
+        readout.readback_currents(dict(SOURCE, ref=0.0), RATIOS, 10e-6, SIMULATED)
+
+
+def test_cli_on_ngspice_mux(capsys):
+    assert readout.main([str(RAW), str(DESCRIPTION)]) == 0
+    values = parse(capsys.readouterr().out)
+    assert values["errors"] == 0
+    assert all(values[f"error_pct_{code}"] < 1e-6 for code in readout.CODES)
+    assert values["current_ma_main"] == pytest.approx(1.2)
+    assert values["current_sim_ma_main"] == pytest.approx(1.2)
+    assert values["current_ma_drv"] == pytest.approx(0.12)
+    assert values["current_error_pct_aux"] == pytest.approx(100 * 0.01 / 0.41, rel=1e-5)
+
+
+def test_cli_finds_the_planted_det_error(capsys):
+    assert readout.main([str(RAW), str(CASES / "readout_bad_det.json")]) == 0
+    values = parse(capsys.readouterr().out)
+    assert values["errors"] == 1
+    assert values["error_pct_det"] == pytest.approx(2.0, rel=1e-6)
+    assert values["error_pct_det_ref"] < 1e-6
+
+
+def edit(tmp_path, change):
+    description = json.loads(DESCRIPTION.read_text())
+    change(description)
+    path = tmp_path / "description.json"
+    path.write_text(json.dumps(description))
+    return path
+
+
+def test_cli_fails_on_bad_description(tmp_path, capsys):
+    changes = [
+        lambda d: d["codes"].pop("det_ref"),
+        lambda d: d.pop("pin"),
+        lambda d: d["codes"]["main"].update(dwell_ns=[38, 20]),
+        lambda d: d["codes"]["main"].update(dwell_ns=[20, 400]),
+        lambda d: d["codes"]["aux"].update(source="v(s_nowhere)"),
+        lambda d: d["currents"]["drv"].pop("simulated_ma"),
+        lambda d: d["currents"].update(i_ref_ua="ten"),
+    ]
+    for change in changes:
+        assert readout.main([str(RAW), str(edit(tmp_path, change))]) == 1
+        output = capsys.readouterr()
+        assert output.out == "" and len(output.err.strip().splitlines()) == 1
+    broken = tmp_path / "broken.json"
+    broken.write_text(DESCRIPTION.read_text()[:-20])
+    result = subprocess.run(
+        [sys.executable, "-m", "titra.readout", str(RAW), str(broken)],
+        capture_output=True, text=True, cwd=Path(__file__).parent.parent,
+    )
+    assert result.returncode == 1 and "not valid JSON" in result.stderr
+
+
+def test_quiescent_readback_uses_the_sources(capsys):
+    assert readout.main([str(RAW), str(CASES / "readout_quiescent.json")]) == 0
+    values = parse(capsys.readouterr().out)
+    assert values["errors"] == 0
+    assert values["current_ma_main"] == pytest.approx(1.2)
+    assert values["current_ma_aux"] == pytest.approx(50 * 10e-3 * 0.4 / 0.5)
+
+
+def test_half_ratio_replica_is_an_error(tmp_path, capsys):
+    def halve(description):
+        description["currents"]["quiescent_ns"] = [0, 18]
+        description["currents"]["aux"] = {"ratio": 50, "simulated_ma": 0.8}
+    assert readout.main([str(RAW), str(edit(tmp_path, halve))]) == 0
+    values = parse(capsys.readouterr().out)
+    assert values["current_error_pct_aux"] == pytest.approx(50.0)
+    assert values["errors"] == 1

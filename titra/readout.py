@@ -1,0 +1,206 @@
+"""Test-pin readout through the one-pin test multiplexer.
+
+The bench steps the multiplexer through its codes, one dwell each. Under
+code 000 the pin is disconnected and each source node is read undisturbed.
+Under every other code the pin carries one source, and its voltage at the
+end of that code's dwell must match the source within 1 %.
+
+The second check repeats what the tester does to read the bias currents.
+The sense voltages of the main, auxiliary and driver branches scale with
+their currents, and the reference branch carries the known reference current
+I_ref, so the tester reads
+
+    I_x = K_x * I_ref * V(code_x) / V(code_ref)
+
+from the pin voltages, and each must match the simulated device current
+within 5 %.
+
+The command line takes the raw file of the bench and a JSON description::
+
+    python3 -m titra.readout RAW DESCRIPTION.json
+
+The description holds these keys, with times in ns counted from the start of
+the transient.
+
+| key | meaning |
+| --- | --- |
+| ``pin`` | vector of the test pin, such as ``v(tp)`` |
+| ``idle_ns`` | start and end of the code 000 dwell, at whose end the sources are read |
+| ``average_ns`` | optional; read every level as the mean over this span before the end of its dwell, 0 (the default) reads the value at the end |
+| ``codes`` | for each of main, aux, drv, det, det_ref and ref, an object with ``source`` (vector expression) and ``dwell_ns`` (start and end) |
+| ``currents`` | ``i_ref_ua`` (reference current in uA) and, for each of main, aux and drv, an object with ``ratio`` (K_x) and either ``simulated_ma`` (a number) or ``simulated`` (a vector expression in amperes, read at the end of the code 000 dwell) |
+| ``currents.quiescent_ns`` | optional span with the amplifier idle; when given, the currents are read there from the source levels of main, aux, drv and ref, which the pin check shows equal to the pin within 1 %, and the simulated currents are read at its end too |
+
+``tests/cases/readout.json`` is a complete example.
+"""
+
+import json
+import sys
+
+from titra import ArgumentParser, harmonic, rawfile, run_main
+
+CODES = ("main", "aux", "drv", "det", "det_ref", "ref")
+CURRENTS = ("main", "aux", "drv")
+REFERENCE_CODE = "ref"
+PIN_TOLERANCE_PCT = 1.0
+CURRENT_TOLERANCE_PCT = 5.0
+MIN_SOURCE_V = 1e-6
+
+
+class ReadoutError(ValueError):
+    pass
+
+
+def pin_errors(source, pin, tolerance_pct=PIN_TOLERANCE_PCT):
+    """Percent deviation of the pin from each source, and how many exceed the tolerance."""
+    missing = sorted(set(source) ^ set(pin))
+    if missing:
+        raise ReadoutError(f"codes without both a source and a pin level: {', '.join(missing)}")
+    if not source:
+        raise ReadoutError("no codes to check")
+    deviation = {}
+    for code in source:
+        if abs(source[code]) < MIN_SOURCE_V:
+            raise ReadoutError(
+                f"source of code {code} is {source[code]:.3g} V; a relative error cannot be judged"
+            )
+        deviation[code] = 100.0 * abs(pin[code] - source[code]) / abs(source[code])
+    return deviation, int(sum(value > tolerance_pct for value in deviation.values()))
+
+
+def readback_currents(pin, ratios, i_ref, simulated, reference_code=REFERENCE_CODE,
+                      tolerance_pct=CURRENT_TOLERANCE_PCT):
+    """Currents the tester would read, in A, with their percent error against simulation."""
+    if reference_code not in pin:
+        raise ReadoutError(f"no pin level for the reference code {reference_code}")
+    if abs(pin[reference_code]) < MIN_SOURCE_V:
+        raise ReadoutError(f"pin level of the reference code is {pin[reference_code]:.3g} V")
+    if not i_ref > 0:
+        raise ReadoutError(f"reference current {i_ref} A is not positive")
+    if not ratios:
+        raise ReadoutError("no currents to check")
+    readings = {}
+    failures = 0
+    for name in ratios:
+        if name not in pin or name not in simulated:
+            raise ReadoutError(f"current {name} needs a pin level and a simulated current")
+        if simulated[name] == 0:
+            raise ReadoutError(f"simulated current {name} is zero; a relative error cannot be judged")
+        read = ratios[name] * i_ref * pin[name] / pin[reference_code]
+        error = 100.0 * abs(read - simulated[name]) / abs(simulated[name])
+        readings[name] = (read, simulated[name], error)
+        failures += int(error > tolerance_pct)
+    return readings, failures
+
+
+def evaluate(source, pin, ratios, i_ref, simulated, reference_code=REFERENCE_CODE, readback=None):
+    deviation, pin_failures = pin_errors(source, pin)
+    levels = pin if readback is None else readback
+    readings, current_failures = readback_currents(levels, ratios, i_ref, simulated, reference_code)
+    results = {"errors": pin_failures + current_failures}
+    for code, value in deviation.items():
+        results[f"error_pct_{code}"] = value
+    for name, (read, sim, error) in readings.items():
+        results[f"current_ma_{name}"] = read * 1e3
+        results[f"current_sim_ma_{name}"] = sim * 1e3
+        results[f"current_error_pct_{name}"] = error
+    return results
+
+
+def _field(mapping, key, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise ReadoutError(f"description: {where} has no '{key}'")
+    return mapping[key]
+
+
+def _span(value, where):
+    if (not isinstance(value, list) or len(value) != 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value)
+            or not value[1] > value[0]):
+        raise ReadoutError(f"description: {where} must be [start, end] in ns with end after start")
+    return value[0] * 1e-9, value[1] * 1e-9
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ReadoutError(f"description: {where} must be a number")
+    return float(value)
+
+
+def level_at_end(plot, expression, span, average_s):
+    values = rawfile.evaluate(plot, expression)
+    end = span[1]
+    if average_s > 0:
+        return harmonic.window_mean(plot.scale, values, max(span[0], end - average_s), end)
+    _, inside = harmonic.window_samples(plot.scale, values, span[0], end)
+    return float(inside[-1])
+
+
+def load_description(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            description = json.load(handle)
+    except FileNotFoundError:
+        raise ReadoutError(f"{path}: description not found") from None
+    except json.JSONDecodeError as error:
+        raise ReadoutError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(description, dict):
+        raise ReadoutError(f"{path}: description must be a JSON object")
+    return description
+
+
+def measure(plot, description):
+    pin_vector = _field(description, "pin", "the top level")
+    idle = _span(_field(description, "idle_ns", "the top level"), "idle_ns")
+    average_s = _number(description.get("average_ns", 0.0), "average_ns") * 1e-9
+    codes = _field(description, "codes", "the top level")
+    currents = _field(description, "currents", "the top level")
+
+    source, pin = {}, {}
+    for code in CODES:
+        entry = _field(codes, code, "codes")
+        source[code] = level_at_end(plot, _field(entry, "source", f"code {code}"), idle, average_s)
+        dwell = _span(_field(entry, "dwell_ns", f"code {code}"), f"dwell_ns of code {code}")
+        pin[code] = level_at_end(plot, pin_vector, dwell, average_s)
+
+    # quiescent readback from the sources, taken before RF starts
+    readback = None
+    current_span = idle
+    if "quiescent_ns" in currents:
+        current_span = _span(currents["quiescent_ns"], "quiescent_ns")
+        readback = {}
+        for code in CURRENTS + (REFERENCE_CODE,):
+            readback[code] = level_at_end(plot, codes[code]["source"], current_span, average_s)
+
+    i_ref = _number(_field(currents, "i_ref_ua", "currents"), "i_ref_ua") * 1e-6
+    ratios, simulated = {}, {}
+    for name in CURRENTS:
+        entry = _field(currents, name, "currents")
+        ratios[name] = _number(_field(entry, "ratio", f"current {name}"), f"ratio of {name}")
+        if "simulated_ma" in entry:
+            simulated[name] = _number(entry["simulated_ma"], f"simulated_ma of {name}") * 1e-3
+        else:
+            expression = _field(entry, "simulated", f"current {name}")
+            simulated[name] = level_at_end(plot, expression, current_span, average_s)
+    return evaluate(source, pin, ratios, i_ref, simulated, readback=readback)
+
+
+def run(argv):
+    parser = ArgumentParser(prog="python3 -m titra.readout", description=__doc__.split("\n")[0])
+    parser.add_argument("raw")
+    parser.add_argument("description")
+    args = parser.parse_args(argv)
+    description = load_description(args.description)
+    results = measure(rawfile.read(args.raw), description)
+    return [
+        f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}"
+        for name, value in results.items()
+    ]
+
+
+def main(argv=None):
+    return run_main("titra.readout", run, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

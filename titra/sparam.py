@@ -1,0 +1,143 @@
+"""Small-signal figures from ngspice ``sp`` analyses.
+
+The two-port raw file comes from the bench with its input and output baluns,
+so its ports are single-ended 50 ohm ports. It gives the gain and input
+return loss at the carrier, interpolated in dB between sweep points.
+
+The four-port raw file comes from ports at the chip pins: port 1 is the
+positive and port 2 the negative input pin, port 3 the positive and port 4
+the negative output pin, all 50 ohm. Its mixed-mode differential and
+common-mode two-ports are judged with the Edwards-Sinsky stability factor
+mu over every frequency of the sweep.
+
+ngspice names the vectors ``s_i_j`` for the wave leaving port i when port j
+is driven, so ``s_2_1`` is the forward transmission.
+
+Usage::
+
+    python3 -m titra.sparam [--two-port RAW2] [--four-port RAW4] [--ports P1,P2,P3,P4] [--freq-ghz F]
+"""
+
+import sys
+
+import numpy as np
+
+from titra import ArgumentParser, rawfile, run_main
+
+CARRIER_HZ = 2.45e9
+PORT_OHMS = 50.0
+
+
+class SParameterError(ValueError):
+    pass
+
+
+def s_matrix(plot, ports, numbers=None):
+    """Frequencies in Hz and the S matrices of an sp plot, shaped (points, ports, ports).
+
+    numbers picks the ngspice port numbers to use, in order, when one analysis holds more
+    than one network."""
+    numbers = list(range(1, ports + 1)) if numbers is None else list(numbers)
+    if len(numbers) != ports:
+        raise SParameterError(f"{ports} ports needed, {len(numbers)} given")
+    frequency = np.real(plot.scale).astype(float)
+    if plot.names[0].lower() != "frequency":
+        raise SParameterError(f"{plot.path}: plot '{plot.plotname}' is not swept in frequency")
+    if frequency.size < 1 or np.any(np.diff(frequency) <= 0):
+        raise SParameterError(f"{plot.path}: frequencies do not increase")
+    matrix = np.empty((frequency.size, ports, ports), dtype=complex)
+    for row in range(ports):
+        for column in range(ports):
+            matrix[:, row, column] = plot[f"s_{numbers[row]}_{numbers[column]}"]
+    return frequency, matrix
+
+
+def magnitude_db_at(frequency, values, target_hz):
+    if not frequency[0] <= target_hz <= frequency[-1]:
+        raise SParameterError(
+            f"{target_hz / 1e9:g} GHz lies outside the sweep "
+            f"({frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz)"
+        )
+    magnitude = np.abs(values)
+    if np.any(magnitude == 0):
+        raise SParameterError("an S-parameter is exactly zero; its level in dB is undefined")
+    return float(np.interp(target_hz, frequency, 20.0 * np.log10(magnitude)))
+
+
+def two_port_figures(frequency, matrix, target_hz=CARRIER_HZ):
+    return {
+        "gain_db": magnitude_db_at(frequency, matrix[:, 1, 0], target_hz),
+        "input_rl_db": -magnitude_db_at(frequency, matrix[:, 0, 0], target_hz),
+    }
+
+
+def mu_factor(matrix):
+    """Edwards-Sinsky mu of two-port S matrices shaped (points, 2, 2)."""
+    s11, s12 = matrix[:, 0, 0], matrix[:, 0, 1]
+    s21, s22 = matrix[:, 1, 0], matrix[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    denominator = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+    if np.any(denominator == 0):
+        raise SParameterError("mu is undefined where S22 and S12 S21 both vanish")
+    return (1.0 - np.abs(s11) ** 2) / denominator
+
+
+def mixed_mode(frequency, matrix):
+    """Differential-mode and common-mode two-ports of a pin-ordered four-port.
+
+    scikit-rf pairs single-ended ports (0, 1) and (2, 3) with the first of
+    each pair positive, and orders the result d1, d2, c1, c2. That matches the
+    pin order here, so no renumbering is needed.
+    """
+    import skrf
+
+    network = skrf.Network(
+        frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=matrix, z0=PORT_OHMS
+    )
+    network.se2gmm(p=2)
+    return network.s[:, 0:2, 0:2], network.s[:, 2:4, 2:4]
+
+
+def four_port_figures(frequency, matrix):
+    differential, common = mixed_mode(frequency, matrix)
+    mu_diff = float(np.min(mu_factor(differential)))
+    mu_cm = float(np.min(mu_factor(common)))
+    return {"mu_diff_min": mu_diff, "mu_cm_min": mu_cm, "mu_min": min(mu_diff, mu_cm)}
+
+
+def _port_numbers(text):
+    try:
+        numbers = [int(part) for part in text.split(",")]
+    except ValueError:
+        raise SParameterError(f"--ports takes four port numbers such as 3,4,5,6, not '{text}'") from None
+    if len(numbers) != 4 or len(set(numbers)) != 4 or min(numbers) < 1:
+        raise SParameterError(f"--ports takes four distinct port numbers, not '{text}'")
+    return numbers
+
+
+def run(argv):
+    parser = ArgumentParser(prog="python3 -m titra.sparam", description=__doc__.split("\n")[0])
+    parser.add_argument("--two-port", metavar="RAW2")
+    parser.add_argument("--four-port", metavar="RAW4")
+    parser.add_argument("--freq-ghz", type=float, default=CARRIER_HZ / 1e9)
+    parser.add_argument("--ports", type=_port_numbers, default=None, metavar="P1,P2,P3,P4",
+                        help="ngspice port numbers of the four-port, in pin order")
+    args = parser.parse_args(argv)
+    if not (args.two_port or args.four_port):
+        raise SParameterError("give --two-port RAW2, --four-port RAW4 or both")
+    results = {}
+    if args.two_port:
+        frequency, matrix = s_matrix(rawfile.read(args.two_port), 2)
+        results.update(two_port_figures(frequency, matrix, args.freq_ghz * 1e9))
+    if args.four_port:
+        frequency, matrix = s_matrix(rawfile.read(args.four_port), 4, args.ports)
+        results.update(four_port_figures(frequency, matrix))
+    return [f"{name} = {value:.6g}" for name, value in results.items()]
+
+
+def main(argv=None):
+    return run_main("titra.sparam", run, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

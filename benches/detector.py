@@ -13,8 +13,9 @@ from titra import detector, harmonic, rawfile
 CARRIER_HZ = 2.45e9
 LEVEL_NS = 40.0
 WINDOW_NS = 10.0
-# available source power of each level in dBm, spanning about 4 to 17 dBm at the load
-LEVELS_DBM = (-21.0, -19.0, -17.0, -15.0, -13.0, -11.0, -8.5, -6.0)
+# available source power of each level in dBm, 3 dB apart, so that the load sees 5 to 16 dBm
+# over a gain spread of 20 to 28 dB between the conditions
+LEVELS_DBM = (-28.0, -25.0, -22.0, -19.0, -16.0, -13.0, -10.0, -7.0, -4.0, -1.0)
 NOMINAL = {"vdd": 1.8, "vdd_pa": 3.3, "temp": 27.0}
 
 

@@ -32,12 +32,11 @@ def test_calibration_reads_exactly_seven_and_fifteen_dbm():
     bowed = line(0.2, 0.1) + np.where((POWER > 7) & (POWER < 15), 0.05, 0.0)
     calibration = detector.calibrate(POWER, bowed)
     assert calibration.offset_v == pytest.approx(0.2) and calibration.slope_v == pytest.approx(0.1)
-    # calibration points between the grid are interpolated
+    # calibration points between the grid are interpolated in amplitude, so a line in
+    # amplitude moved 0.5 dB along the grid is recovered exactly
     shifted = detector.calibrate(POWER + 0.5, line(0.2, 0.1))
-    v7, v15 = np.interp([7.0, 15.0], POWER + 0.5, line(0.2, 0.1))
-    expected = (v15 - v7) / (np.sqrt(10 ** 1.5) - np.sqrt(10 ** 0.7))
-    assert shifted.slope_v == pytest.approx(expected, rel=1e-9)
-    assert shifted.offset_v == pytest.approx(v7 - expected * np.sqrt(10 ** 0.7), rel=1e-9)
+    assert shifted.slope_v == pytest.approx(0.1 * 10 ** (-0.5 / 20), rel=1e-9)
+    assert shifted.offset_v == pytest.approx(0.2, rel=1e-9)
 
 
 def test_gain_error_is_flat_and_offset_error_peaks_at_low_power():

@@ -137,3 +137,12 @@ def test_cli_modules_fail_on_truncated_raw(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1 and "truncated" in result.stderr
+
+
+def test_device_currents_sum_by_name(tmp_path):
+    path = tmp_path / "device.raw"
+    t = np.array([0.0, 1e-9])
+    names = ["time", "i(@m.x1.m1[id])", "i(@m.x1.m2[id])"]
+    rawfile.write(path, "Transient Analysis", names, [t, np.array([1e-3, 2e-3]), np.array([3e-3, 5e-3])])
+    total = rawfile.evaluate(rawfile.read(path), "i(@m.x1.m1[id])+i(@m.x1.m2[id])")
+    assert total == pytest.approx([4e-3, 7e-3])

@@ -80,7 +80,8 @@ def require_span(power, low, high, what):
 def calibrate(power_dbm, vdet):
     power, voltage = sorted_curve(power_dbm, vdet, "calibration")
     require_span(power, *CALIBRATION_DBM, "calibration")
-    v_low, v_high = np.interp(CALIBRATION_DBM, power, voltage)
+    # interpolate in amplitude, where the detector is close to a straight line
+    v_low, v_high = np.interp(amplitude(CALIBRATION_DBM), amplitude(power), voltage)
     a_low, a_high = amplitude(CALIBRATION_DBM)
     slope = (v_high - v_low) / (a_high - a_low)
     if not slope > 0:

@@ -38,3 +38,57 @@ Driver coil tuned high
 The driver coil was first sized at 2 nH a half from an estimate of the drain capacitance,
 which put the gain peak at 2.9 GHz. The node carries more capacitance than estimated (the
 level-shift capacitors in series with the output gates), so the halves are now 3 nH.
+
+Replica readback off by 6.6% for the auxiliary pair
+---------------------------------------------------
+
+The readout bench turns each replica voltage into a current with the datasheet's formula
+and compares it with the simulated device current. The first run read the auxiliary pair
+6.6% low and the driver 4.4% high. Two causes added up. The thick-oxide pMOS mirrors at
+l = 1 copied with a drain-voltage error of a few percent, because their outputs sit near
+0.5 V while their diodes sit near 2 V. The auxiliary replica's drain also sat 90 mV below the
+cascode source node it copies, and a device below threshold follows its drain voltage
+strongly. Every pMOS mirror in the bias block now has l = 4, and the main and auxiliary
+replica cascodes were widened until their drains sit within 30 mV of the output stage's
+cascode source node.
+
+Cascode bias feed starved at low supply and cold
+------------------------------------------------
+
+The thick-oxide cascode that protects the vb_cas feed has its gate on vdd. At ss with
+1.62 V and -40 C it left the feed's thin device in triode, the feed current fell and vb_cas
+dropped. The cascode is now 200 um wide, so it needs less gate drive and the thin device
+keeps about 0.5 V across it.
+
+Detector bench levels short of the judged range
+-----------------------------------------------
+
+The first detector bench drove eight fixed levels chosen for the typical gain. The gain
+spreads from about 20 dB (ff, 1.62 V, 85 C) to 28 dB (ss, -40 C) over the detector's
+conditions, so at most conditions the levels did not reach both 5 and 16 dBm at the load and
+the measurement refused to judge. The bench now drives ten levels 3 dB apart, from -28 to
+-1 dBm available, and the calibration interpolates its two points in amplitude.
+
+Transmission gates too resistive at ss and low supply
+-----------------------------------------------------
+
+With standard-threshold devices the mux's on-resistance reached 80 kohm near 0.9 V at ss,
+1.62 V and -40 C, where both devices are barely on. The gates use the kit's low-threshold
+nfet_01v8_lvt and pfet_01v8_lvt, which keep it under 310 ohm over 0.1 to 1.4 V.
+
+Detector gate bias from a divider
+---------------------------------
+
+A divider on vdd for the follower gates could not keep the sinks saturated at 1.62 V and
+ss while staying within the gate rating at 1.98 V and ff, and the dropping sink added up to
+0.6 dB of supply error. The gates are biased one follower drop above a 0.36 V level made by
+a follower copy on a kit resistor, fed from a pMOS mirror of the detector bias.
+
+Follower gate above the planned 1.3 V at saturation
+---------------------------------------------------
+
+The plan put the detector follower gates under 1.3 V at saturation. With a 1:4 tap the gate
+swings 1.7 V peak to peak at saturation, so a gate kept under 1.3 V would need a bias near
+0.65 V, below the follower's own gate-source drop, and the sink would have no headroom. The
+bias stays near 1 V and the gate reaches about 1.87 V at ff with 3.6 V, which keeps every
+terminal pair of the follower under 1.98 V. The stress bench judges it at every corner.

@@ -1,0 +1,83 @@
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+BENCHES = ("sparam", "kick", "sweep", "stress", "quiescent", "detector", "readout")
+BEGIN = {
+    "bench": "<!-- bench times: written by scripts/timings.py bench; do not edit by hand -->",
+    "ci": "<!-- ci time: written by scripts/timings.py ci; do not edit by hand -->",
+}
+END = {"bench": "<!-- end bench times -->", "ci": "<!-- end ci time -->"}
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else "an uncommitted tree"
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench_rows(config):
+    rows = []
+    for bench in BENCHES:
+        before, start = child_cpu(), time.monotonic()
+        result = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt"], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SystemExit(f"scripts/timings.py: signoff sim {bench} failed:\n{result.stdout}{result.stderr}")
+        cpu, wall = child_cpu() - before, time.monotonic() - start
+        folder = Path("build/signoff") / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
+        runs = len([entry for entry in folder.iterdir() if entry.is_dir()])
+        if runs == 0:
+            raise SystemExit(f"scripts/timings.py: no runs found in {folder}")
+        rows.append(f"| {bench} | {runs} | {cpu:.0f} | {cpu / runs:.0f} | {wall:.0f} |")
+    return [
+        f"CPU time of `signoff sim signoff/titra.toml BENCH --corner tt` on commit {commit()}, "
+        f"one bench at a time on {os.cpu_count()} cores. The runs are every tt run of the bench's "
+        "rows, mismatch samples included.",
+        "",
+        "| bench | runs | CPU s | CPU s a run | wall s |",
+        "| --- | --- | --- | --- | --- |",
+        *rows,
+    ]
+
+
+def ci_rows(log):
+    text = Path(log).read_text().strip().splitlines()
+    match = re.fullmatch(r"wall ([0-9.]+)", text[-1].strip()) if text else None
+    if not match:
+        raise SystemExit(f"scripts/timings.py: {log} does not end in 'wall SECONDS'")
+    minutes = float(match.group(1)) / 60
+    return [
+        f"A whole `bash .ci/run` in a fresh clone of commit {commit()} with an empty HOME took "
+        f"{minutes:.1f} minutes of wall time on {os.cpu_count()} cores (log {log}, timed with "
+        "`/usr/bin/time -f 'wall %e'`)."
+    ]
+
+
+def write(readme, part, lines):
+    text = Path(readme).read_text()
+    if BEGIN[part] not in text or END[part] not in text:
+        raise SystemExit(f"scripts/timings.py: {readme} has no {part} markers")
+    head, rest = text.split(BEGIN[part], 1)
+    _, tail = rest.split(END[part], 1)
+    Path(readme).write_text(head + BEGIN[part] + "\n" + "\n".join(lines) + "\n" + END[part] + tail)
+
+
+def main(argv):
+    if len(argv) == 1 and argv[0] == "bench":
+        write("README.md", "bench", bench_rows("signoff/titra.toml"))
+    elif len(argv) == 2 and argv[0] == "ci":
+        write("README.md", "ci", ci_rows(argv[1]))
+    else:
+        raise SystemExit("usage: python3 scripts/timings.py bench | ci LOG")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -28,7 +28,39 @@ Q = 10 at 2.45 GHz and k = 0.75 (`benches/passives.spice`). They lie outside the
 ## Results
 
 <!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->
+Figures from `signoff run signoff/titra.toml` on commit 24ec23e, finished 2026-12-21 20:27 UTC, verdict FAIL. Each worst value is taken over every corner, condition and sample that the row names.
+
+| row | limit | worst | unit | where | from | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| gain | at least 10 | 22.57 | dB | ff_hot | schematic | met |
+| p1db | at least 16 | 16.61 | dBm | ff_hot | schematic | met |
+| am_pm | at most 6 | 1.309 | deg | ss_cold | schematic | met |
+| drain_efficiency | at least 15 | 20.76 | % | ff_hot | schematic | met |
+| pout_evm25 | at least 9 |  | dBm |  |  | pending |
+| detector_error | at most 1.5 |  | dB |  |  | not measured |
+| quiescent_power | at most 200 | 153 | mW | tt | schematic | met |
+| rated_voltage | at most 1 | 0.9998 |  | ff_hot temp=-40 | schematic | met |
+| input_return_loss | at least 8 | 14.16 | dB | ss_hot | schematic | met (stretch) |
+| pout_evm28 | at least 9 |  | dBm |  |  | pending (stretch) |
+| test_readout | at most 0 | 0 |  | tt | schematic | met |
+| stability | at least 1 | 1.008 |  | ss_cold temp=-40 | schematic | met |
+| stability_kick | at most 0.1 | 6.12e-06 |  | ff_hot temp=-40 | schematic | met |
+| model_agreement | at most 0.5 |  | dB |  |  | pending |
+| detector_error_mismatch | at most 1.5 |  | dB |  |  | not measured |
+| am_pm_mismatch | at most 6 | 1.432 | deg | tt sample 2 | schematic | met |
+| logic_bench | at most 0 |  |  |  |  | pending |
+| logic_slack_slow | at least 0 |  | ns |  |  | pending |
+| logic_slack_fast | at least 0 |  | ns |  |  | pending |
+| logic_violations | at most 0 |  |  |  |  | pending |
 <!-- end results -->
+
+## Run time
+
+<!-- bench times: written by scripts/timings.py bench; do not edit by hand -->
+<!-- end bench times -->
+
+<!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
+<!-- end ci time -->
 
 ## Sign-off
 

@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/titra.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
 .PHONY: all setup typical decoder test pytest signoff clean
@@ -22,9 +23,10 @@ test: setup decoder pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the pending list is printed whatever the verdict
+# every configuration is run and the pending list is printed whatever the verdicts
 signoff:
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build spec

@@ -133,4 +133,5 @@ Second set of cases
        readout that compares pin with source passes it while the tester's current is wrong.
      - readout also turns each code into a current with the datasheet's formula and counts
        an error beyond 5% of the simulated device current, before RF starts.
-     - readout at tt. The ss_cold run outside CI is listed in signoff/pending until run.
+     - readout at tt in CI. Outside CI, ``signoff sim signoff/titra.toml readout --corner
+       ss_cold`` on commit 13b73a7 counted no error, with every current within 5%.

@@ -34,11 +34,12 @@ def source_of(row, values):
     return ", ".join(kinds)
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+def commit(root):
+    result = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if result.returncode != 0:
         return "an uncommitted tree"
-    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    state = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True)
     return f"commit {result.stdout.strip()}" + (" with uncommitted changes" if state.stdout.strip() else "")
 
 
@@ -55,7 +56,7 @@ def table(limits, report_path, values_path, pending_path):
             pending[key.split(":")[2]] = reason.strip()
     when = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
     lines = [
-        f"Figures from `signoff run signoff/titra.toml` on {commit()}, finished {when:%Y-%m-%d %H:%M} UTC, "
+        f"Figures from `signoff run signoff/titra.toml` on {commit(report_path.parents[3])}, finished {when:%Y-%m-%d %H:%M} UTC, "
         f"verdict {report['verdict']}. Each worst value is taken over every corner, condition and sample "
         "that the row names.",
         "",

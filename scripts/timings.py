@@ -56,8 +56,8 @@ def ci_rows(log):
     minutes = float(match.group(1)) / 60
     return [
         f"A whole `bash .ci/run` in a fresh clone of commit {commit()} with an empty HOME took "
-        f"{minutes:.1f} minutes of wall time on {os.cpu_count()} cores (log {log}, timed with "
-        "`/usr/bin/time -f 'wall %e'`)."
+        f"{minutes:.1f} minutes of wall time on {os.cpu_count()} cores, timed with "
+        "`/usr/bin/time -f 'wall %e'`."
     ]
 
 

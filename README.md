@@ -28,7 +28,7 @@ Q = 10 at 2.45 GHz and k = 0.75 (`benches/passives.spice`). They lie outside the
 ## Results
 
 <!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra.toml` on commit 24ec23e, finished 2026-12-21 20:27 UTC, verdict FAIL. Each worst value is taken over every corner, condition and sample that the row names.
+Figures from `signoff run signoff/titra.toml` on commit 9a24dc1, finished 2026-12-21 21:20 UTC, verdict OPEN. Each worst value is taken over every corner, condition and sample that the row names.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -37,22 +37,26 @@ Figures from `signoff run signoff/titra.toml` on commit 24ec23e, finished 2026-1
 | am_pm | at most 6 | 1.309 | deg | ss_cold | schematic | met |
 | drain_efficiency | at least 15 | 20.76 | % | ff_hot | schematic | met |
 | pout_evm25 | at least 9 |  | dBm |  |  | pending |
-| detector_error | at most 1.5 |  | dB |  |  | not measured |
-| quiescent_power | at most 200 | 153 | mW | tt | schematic | met |
+| detector_error | at most 1.5 | 0.7672 | dB | tt temp=-40 vdd=1.98 | schematic | met |
+| quiescent_power | at most 200 | 153.1 | mW | tt | schematic | met |
 | rated_voltage | at most 1 | 0.9998 |  | ff_hot temp=-40 | schematic | met |
 | input_return_loss | at least 8 | 14.16 | dB | ss_hot | schematic | met (stretch) |
-| pout_evm28 | at least 9 |  | dBm |  |  | pending (stretch) |
+| pout_evm28 | at least 9 |  | dBm |  |  | not measured (stretch) |
 | test_readout | at most 0 | 0 |  | tt | schematic | met |
 | stability | at least 1 | 1.008 |  | ss_cold temp=-40 | schematic | met |
 | stability_kick | at most 0.1 | 6.12e-06 |  | ff_hot temp=-40 | schematic | met |
 | model_agreement | at most 0.5 |  | dB |  |  | pending |
-| detector_error_mismatch | at most 1.5 |  | dB |  |  | not measured |
+| detector_error_mismatch | at most 1.5 | 0.4098 | dB | tt sample 5 | schematic | met |
 | am_pm_mismatch | at most 6 | 1.432 | deg | tt sample 2 | schematic | met |
 | logic_bench | at most 0 |  |  |  |  | pending |
 | logic_slack_slow | at least 0 |  | ns |  |  | pending |
 | logic_slack_fast | at least 0 |  | ns |  |  | pending |
 | logic_violations | at most 0 |  |  |  |  | pending |
 <!-- end results -->
+
+The rows, parts and planted faults not built or not met yet are listed in `signoff/pending`
+with their reasons. Gain and input return loss are judged on the output stage's schematic
+until it is drawn and extracted.
 
 ## Run time
 
@@ -71,6 +75,7 @@ CPU time of `signoff sim signoff/titra.toml BENCH --corner tt` on commit 13b73a7
 <!-- end bench times -->
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
+A whole `bash .ci/run` in a fresh clone of commit 9a24dc1 with an empty HOME took 10.1 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
 <!-- end ci time -->
 
 ## Sign-off

@@ -7,6 +7,8 @@ import time
 from pathlib import Path
 
 BENCHES = ("sparam", "kick", "sweep", "stress", "quiescent", "detector", "readout")
+# CPU seconds a run that the plan's benches table budgets
+PLANNED = {"sparam": 20, "kick": 30, "sweep": 240, "stress": 40, "quiescent": 20, "detector": 60, "readout": 200}
 BEGIN = {
     "bench": "<!-- bench times: written by scripts/timings.py bench; do not edit by hand -->",
     "ci": "<!-- ci time: written by scripts/timings.py ci; do not edit by hand -->",
@@ -36,14 +38,14 @@ def bench_rows(config):
         runs = len([entry for entry in folder.iterdir() if entry.is_dir()])
         if runs == 0:
             raise SystemExit(f"scripts/timings.py: no runs found in {folder}")
-        rows.append(f"| {bench} | {runs} | {cpu:.0f} | {cpu / runs:.0f} | {wall:.0f} |")
+        rows.append(f"| {bench} | {runs} | {cpu:.0f} | {cpu / runs:.0f} | {PLANNED[bench]} | {wall:.0f} |")
     return [
         f"CPU time of `signoff sim signoff/titra.toml BENCH --corner tt` on commit {commit()}, "
         f"one bench at a time on {os.cpu_count()} cores. The runs are every tt run of the bench's "
         "rows, mismatch samples included.",
         "",
-        "| bench | runs | CPU s | CPU s a run | wall s |",
-        "| --- | --- | --- | --- | --- |",
+        "| bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |",
+        "| --- | --- | --- | --- | --- | --- |",
         *rows,
     ]
 

@@ -61,17 +61,17 @@ until it is drawn and extracted.
 ## Run time
 
 <!-- bench times: written by scripts/timings.py bench; do not edit by hand -->
-CPU time of `signoff sim signoff/titra.toml BENCH --corner tt` on commit 13b73a7, one bench at a time on 8 cores. The runs are every tt run of the bench's rows, mismatch samples included.
+CPU time of `signoff sim signoff/titra.toml BENCH --corner tt` on commit 6d98c77, one bench at a time on 8 cores. The runs are every tt run of the bench's rows, mismatch samples included.
 
-| bench | runs | CPU s | CPU s a run | wall s |
-| --- | --- | --- | --- | --- |
-| sparam | 3 | 7 | 2 | 3 |
-| kick | 2 | 45 | 22 | 22 |
-| sweep | 5 | 906 | 181 | 183 |
-| stress | 2 | 30 | 15 | 15 |
-| quiescent | 1 | 5 | 5 | 4 |
-| detector | 12 | 1008 | 84 | 168 |
-| readout | 1 | 205 | 205 | 205 |
+| bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |
+| --- | --- | --- | --- | --- | --- |
+| sparam | 3 | 7 | 2 | 20 | 2 |
+| kick | 2 | 42 | 21 | 30 | 21 |
+| sweep | 5 | 917 | 183 | 240 | 187 |
+| stress | 2 | 33 | 16 | 40 | 17 |
+| quiescent | 1 | 6 | 6 | 20 | 5 |
+| detector | 12 | 1112 | 93 | 60 | 185 |
+| readout | 1 | 204 | 204 | 200 | 203 |
 <!-- end bench times -->
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->

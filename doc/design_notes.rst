@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was built, with its cause and its fix.
+Each entry is a failure met while the circuit was built, with its cause and its fix. Its
+figures come from the run named beside them, on the circuit as it stood before the fix, so
+no generator remakes them.
 
 Cascode bias with a zero-current state
 --------------------------------------

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reading and hand calculation. A second set
 of cases was raised later from the plan and the specification alone. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
-it. Rows whose part is not built yet name the pending entry that holds them.
+it. The figures inside each failing case are the review's hand calculations on the plan,
+not simulation results. Rows whose part is not built yet name the pending entry that holds
+them.
 
 Serious findings
 ----------------

@@ -28,7 +28,7 @@ Q = 10 at 2.45 GHz and k = 0.75 (`benches/passives.spice`). They lie outside the
 ## Results
 
 <!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra.toml` on commit 9a24dc1, finished 2026-12-21 21:20 UTC, verdict OPEN. Each worst value is taken over every corner, condition and sample that the row names.
+Figures from `signoff run signoff/titra.toml` on commit d23826e, finished 2026-12-21 21:51 UTC, verdict OPEN. Each worst value is taken over every corner, condition and sample that the row names.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -75,7 +75,7 @@ CPU time of `signoff sim signoff/titra.toml BENCH --corner tt` on commit 6d98c77
 <!-- end bench times -->
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
-A whole `bash .ci/run` in a fresh clone of commit 9a24dc1 with an empty HOME took 10.1 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
+A whole `bash .ci/run` in a fresh clone of commit d23826e with an empty HOME took 9.7 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
 <!-- end ci time -->
 
 ## Sign-off

@@ -1,42 +1,42 @@
 .subckt titra_bias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref vdd vdd_pa vss
 
 * reference diode, the bench sinks 50 uA from iref
-xmpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=10.1 pd=1.16 ps=22.02
+xmpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * pmos copies of iref, l = 4 so that drain voltage moves a copy by well under 1%
-xmpm vb_main iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=33.3 pd=5.8 ps=26.66
-xmpd vb_drv iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=33.3 pd=5.8 ps=26.66
-xmpa vb_aux iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.88 pd=0.58 ps=9.44
-xmpt vb_det iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=2 ad=2.9 as=7.2 pd=0.58 ps=21.44
-xmpr vs_ref iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=33.3 pd=5.8 ps=26.66
+xmpm vb_main iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xmpd vb_drv iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xmpa vb_aux iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpt vb_det iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpr vs_ref iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * bias diodes, each one finger of the device it biases
 * main: 250 uA in one 5 um finger, 1/72 of a main device
-xmdm vb_main vb_main vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
+xmdm vb_main vb_main vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * driver: 250 uA in one 5 um finger, 1/20 of a driver device
-xmdd vb_drv vb_drv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
+xmdd vb_drv vb_drv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * auxiliary: 10 uA in one 5 um finger, 1/48 of an auxiliary device
-xmda vb_aux vb_aux vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
+xmda vb_aux vb_aux vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * detector sink reference, 25 uA
-xmdt vb_det vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.72 as=0.72 pd=4.72 ps=4.72
+xmdt vb_det vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * main replica, one finger under a cascode sized so that its drain sits where the main drains sit
-xmrm rm vb_main vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
-xmcm rmc vb_cas rm vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=3 ad=4.83 as=6.0 pd=1.16 ps=18.11
-xmhm rmc rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=15.9 pd=2.32 ps=23.18
-xmhm1 vs_main rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=15.9 pd=2.32 ps=23.18
+xmrm rm vb_main vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcm rmc vb_cas rm vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=3 ad=4.833 as=4.833 pd=34.493 ps=34.493
+xmhm rmc rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmhm1 vs_main rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * auxiliary replica, ten fingers (1/4.8 of an auxiliary device), mirrored up twice
-xmra ra vb_aux vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=9.4 pd=2.9 ps=13.76
-xmca rac vb_cas ra vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=7.2 pd=0.58 ps=21.44
-xmha rac rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=5.8 as=10.1 pd=1.16 ps=22.02
-xmha1 vs_aux rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=15.9 pd=2.32 ps=23.18
+xmra ra vb_aux vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xmca rac vb_cas ra vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmha rac rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmha1 vs_aux rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * driver replica, one finger under a 1/20 cascode
-xmrd rd vb_drv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
-xmcd rdc vb_cas rd vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=2.16 as=2.16 pd=12.72 ps=12.72
-xmhd rdc rdc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=15.9 pd=2.32 ps=23.18
-xmhd1 vs_drv rdc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=15.9 pd=2.32 ps=23.18
+xmrd rd vb_drv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcd rdc vb_cas rd vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmhd rdc rdc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmhd1 vs_drv rdc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * sense resistors, about 2 kohm each, drawn alike so their spread cancels in V/V(ref)
 xrsm vs_main vss vss sky130_fd_pr__res_high_po w=1 l=5.2
@@ -46,14 +46,14 @@ xrsr vs_ref vss vss sky130_fd_pr__res_high_po w=1 l=5.2
 
 * cascode bias feed, a main-density finger under a wide cascode gated from vdd rather than vb_cas,
 * because a feed that depended on vb_cas would have a stable state with no current at all
-xmrc rc vb_main vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.8 as=1.8 pd=10.72 ps=10.72
-xmcc rcc vdd rc vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=33.2 pd=5.8 ps=27.1
-xmhc rcc rcc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=15.9 pd=2.32 ps=23.18
-xmhc1 vb_cas rcc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=15.9 pd=2.32 ps=23.18
+xmrc rc vb_main vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcc rcc vdd rc vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xmhc rcc rcc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmhc1 vb_cas rcc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * cascode bias stack, the thick diode runs at the output cascode peak density (1/375 of 1200 um)
 * and sits on a 2.4 kohm drop so that the cascode source rests near 0.6 V at peak current
-xmcb vb_cas vb_cas cb vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=0.5 nf=1 ad=1.15 as=1.15 pd=7.12 ps=7.12
+xmcb vb_cas vb_cas cb vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xrcb cb vss vss sky130_fd_pr__res_high_po w=1 l=6.3
 
 .ends titra_bias

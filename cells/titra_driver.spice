@@ -6,31 +6,31 @@
 xrtp in_p vss sky130_fd_pr__res_generic_po w=5 l=5.19
 xrtn in_n vss sky130_fd_pr__res_generic_po w=5 l=5.19
 
-* input coupling, 2 pF is 32 ohm at 2.45 GHz
-xcinp in_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=40 mult=1
-xcinn in_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=40 mult=1
+* input coupling, 2 pF in two 25 x 20 um units is 32 ohm at 2.45 GHz
+xcinp in_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=20 m=2
+xcinn in_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=20 m=2
 * gate feeds, about 3 kohm for a 7 ns bias time constant
 xrgp vb_drv g_p vss sky130_fd_pr__res_high_po w=1 l=8
 xrgn vb_drv g_n vss sky130_fd_pr__res_high_po w=1 l=8
 
 * common-source pair, 5 mA each at about 50 uA/um
-xmdp cd_p g_p vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=16.65 pd=5.8 ps=16.66
-xmdn cd_n g_n vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=16.65 pd=5.8 ps=16.66
+xmdp cd_p g_p vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmdn cd_n g_n vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 
 * thick-oxide cascodes take the swing above vdd, sized near the output cascode density
-xmcp out_p cas cd_p vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=21.7 pd=3.48 ps=24.34
-xmcn out_n cas cd_n vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=21.7 pd=3.48 ps=24.34
+xmcp out_p cas cd_p vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xmcn out_n cas cd_n vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
 * local cascode gate filter, 1 kohm and 3.6 pF (3.6 ns), so that the output drains' common
 * mode coupled onto vb_cas does not reach the driver cascodes
 xrcas vb_cas cas vss sky130_fd_pr__res_high_po w=1 l=2.1
-xccas cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2
+xccas cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 
 * damping across the tank in two halves, 600 ohm differential
 * The midpoint is bypassed to vdd by a MIM capacitor, so the halves also damp the coil's
 * common-mode resonance near 6.5 GHz while carrying no DC.
 xrdp out_p damp sky130_fd_pr__res_generic_po w=2 l=12.5
 xrdn damp out_n sky130_fd_pr__res_generic_po w=2 l=12.5
-xcdamp damp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
+xcdamp damp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends titra_driver

@@ -1,33 +1,33 @@
 .subckt titra_output_stage g_p g_n vb_main vb_aux vb_cas out_p out_n vss
 
 * level shift, positive side
-* 3 pF against about 0.7 pF of main gate keeps 80% of the driver swing
-xcmp g_p gm_p sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=2
-* 1.5 pF against about 0.3 pF of auxiliary gate
-xcap g_p ga_p sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=1
+* 3 pF in two 30 x 25 um units against about 0.7 pF of main gate keeps 80% of the driver swing
+xcmp g_p gm_p sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=2
+* 1.5 pF in one unit against about 0.3 pF of auxiliary gate
+xcap g_p ga_p sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 * about 2.3 kohm gate feeds keep the bias time constants near 8 ns and 4 ns
 xrmp vb_main gm_p vss sky130_fd_pr__res_high_po w=1 l=6
 xrap vb_aux ga_p vss sky130_fd_pr__res_high_po w=1 l=6
 
 * level shift, negative side
-xcmn g_n gm_n sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=2
-xcan g_n ga_n sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=1
+xcmn g_n gm_n sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=2
+xcan g_n ga_n sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 xrmn vb_main gm_n vss sky130_fd_pr__res_high_po w=1 l=6
 xran vb_aux ga_n vss sky130_fd_pr__res_high_po w=1 l=6
 
 * main pair, 18 mA each at about 50 uA/um, 94 mA peaks at 1.4 V gate
-xmmp cs_p gm_p vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=72 ad=52.2 as=54.35 pd=20.88 ps=31.74
-xmmn cs_n gm_n vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=72 ad=52.2 as=54.35 pd=20.88 ps=31.74
+xmmp cs_p gm_p vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46
+xmmn cs_n gm_n vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46
 
 * auxiliary pair, below threshold at rest, 48 fingers of the same 5 um as main
-xmap cs_p ga_p vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.95 pd=13.92 ps=24.78
-xman cs_n ga_n vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.95 pd=13.92 ps=24.78
+xmap cs_p ga_p vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
+xman cs_n ga_n vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
 
 * thick-oxide cascodes, about 80 uA/um at peak so cs stays near 0.6 V
-xmcp out_p vb_cas cs_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1200 l=0.5 nf=120 ad=174 as=178.3 pd=34.8 ps=55.66
-xmcn out_n vb_cas cs_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1200 l=0.5 nf=120 ad=174 as=178.3 pd=34.8 ps=55.66
+xmcp out_p vb_cas cs_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1200 l=0.5 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38
+xmcn out_n vb_cas cs_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1200 l=0.5 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38
 
-* cascode gate decoupling, 5 pF against about 1 kohm of bias keeps 5 ns
-xccas vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+* cascode gate decoupling, 5 pF in three 29 um units against about 1 kohm of bias keeps 5 ns
+xccas vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=3
 
 .ends titra_output_stage

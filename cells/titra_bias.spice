@@ -15,8 +15,10 @@ xmpr vs_ref iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=31.9 p
 xmdm vb_main vb_main vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * driver: 250 uA in one 5 um finger, 1/20 of a driver device
 xmdd vb_drv vb_drv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* auxiliary: 10 uA in one 5 um finger, 1/48 of an auxiliary device
+* auxiliary: 10 uA in one 5 um finger, 1/96 of an auxiliary device
 xmda vb_aux vb_aux vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 1 pF on the diode's 3 kohm holds the second harmonic that the gate feeds bring back, 3 ns
+xcva vb_aux vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * detector sink reference, 25 uA
 xmdt vb_det vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -26,7 +28,7 @@ xmcm rmc vb_cas rm vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=3 ad=4.833 as=
 xmhm rmc rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xmhm1 vs_main rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* auxiliary replica, ten fingers (1/4.8 of an auxiliary device), mirrored up twice
+* auxiliary replica, ten fingers (1/9.6 of an auxiliary device), mirrored up twice
 xmra ra vb_aux vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xmca rac vb_cas ra vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmha rac rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -43,6 +45,12 @@ xrsm vs_main vss vss sky130_fd_pr__res_high_po w=1 l=5.2
 xrsa vs_aux vss vss sky130_fd_pr__res_high_po w=1 l=5.2
 xrsd vs_drv vss vss sky130_fd_pr__res_high_po w=1 l=5.2
 xrsr vs_ref vss vss sky130_fd_pr__res_high_po w=1 l=5.2
+* sense bypass, 1.8 pF on 2 kohm (3.6 ns) keeps the replicas' ripple from vb_cas off the
+* test bus, where it coupled into the decoder outputs through the gates' overlap
+xcsm vs_main vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsa vs_aux vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsd vs_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcsr vs_ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * cascode bias feed, a main-density finger under a wide cascode gated from vdd rather than vb_cas,
 * because a feed that depended on vb_cas would have a stable state with no current at all

@@ -3,18 +3,21 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 # signoff starts bench scripts by path, so the repository root is put on the import path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from titra import detector, harmonic, rawfile
+from titra import InputError, detector
 
-CARRIER_HZ = 2.45e9
-LEVEL_NS = 40.0
-WINDOW_NS = 10.0
+# Each level settles for 20 ns, four time constants of the detector filter and twice those of the
+# bias networks, and is read over its last 4 ns. The residue of settling is nearly the same in the
+# calibration and the condition, so at tt the error lies 0.016 to 0.022 dB above that of 40 ns
+# levels at a 10 ps step. The 20 ps step alone moves the error by under 0.001 dB, and 40 ps would
+# move it by 0.08 dB.
+LEVEL_NS = 24.0
+WINDOW_NS = 4.0
+STEP_PS = 20
 # available source power of each level in dBm, 3 dB apart, so that the load sees 5 to 16 dBm
-# over a gain spread of 20 to 28 dB between the conditions
+# over a small-signal gain of 20 to 30 dB
 LEVELS_DBM = (-28.0, -25.0, -22.0, -19.0, -16.0, -13.0, -10.0, -7.0, -4.0, -1.0)
 NOMINAL = {"vdd": 1.8, "vdd_pa": 3.3, "temp": 27.0}
 
@@ -53,7 +56,7 @@ def run_lines(name, settings):
         f"alterparam vdd_pa={settings['vdd_pa']:g}",
         "reset",
         f"option temp={settings['temp']:g}",
-        f"tran 10p {stop:g}n 0 10p",
+        f"tran {STEP_PS}p {stop:g}n 0 {STEP_PS}p",
         "linearize v(s0) v(load) v(xdut.det_out) v(xdut.det_ref)",
         f"write {name}.raw v(s0) v(load) v(xdut.det_out) v(xdut.det_ref)",
     ]
@@ -89,20 +92,6 @@ def deck(folder, settings):
     return path
 
 
-def levels(path):
-    plot = rawfile.read(path)
-    time = plot.scale
-    vdet = rawfile.evaluate(plot, "v(xdut.det_out)-v(xdut.det_ref)")
-    power, reading = [], []
-    for index in range(len(LEVELS_DBM)):
-        stop = (index + 1) * LEVEL_NS * 1e-9
-        start = stop - WINDOW_NS * 1e-9
-        load = harmonic.phasor(time, plot["v(load)"], CARRIER_HZ, start, stop)
-        power.append(10.0 * np.log10(abs(load) ** 2 / (2 * 50.0) * 1e3))
-        reading.append(harmonic.window_mean(time, vdet, start, stop))
-    return np.array(power), np.array(reading)
-
-
 def main():
     folder = environment("SIGNOFF_DIR")
     settings = condition()
@@ -113,10 +102,11 @@ def main():
     if result.returncode != 0:
         sys.exit(f"benches/detector.py: ngspice failed with code {result.returncode}, see ngspice.log")
     try:
-        cal_power, cal_vdet = levels(os.path.join(folder, "calibration.raw"))
-        test_power, test_vdet = levels(os.path.join(folder, "condition.raw"))
+        plan = (len(LEVELS_DBM), LEVEL_NS, WINDOW_NS)
+        cal_power, cal_vdet = detector.levels(os.path.join(folder, "calibration.raw"), *plan)
+        test_power, test_vdet = detector.levels(os.path.join(folder, "condition.raw"), *plan)
         figures = detector.evaluate(cal_power, cal_vdet, test_power, test_vdet)
-    except (ValueError, OSError) as error:
+    except InputError as error:
         sys.exit(f"benches/detector.py: {error}")
     print(f"vdd_pa_volts = {settings['vdd_pa']:g}")
     print(f"pout_low_dbm = {test_power.min():.4g}")

@@ -1,6 +1,8 @@
 import csv
 import datetime
 import json
+import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -8,7 +10,13 @@ from pathlib import Path
 
 BEGIN = "<!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->"
 END = "<!-- end results -->"
-KIND = {"schematic": "schematic", "c": "extracted", "rc": "extracted", "layout": "extracted"}
+KIND = {"schematic": "schematic", "configured": "extracted", "c": "extracted", "rc": "extracted", "layout": "extracted"}
+WORDS = {"pass": "met", "fail": "missed", "error": "could not be judged"}
+STRETCH_NOTE = re.compile(r"stretch row (\S+), ([^:]+): ")
+
+
+class ReportError(Exception):
+    pass
 
 
 def limit_text(row):
@@ -18,13 +26,6 @@ def limit_text(row):
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
     return " and ".join(parts)
-
-
-def worst(row, values):
-    numbers = [(float(entry["value"]), entry["where"]) for entry in values]
-    if "min" in row:
-        return min(numbers)
-    return max(numbers)
 
 
 def source_of(row, values):
@@ -43,41 +44,80 @@ def commit(root):
     return f"commit {result.stdout.strip()}" + (" with uncommitted changes" if state.stdout.strip() else "")
 
 
-def table(limits, report_path, values_path, pending_path):
+def spec_check(report):
+    check = report.get("checks", {}).get("spec")
+    if not isinstance(check, dict) or "items" not in check:
+        raise ReportError("the report has no spec check; run the whole signoff configuration")
+    items = {item["name"]: item for item in check["items"]}
+    stretch = {}
+    for note in check.get("notes", []):
+        match = STRETCH_NOTE.match(note)
+        if match:
+            stretch[match.group(1)] = match.group(2)
+    return items, stretch
+
+
+def status_of(row, items, stretch, values):
+    """The row's status in signoff's words, with the item's open reason turned into 'pending'."""
+    name = row["name"]
+    if row.get("stretch"):
+        if name not in stretch:
+            raise ReportError(f"the report's spec check has no note on the stretch row {name}")
+        return f"{stretch[name]} (stretch)"
+    if name not in items:
+        raise ReportError(f"the report's spec check has no item {name}")
+    item = items[name]
+    if "pending" in item:
+        return "pending"
+    if item["status"] not in WORDS:
+        raise ReportError(f"item {name} has the unknown status '{item['status']}'")
+    if not values:
+        return "not measured"
+    word = WORDS[item["status"]]
+    if item["status"] != "error" and any(entry["netlist"] == "schematic" for entry in values):
+        word += " on the schematic"
+    return word
+
+
+def worst_of(row, report, values):
+    """signoff's worst value of the row and the condition where the run gave it."""
+    name = row["name"]
+    figures = report.get("figures", {})
+    key = next((key for key in (f"spec.{name}", f"spec.{name}.schematic") if key in figures), None)
+    if key is None:
+        raise ReportError(f"the report has values for {name} and no figure spec.{name}")
+    value = float(figures[key])
+    where = [entry["where"] for entry in values if math.isclose(float(entry["value"]), value, rel_tol=1e-9)]
+    if not where:
+        raise ReportError(f"no value of {name} in values.csv equals its figure {value:g}")
+    return value, where[0]
+
+
+def table(limits, report_path, values_path):
     report = json.loads(report_path.read_text())
+    items, stretch = spec_check(report)
     with values_path.open(newline="") as handle:
         found = {}
         for entry in csv.DictReader(handle):
             found.setdefault(entry["row"], []).append(entry)
-    pending = {}
-    for line in pending_path.read_text().splitlines():
-        if line.startswith("titra:spec:"):
-            key, _, reason = line.partition(" ")
-            pending[key.split(":")[2]] = reason.strip()
     when = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
     lines = [
         f"Figures from `signoff run signoff/titra.toml` on {commit(report_path.parents[3])}, finished {when:%Y-%m-%d %H:%M} UTC, "
-        f"verdict {report['verdict']}. Each worst value is taken over every corner, condition and sample "
-        "that the row names.",
+        f"verdict {report['verdict']}. Each worst value is signoff's, taken over every corner, condition and sample "
+        "that the row names, and each status is the one that signoff's report gives the row.",
         "",
         "| row | limit | worst | unit | where | from | status |",
         "| --- | --- | --- | --- | --- | --- | --- |",
     ]
     for row in limits["spec"]:
-        name = row["name"]
-        values = found.get(name, [])
-        kind = "stretch" if row.get("stretch") else ""
+        values = found.get(row["name"], [])
         if values:
-            value, where = worst(row, values)
-            met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-            status = "met" if met else "missed"
+            value, where = worst_of(row, report, values)
             cells = [f"{value:.4g}", row.get("unit", ""), where, source_of(row, values)]
         else:
-            status = "pending" if name in pending else "not measured"
             cells = ["", row.get("unit", ""), "", ""]
-        if kind:
-            status = f"{status} (stretch)"
-        lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
+        status = status_of(row, items, stretch, values)
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
     return lines
 
 
@@ -87,7 +127,10 @@ def main(readme, limits_path, build):
     for needed in (folder / "report.json", folder / "spec" / "values.csv"):
         if not needed.exists():
             raise SystemExit(f"scripts/results_table.py: {needed} is missing; run signoff first")
-    lines = table(limits, folder / "report.json", folder / "spec" / "values.csv", Path("signoff/pending"))
+    try:
+        lines = table(limits, folder / "report.json", folder / "spec" / "values.csv")
+    except ReportError as error:
+        raise SystemExit(f"scripts/results_table.py: {folder / 'report.json'}: {error}") from None
     text = Path(readme).read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit(f"scripts/results_table.py: {readme} has no results markers")

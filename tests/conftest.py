@@ -3,7 +3,7 @@ from pathlib import Path
 
 CASES = Path(__file__).parent / "cases"
 # raw files that the tests read, each made by the deck of the same name
-DECKS = ("rc_transient", "readout_mux", "sparam_four_port", "sparam_two_port", "stress_top")
+DECKS = ("detector_levels", "rc_transient", "readout_mux", "sparam_four_port", "sparam_two_port", "stress_top")
 
 
 def pytest_sessionstart(session):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from titra import detector
+from titra import detector, rawfile
 
 CASES = Path(__file__).parent / "cases"
 POWER = np.arange(0.0, 20.5, 1.0)
@@ -101,19 +101,52 @@ def test_cli_fails_on_bad_files(tmp_path, capsys):
     short.write_text("# only a comment\n")
     three = tmp_path / "three.txt"
     three.write_text("5 0.3 1\n")
-    for argv in (
-        [calibration],
-        [calibration, str(tmp_path / "absent.txt")],
-        [calibration, str(garbled)],
-        [calibration, str(short)],
-        [calibration, str(three)],
-        [str(CASES / "detector_offset.txt"), calibration, "extra"],
+    for argv, message in (
+        ([calibration], "the following arguments are required: test"),
+        ([calibration, str(tmp_path / "absent.txt")], "absent.txt: file not found"),
+        ([calibration, str(garbled)], "garbled.txt:2: non-numeric value in '6 0.3x'"),
+        ([calibration, str(short)], "short.txt: no data rows"),
+        ([calibration, str(three)], "three.txt:1: expected two columns"),
+        ([str(CASES / "detector_offset.txt"), calibration, "extra"], "unrecognized arguments: extra"),
     ):
         assert detector.main(argv) == 1, argv
         output = capsys.readouterr()
         assert output.out == "" and len(output.err.strip().splitlines()) == 1
+        assert output.err.startswith("titra.detector: ") and message in output.err, (argv, output.err)
     result = subprocess.run(
         [sys.executable, "-m", "titra.detector", calibration, str(garbled)],
         capture_output=True, text=True, cwd=Path(__file__).parent.parent,
     )
     assert result.returncode == 1 and "garbled.txt:2: non-numeric" in result.stderr
+
+
+LEVELS = CASES / "detector_levels.raw"
+LEVEL_DBM = [-10.0, -4.0, 2.0, 8.0]
+LEVEL_VDET = np.array([0.01, 0.04, 0.09, 0.16])
+
+
+def test_levels_from_ngspice_case():
+    power, vdet = detector.levels(LEVELS, 4, 10.0, 4.0)
+    assert power == pytest.approx(LEVEL_DBM, abs=0.01)
+    assert vdet == pytest.approx(LEVEL_VDET, rel=1e-3)
+
+
+def test_level_window_sits_at_the_end_of_each_level():
+    # a 9 ns window takes in the 0.1 V bump, 1 ns wide counting its ramps, early in each level
+    _, vdet = detector.levels(LEVELS, 4, 10.0, 9.0)
+    assert vdet == pytest.approx(LEVEL_VDET + 0.1 / 9.0, rel=1e-3)
+
+
+def test_levels_fail_on_a_wrong_plan_or_vector():
+    with pytest.raises(detector.DetectorError, match="run to 40 ns, past the end of 3 levels of 10 ns at 30 ns"):
+        detector.levels(LEVELS, 3, 10.0, 4.0)
+    with pytest.raises(detector.DetectorError, match="level 5: samples span .* do not cover the window"):
+        detector.levels(LEVELS, 5, 10.0, 4.0)
+    with pytest.raises(detector.DetectorError, match="window of 12 ns does not fit in a level of 10 ns"):
+        detector.levels(LEVELS, 4, 10.0, 12.0)
+    with pytest.raises(detector.DetectorError, match="at least 2 levels, got 1"):
+        detector.levels(LEVELS, 1, 10.0, 4.0)
+    with pytest.raises(rawfile.RawFileError, match="vector 'v\\(xdut.nowhere\\)' is not in plot"):
+        detector.levels(LEVELS, 4, 10.0, 4.0, reading="v(xdut.det_out)-v(xdut.nowhere)")
+    with pytest.raises(rawfile.RawFileError, match="absent.raw: raw file not found"):
+        detector.levels(CASES / "absent.raw", 4, 10.0, 4.0)

@@ -87,17 +87,18 @@ def test_cli_reports_each_and_the_worst(tmp_path, capsys, order):
 def test_cli_fails_on_bad_terms(tmp_path, capsys):
     path = tmp_path / "kick.raw"
     write_pair(path)
-    for terms in (
-        [],
-        ["dm=v(xdut.outp)-v(xdut.outn)"],
-        ["dm=v(xdut.outp)-v(xdut.nowhere)@200"],
-        ["dm=v(xdut.outp)-v(xdut.outn)@580"],
-        ["dm=v(xdut.outp)@200", "dm=v(xdut.outn)@200"],
-        ["dm=v(xdut.outp)-v(xdut.outn)@abc"],
+    for terms, message in (
+        ([], "the following arguments are required: NAME=EXPR@KICK_NS"),
+        (["dm=v(xdut.outp)-v(xdut.outn)"], "expected NAME=EXPR@KICK_NS, got 'dm=v(xdut.outp)-v(xdut.outn)'"),
+        (["dm=v(xdut.outp)-v(xdut.nowhere)@200"], "dm: " + str(path) + ": vector 'v(xdut.nowhere)' is not in plot"),
+        (["dm=v(xdut.outp)-v(xdut.outn)@580"], "dm: samples span [0, 6e-07] s and do not cover the kick window"),
+        (["dm=v(xdut.outp)@200", "dm=v(xdut.outn)@200"], "term names repeat: dm dm"),
+        (["dm=v(xdut.outp)-v(xdut.outn)@abc"], "expected NAME=EXPR@KICK_NS, got 'dm=v(xdut.outp)-v(xdut.outn)@abc'"),
     ):
         assert kick.main([str(path), *terms]) == 1, terms
         output = capsys.readouterr()
         assert output.out == "" and len(output.err.strip().splitlines()) == 1
+        assert output.err.startswith("titra.kick: ") and message in output.err, (terms, output.err)
     result = subprocess.run(
         [sys.executable, "-m", "titra.kick", str(path), "cm=v(xdut.outp)+v(xdut.outn)@0"],
         capture_output=True, text=True, cwd=Path(__file__).parent.parent,

@@ -43,7 +43,7 @@ def test_lookup_ignores_case_and_accepts_bare_names():
 def test_complex_sp_plot():
     plot = rawfile.read(TWO_PORT)
     assert plot.plotname == "SP Analysis" and plot.is_complex
-    assert np.allclose(plot.scale, [2e9, 2.5e9, 3e9])
+    assert np.allclose(plot.scale, [1e8, 1e9, 1e10])
     assert plot.scale.dtype == float
     assert np.allclose(plot["s_1_1"], 0.5)
     assert np.allclose(plot["s_2_1"], -3.75)
@@ -57,8 +57,13 @@ def test_evaluate_sums_and_differences():
     total = rawfile.evaluate(plot, " v(src) + v(load) - v(xdut.mid)")
     assert np.allclose(total, plot["v(src)"] + plot["v(load)"] - plot["v(xdut.mid)"])
     assert np.allclose(rawfile.evaluate(plot, "-i(vpa)"), 3.3e-3)
-    for bad in ("", "v(src) v(load)", "v(src)-", "2*v(src)"):
-        with pytest.raises(rawfile.RawFileError):
+    for bad, message in (
+        ("", "empty vector expression"),
+        ("v(src) v(load)", "missing '\\+' or '-' in vector expression"),
+        ("v(src)-", "cannot parse vector expression 'v\\(src\\)-'"),
+        ("2*v(src)", "cannot parse vector expression '2\\*v\\(src\\)'"),
+    ):
+        with pytest.raises(rawfile.RawFileError, match=message):
             rawfile.evaluate(plot, bad)
     with pytest.raises(rawfile.RawFileError, match="v\\(nowhere\\)"):
         rawfile.evaluate(plot, "v(src)-v(nowhere)")

@@ -100,18 +100,20 @@ def edit(tmp_path, change):
 
 def test_cli_fails_on_bad_description(tmp_path, capsys):
     changes = [
-        lambda d: d["codes"].pop("det_ref"),
-        lambda d: d.pop("pin"),
-        lambda d: d["codes"]["main"].update(dwell_ns=[38, 20]),
-        lambda d: d["codes"]["main"].update(dwell_ns=[20, 400]),
-        lambda d: d["codes"]["aux"].update(source="v(s_nowhere)"),
-        lambda d: d["currents"]["drv"].pop("simulated_ma"),
-        lambda d: d["currents"].update(i_ref_ua="ten"),
+        (lambda d: d["codes"].pop("det_ref"), "description: codes has no 'det_ref'"),
+        (lambda d: d.pop("pin"), "description: the top level has no 'pin'"),
+        (lambda d: d["codes"]["main"].update(dwell_ns=[38, 20]),
+         "description: dwell_ns of code main must be [start, end] in ns with end after start"),
+        (lambda d: d["codes"]["main"].update(dwell_ns=[20, 400]), "do not cover the window [3.96e-07, 4e-07] s"),
+        (lambda d: d["codes"]["aux"].update(source="v(s_nowhere)"), "vector 'v(s_nowhere)' is not in plot"),
+        (lambda d: d["currents"]["drv"].pop("simulated_ma"), "description: current drv has no 'simulated'"),
+        (lambda d: d["currents"].update(i_ref_ua="ten"), "description: i_ref_ua must be a number"),
     ]
-    for change in changes:
+    for change, message in changes:
         assert readout.main([str(RAW), str(edit(tmp_path, change))]) == 1
         output = capsys.readouterr()
         assert output.out == "" and len(output.err.strip().splitlines()) == 1
+        assert output.err.startswith("titra.readout: ") and message in output.err, output.err
     broken = tmp_path / "broken.json"
     broken.write_text(DESCRIPTION.read_text()[:-20])
     result = subprocess.run(

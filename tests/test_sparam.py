@@ -8,7 +8,7 @@ import pytest
 from titra import rawfile, sparam
 
 CASES = Path(__file__).parent / "cases"
-FREQUENCY = np.array([2.0e9, 2.4e9, 2.5e9, 3.0e9])
+FREQUENCY = np.array([0.1e9, 2.4e9, 2.5e9, 10e9])
 
 # single-ended pins (in p, in n, out p, out n) to mixed mode (d1, d2, c1, c2)
 TO_MIXED = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / np.sqrt(2.0)
@@ -138,7 +138,7 @@ def test_two_port_from_ngspice(capsys):
 
 
 def test_two_port_interpolates_in_db(tmp_path):
-    frequency = np.array([2.0e9, 2.4e9, 2.5e9, 3.0e9])
+    frequency = FREQUENCY
     s21 = 10 ** (np.array([10.0, 12.0, 13.0, 14.0]) / 20) * np.exp(1j * np.array([0.0, 2.0, 4.0, 6.0]))
     s11 = 10 ** (-np.array([5.0, 8.0, 10.0, 12.0]) / 20)
     path = tmp_path / "two.raw"
@@ -148,27 +148,45 @@ def test_two_port_interpolates_in_db(tmp_path):
     figures = sparam.two_port_figures(frequency, matrix)
     assert figures["gain_db"] == pytest.approx(12.5)
     assert figures["input_rl_db"] == pytest.approx(9.0)
-    with pytest.raises(sparam.SParameterError, match="outside the sweep"):
-        sparam.two_port_figures(frequency, matrix, 3.5e9)
+    with pytest.raises(sparam.SParameterError, match="11 GHz lies outside the sweep"):
+        sparam.two_port_figures(frequency, matrix, 11e9)
+
+
+@pytest.mark.parametrize("low, high", [(0.2e9, 10e9), (0.1e9, 9e9)])
+def test_a_sweep_short_of_the_band_fails(tmp_path, capsys, low, high):
+    matrix = single_ended(unilateral(0.1, 0.5, 2.0), unilateral(0.1, 0.8, 0.3))
+    frequency = np.array([low, 2.4e9, 2.5e9, high])
+    four = tmp_path / "four.raw"
+    write_four_port(four, matrix, frequency)
+    with pytest.raises(sparam.SParameterError, match="does not cover 0.1 to 10 GHz"):
+        sparam.s_matrix(rawfile.read(four), 4)
+    two = tmp_path / "two.raw"
+    names = ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"]
+    rawfile.write(two, "SP Analysis", names, [frequency.astype(complex)] + [matrix[:, 0, 0]] * 4)
+    assert sparam.main(["--two-port", str(two)]) == 1
+    assert "does not cover 0.1 to 10 GHz" in capsys.readouterr().err
 
 
 def test_bad_input_fails(tmp_path, capsys):
     matrix = single_ended(unilateral(0.1, 0.5, 2.0), unilateral(0.1, 0.8, 0.3))
     missing = tmp_path / "missing.raw"
     write_four_port(missing, matrix, drop="s_4_3")
-    transient = CASES / "rc_transient.raw"
-    for argv in (
-        [],
-        ["--four-port", str(missing)],
-        ["--two-port", str(tmp_path / "absent.raw")],
-        ["--two-port", str(transient)],
-        ["--two-port", str(CASES / "sparam_two_port.raw"), "--freq-ghz", "5"],
+    two_port = str(CASES / "sparam_two_port.raw")
+    four_port = str(CASES / "sparam_four_port.raw")
+    for argv, message in (
+        ([], "give --two-port RAW2, --four-port RAW4 or both"),
+        (["--four-port", str(missing)], "vector 's_4_3' is not in plot"),
+        (["--two-port", str(tmp_path / "absent.raw")], "absent.raw: raw file not found"),
+        (["--two-port", str(CASES / "rc_transient.raw")], "is not swept in frequency"),
+        (["--two-port", two_port, "--freq-ghz", "12"], "12 GHz lies outside the sweep"),
+        (["--four-port", four_port, "--ports", "1,2,3"], "--ports: takes four distinct port numbers, not '1,2,3'"),
+        (["--four-port", four_port, "--ports", "1,2,x,4"], "--ports: takes four port numbers such as"),
+        (["--four-port", four_port, "--ports", "1,2,5,6"], "vector 's_1_5' is not in plot"),
     ):
         assert sparam.main(argv) == 1, argv
         output = capsys.readouterr()
         assert output.out == "" and len(output.err.strip().splitlines()) == 1
-    assert sparam.main(["--four-port", str(missing)]) == 1
-    assert "s_4_3" in capsys.readouterr().err
+        assert output.err.startswith("titra.sparam: ") and message in output.err, (argv, output.err)
 
     garbled = tmp_path / "garbled.raw"
     garbled.write_text((CASES / "sparam_four_port.raw").read_text().replace(",0.000000000000000e+00", ",zero", 1))
@@ -177,7 +195,7 @@ def test_bad_input_fails(tmp_path, capsys):
         capture_output=True, text=True, cwd=Path(__file__).parent.parent,
     )
     assert result.returncode == 1 and result.stdout == ""
-    assert "non-numeric" in result.stderr
+    assert "point 0, vector frequency: non-numeric value '1.000000000000000e+08,zero'" in result.stderr
 
 
 def test_port_selection_matches_the_default(capsys):
@@ -185,8 +203,3 @@ def test_port_selection_matches_the_default(capsys):
     default = capsys.readouterr().out
     assert sparam.main(["--four-port", str(CASES / "sparam_four_port.raw"), "--ports", "1,2,3,4"]) == 0
     assert capsys.readouterr().out == default
-
-
-def test_port_selection_rejects_a_short_list(capsys):
-    assert sparam.main(["--four-port", str(CASES / "sparam_four_port.raw"), "--ports", "1,2,3"]) != 0
-    assert sparam.main(["--four-port", str(CASES / "sparam_four_port.raw"), "--ports", "1,2,5,6"]) != 0

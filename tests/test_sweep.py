@@ -193,40 +193,66 @@ def test_cli_prints_figures_and_extremes(tmp_path, capsys):
     assert values["cs_max"] == pytest.approx(1.0 - 0.24, abs=2e-3)
 
 
-def test_cli_takes_a_differential_load(tmp_path, capsys):
+@pytest.mark.parametrize("ohms, shift_db", [("100", 0.0), ("50", 10 * np.log10(2.0))])
+def test_cli_takes_a_differential_load(tmp_path, capsys, ohms, shift_db):
+    # the same power into 100 ohm needs sqrt(2) times the voltage; read as 50 ohm it is 3 dB more
     t, vsrc, vload, ipa = synthesize(*known_curve())
+    vload = vload * np.sqrt(2.0)
     path = tmp_path / "differential.raw"
     names = ["time", "v(xbench.vs)", "v(outp)", "v(outn)", "i(vpa)"]
     rawfile.write(path, "Transient Analysis", names, [t, vsrc, 1.5 + vload / 2, 1.5 - vload / 2, ipa])
-    assert sweep.main(cli(path, "--source", "v(xbench.vs)", "--load", "v(outp)-v(outn)")) == 0
+    argv = cli(path, "--source", "v(xbench.vs)", "--load", "v(outp)-v(outn)", "--load-ohms", ohms)
+    assert sweep.main(argv) == 0
     values = parse(capsys.readouterr().out)
-    for name, value in EXPECTED.items():
-        assert values[name] == pytest.approx(value, abs=0.02), name
+    for name in ("p1db_dbm", "psat_dbm", "gain_db"):
+        assert values[name] == pytest.approx(EXPECTED[name] + shift_db, abs=0.02), name
+    assert values["ampm_deg"] == pytest.approx(EXPECTED["ampm_deg"], abs=0.05)
+
+
+def test_a_longer_file_than_its_steps_fails(tmp_path, capsys):
+    # one more step at 4 dBm in and 18 dB gain makes a 17-step file whose Psat is 22 dBm, not 14.8 dBm
+    pav, gain, phase, supply_mw = known_curve()
+    longer = [np.append(pav, 4.0), np.append(gain, 18.0), np.append(phase, phase[-1]), np.append(supply_mw, 200.0)]
+    path = tmp_path / "seventeen.raw"
+    write_sweep(path, *longer)
+    with pytest.raises(sweep.SweepError, match="run to 170 ns, past the end of 16 steps of 10 ns at 160 ns"):
+        sweep.measure_steps(*synthesize(*longer), VPA, 16, STEP_NS, WINDOW_NS)
+    assert sweep.main(cli(path)) == 1
+    assert "past the end of 16 steps" in capsys.readouterr().err
+    assert sweep.main(["--steps", "17", *cli(path)[2:]]) == 0
+    assert parse(capsys.readouterr().out)["psat_dbm"] == pytest.approx(22.0, abs=0.02)
 
 
 def test_cli_fails_on_bad_input(tmp_path, capsys):
     path = tmp_path / "sweep.raw"
     write_with_node(path)
     failing = [
-        cli(tmp_path / "absent.raw"),
-        cli(path, "--min", "x=v(xdut.nowhere)"),
-        cli(path, "--min", "no-equals-sign"),
-        cli(path, "--min", "gain_db=v(xdut.xout.cs_p)"),
-        ["--steps", "20", "--step-ns", "10", "--window-ns", "5", "--vpa", "3.3", str(path)],
-        ["--steps", "16", "--step-ns", "10", "--window-ns", "12", "--vpa", "3.3", str(path)],
-        ["--steps", "16", "--step-ns", "10", "--window-ns", "5", str(path)],
+        (cli(tmp_path / "absent.raw"), "absent.raw: raw file not found"),
+        (cli(path, "--min", "x=v(xdut.nowhere)"), "vector 'v(xdut.nowhere)' is not in plot"),
+        (cli(path, "--min", "no-equals-sign"), "expected NAME=EXPR, got 'no-equals-sign'"),
+        (cli(path, "--min", "gain_db=v(xdut.xout.cs_p)"), "figure names given twice: gain_db"),
+        (["--steps", "20", "--step-ns", "10", "--window-ns", "5", "--vpa", "3.3", str(path)],
+         "do not cover the window"),
+        (["--steps", "15", "--step-ns", "10", "--window-ns", "5", "--vpa", "3.3", str(path)],
+         "past the end of 15 steps"),
+        (["--steps", "16", "--step-ns", "10", "--window-ns", "12", "--vpa", "3.3", str(path)],
+         "window of 12.0 ns does not fit in a step of 10.0 ns"),
+        (["--steps", "16", "--step-ns", "10", "--window-ns", "5", str(path)],
+         "the following arguments are required: --vpa"),
+        (cli(path, "--load-ohms", "0"), "load resistance 0.0 ohm is not positive"),
+        (cli(path, "--vpa", "-3.3"), "supply voltage -3.3 V is not positive"),
     ]
-    for argv in failing:
+    for argv, message in failing:
         assert sweep.main(argv) == 1, argv
-        error = capsys.readouterr().err
-        assert error.startswith("titra.sweep: ") and len(error.strip().splitlines()) == 1
-        assert capsys.readouterr().out == ""
+        output = capsys.readouterr()
+        assert output.out == "" and len(output.err.strip().splitlines()) == 1
+        assert output.err.startswith("titra.sweep: ") and message in output.err, (argv, output.err)
 
     missing = tmp_path / "no_supply.raw"
     t, vsrc, vload, _ = synthesize(*known_curve())
     rawfile.write(missing, "Transient Analysis", ["time", "v(src)", "v(load)"], [t, vsrc, vload])
     assert sweep.main(cli(missing)) == 1
-    assert "i(vpa)" in capsys.readouterr().err
+    assert "vector 'i(vpa)' is not in plot" in capsys.readouterr().err
 
 
 def test_cli_exit_status(tmp_path):
@@ -239,4 +265,4 @@ def test_cli_exit_status(tmp_path):
         capture_output=True, text=True, cwd=Path(__file__).parent.parent,
     )
     assert result.returncode == 1 and result.stdout == ""
-    assert "truncated" in result.stderr
+    assert "Values block is truncated" in result.stderr

@@ -11,6 +11,11 @@ or supply) is |P_est - P_true| in dB, judged as the largest value between
 A reading that maps to an amplitude of zero or less has no power estimate
 and counts as an error of 99 dB.
 
+The bench steps the drive through equal levels, the first starting at t = 0,
+and ``levels`` reads each level's load power and mean V_det over a window at
+its end from the raw file. The file must end within half a level of the last
+one, so that a file with more levels than the bench states is refused.
+
 The command line reads two text files, the calibration sweep and the test
 sweep, each holding one point a line as two columns, the true output power
 in dBm and V_det in volts, separated by blanks or a comma. Lines starting
@@ -25,8 +30,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from titra import ArgumentParser, run_main
+from titra import ArgumentParser, InputError, harmonic, rawfile, run_main
 
+CARRIER_HZ = 2.45e9
+LOAD_OHMS = 50.0
+LOAD_VECTOR = "v(load)"
+READING_VECTOR = "v(xdut.det_out)-v(xdut.det_ref)"
 CALIBRATION_DBM = (7.0, 15.0)
 JUDGED_DBM = (5.0, 16.0)
 REPORTED_DBM = (5.0, 7.0, 15.0, 16.0)
@@ -34,7 +43,7 @@ GRID_STEP_DB = 0.01
 NO_ESTIMATE_DB = 99.0
 
 
-class DetectorError(ValueError):
+class DetectorError(InputError):
     pass
 
 
@@ -112,6 +121,41 @@ def evaluate(calibration_dbm, calibration_vdet, test_dbm, test_vdet):
     for level in REPORTED_DBM:
         results[f"vdet_{level:g}_mv"] = float(np.interp(level, power, voltage)) * 1e3
     return results
+
+
+def level_windows(count, level_ns, window_ns):
+    """Start and stop time in s of the window at the end of each level."""
+    if count < 2:
+        raise DetectorError(f"a level sweep needs at least 2 levels, got {count}")
+    if not 0 < window_ns <= level_ns:
+        raise DetectorError(f"window of {window_ns:g} ns does not fit in a level of {level_ns:g} ns")
+    return [(((k + 1) * level_ns - window_ns) * 1e-9, (k + 1) * level_ns * 1e-9) for k in range(count)]
+
+
+def levels(path, count, level_ns, window_ns, load=LOAD_VECTOR, reading=READING_VECTOR):
+    """Load power in dBm and mean V_det in volts of each level of a transient raw file."""
+    windows = level_windows(count, level_ns, window_ns)
+    plot = rawfile.read(path)
+    time = plot.scale
+    end_ns = float(np.max(time)) * 1e9
+    if end_ns > (count + 0.5) * level_ns:
+        raise DetectorError(
+            f"{path}: waveforms run to {end_ns:.6g} ns, past the end of {count} levels of {level_ns:g} ns "
+            f"at {count * level_ns:.6g} ns; the file holds more levels than given"
+        )
+    load_voltage = rawfile.evaluate(plot, load)
+    vdet = rawfile.evaluate(plot, reading)
+    power, mean = [], []
+    for index, (start, stop) in enumerate(windows):
+        try:
+            carrier = harmonic.phasor(time, load_voltage, CARRIER_HZ, start, stop)
+            mean.append(harmonic.window_mean(time, vdet, start, stop))
+        except harmonic.MeasurementError as error:
+            raise DetectorError(f"{path}: level {index + 1}: {error}") from None
+        if carrier == 0:
+            raise DetectorError(f"{path}: level {index + 1}: no carrier on {load}")
+        power.append(10.0 * np.log10(abs(carrier) ** 2 / (2.0 * LOAD_OHMS) * 1e3))
+    return np.array(power), np.array(mean)
 
 
 def read_table(path):

@@ -12,12 +12,14 @@ import numpy as np
 from scipy.integrate import trapezoid
 from scipy.interpolate import CubicSpline
 
+from titra import InputError
+
 MIN_CYCLES = 4
 MIN_POINTS_PER_CYCLE = 32
 MAX_POINTS_PER_CYCLE = 4096
 
 
-class MeasurementError(ValueError):
+class MeasurementError(InputError):
     pass
 
 

@@ -26,7 +26,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from titra import ArgumentParser, harmonic, rawfile, run_main
+from titra import ArgumentParser, InputError, harmonic, rawfile, run_main
 
 REFERENCE_NS = 5.0
 EARLY_NS = (0.0, 10.0)
@@ -34,7 +34,7 @@ LATE_NS = (50.0, 100.0)
 MIN_EARLY_V = 1e-6
 
 
-class KickError(ValueError):
+class KickError(InputError):
     pass
 
 
@@ -98,7 +98,7 @@ def run(argv):
     for name, expression, kick_ns in terms:
         try:
             ratios[name] = ring_ratio(plot.scale, rawfile.evaluate(plot, expression), kick_ns * 1e-9)
-        except ValueError as error:
+        except InputError as error:
             raise KickError(f"{name}: {error}") from None
     lines = [f"ring_ratio = {max(ratios.values()):.6g}"]
     lines += [f"ring_ratio_{name} = {value:.6g}" for name, value in ratios.items()]

@@ -10,8 +10,10 @@ import re
 
 import numpy as np
 
+from titra import InputError
 
-class RawFileError(ValueError):
+
+class RawFileError(InputError):
     pass
 
 

@@ -37,7 +37,7 @@ the transient.
 import json
 import sys
 
-from titra import ArgumentParser, harmonic, rawfile, run_main
+from titra import ArgumentParser, InputError, harmonic, rawfile, run_main
 
 CODES = ("main", "aux", "drv", "det", "det_ref", "ref")
 CURRENTS = ("main", "aux", "drv")
@@ -47,7 +47,7 @@ CURRENT_TOLERANCE_PCT = 5.0
 MIN_SOURCE_V = 1e-6
 
 
-class ReadoutError(ValueError):
+class ReadoutError(InputError):
     pass
 
 

@@ -10,6 +10,9 @@ the negative output pin, all 50 ohm. Its mixed-mode differential and
 common-mode two-ports are judged with the Edwards-Sinsky stability factor
 mu over every frequency of the sweep.
 
+Every sweep must cover 0.1 to 10 GHz, the band over which stability is
+judged, or no figure is given.
+
 ngspice names the vectors ``s_i_j`` for the wave leaving port i when port j
 is driven, so ``s_2_1`` is the forward transmission.
 
@@ -18,17 +21,20 @@ Usage::
     python3 -m titra.sparam [--two-port RAW2] [--four-port RAW4] [--ports P1,P2,P3,P4] [--freq-ghz F]
 """
 
+import argparse
 import sys
 
 import numpy as np
 
-from titra import ArgumentParser, rawfile, run_main
+from titra import ArgumentParser, InputError, rawfile, run_main
 
 CARRIER_HZ = 2.45e9
 PORT_OHMS = 50.0
+BAND_HZ = (0.1e9, 10e9)
+BAND_TOLERANCE = 1e-6
 
 
-class SParameterError(ValueError):
+class SParameterError(InputError):
     pass
 
 
@@ -45,6 +51,12 @@ def s_matrix(plot, ports, numbers=None):
         raise SParameterError(f"{plot.path}: plot '{plot.plotname}' is not swept in frequency")
     if frequency.size < 1 or np.any(np.diff(frequency) <= 0):
         raise SParameterError(f"{plot.path}: frequencies do not increase")
+    low, high = BAND_HZ
+    if frequency[0] > low * (1 + BAND_TOLERANCE) or frequency[-1] < high * (1 - BAND_TOLERANCE):
+        raise SParameterError(
+            f"{plot.path}: the sweep spans {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz "
+            f"and does not cover {low / 1e9:g} to {high / 1e9:g} GHz"
+        )
     matrix = np.empty((frequency.size, ports, ports), dtype=complex)
     for row in range(ports):
         for column in range(ports):
@@ -109,9 +121,9 @@ def _port_numbers(text):
     try:
         numbers = [int(part) for part in text.split(",")]
     except ValueError:
-        raise SParameterError(f"--ports takes four port numbers such as 3,4,5,6, not '{text}'") from None
+        raise argparse.ArgumentTypeError(f"takes four port numbers such as 3,4,5,6, not '{text}'") from None
     if len(numbers) != 4 or len(set(numbers)) != 4 or min(numbers) < 1:
-        raise SParameterError(f"--ports takes four distinct port numbers, not '{text}'")
+        raise argparse.ArgumentTypeError(f"takes four distinct port numbers, not '{text}'")
     return numbers
 
 

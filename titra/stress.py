@@ -3,10 +3,10 @@
 The top deck and the subcircuit files are flattened the way ngspice does it,
 so a node ``net`` inside instance ``x1`` of instance ``xdut`` is
 ``xdut.x1.net``, ground is ``0`` (``gnd`` is the same node) and nodes named
-in ``.global`` keep their names. Subcircuits that none of the given files
-define, such as standard cells, are skipped and counted. ``.include`` in any
-file is followed relative to that file; ``.lib`` cards are model libraries
-and are not followed.
+in ``.global`` keep their names. ``.include`` in any file is followed
+relative to that file. ``.lib`` cards are model libraries and are not
+followed, so standard cells are read from the kit's SPICE given as one of the
+subcircuit files, and their transistors are rated like any other.
 
 Each rated device is judged by the largest |V_a - V_b| over time and over its
 rated terminal pairs, divided by the rating of that pair.
@@ -18,10 +18,15 @@ rated terminal pairs, divided by the rating of that pair.
 | sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5 | d-s, d-b | 10.5 V |
 | sky130_fd_pr__cap_mim_m3_1, sky130_fd_pr__cap_mim_m3_2 | c0-c1 | 5.0 V unless given |
 
+The poly resistors sky130_fd_pr__res_high_po and sky130_fd_pr__res_generic_po
+carry no rating and are counted. Any other ``sky130_fd_pr__`` device, and any
+instance of a subcircuit that none of the files define, is an error, so no
+device leaves the figure unseen.
+
 The command line prints ``rating_ratio`` (the worst device) and then, as
-comment lines starting with ``#``, the five worst devices and the skipped
-subcircuits. With ``--nodes`` it prints instead the node voltages the raw
-file must hold, one a line, for a deck's save list::
+comment lines starting with ``#``, the five worst devices and the count of
+unrated resistors. With ``--nodes`` it prints instead the node voltages the
+raw file must hold, one a line, for a deck's save list::
 
     python3 -m titra.stress TOP [--cells PATH ...] [--mim-rating V] (--raw RAW | --nodes)
 
@@ -37,7 +42,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from titra import ArgumentParser, rawfile, run_main
+from titra import ArgumentParser, InputError, rawfile, run_main
 
 LOW_VOLTAGE_V = 1.98
 GATE_5V_V = 5.5
@@ -54,9 +59,11 @@ LOW_VOLTAGE_FETS = (
 )
 HIGH_VOLTAGE_FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 MIM_CAPACITORS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
+UNRATED_RESISTORS = ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_generic_po")
+KIT_PREFIX = "sky130_fd_pr__"
 
 
-class NetlistError(ValueError):
+class NetlistError(InputError):
     pass
 
 
@@ -103,7 +110,7 @@ class Device:
 @dataclass
 class Netlist:
     devices: list = field(default_factory=list)
-    skipped: Counter = field(default_factory=Counter)
+    unrated: Counter = field(default_factory=Counter)
 
 
 _TOKEN = re.compile(r"""(?:\{[^}]*\}|'[^']*'|"[^"]*"|[^\s{'"])+""")
@@ -124,6 +131,8 @@ def logical_lines(path, has_title):
             raw = handle.read().splitlines()
     except FileNotFoundError:
         raise NetlistError(f"{path}: netlist not found") from None
+    except IsADirectoryError:
+        raise NetlistError(f"{path}: is a folder, not a netlist") from None
     lines = []
     for number, text in enumerate(raw, 1):
         if has_title and number == 1:
@@ -260,6 +269,11 @@ def flatten(top_path, cell_paths=()):
                 if len(card.tokens) < 6:
                     raise NetlistError(f"{card.where()}: transistor {name} needs four nodes and a model")
                 model, nodes = card.tokens[5], card.tokens[1:5]
+            elif name[0] != ".":
+                kit = [index for index, token in enumerate(card.tokens) if token.startswith(KIT_PREFIX)]
+                if not kit:
+                    continue
+                model, nodes = card.tokens[kit[0]], card.tokens[1 : kit[0]]
             else:
                 continue
             path = f"{prefix}.{name}" if prefix else name
@@ -272,17 +286,28 @@ def flatten(top_path, cell_paths=()):
                         f"{card.where()}: {model} {name} has {len(actual)} nodes, expected {len(terminals)}"
                     )
                 netlist.devices.append(Device(path, model, dict(zip(terminals, actual))))
+            elif model in UNRATED_RESISTORS:
+                netlist.unrated[model] += 1
+            elif model.startswith(KIT_PREFIX):
+                raise NetlistError(
+                    f"{card.where()}: {path} is a {model}, a kit device with no voltage rating in titra.stress"
+                )
             elif name[0] == "x":
                 definition = subcircuits.get(model)
                 if definition is None:
-                    netlist.skipped[model] += 1
-                    continue
+                    raise NetlistError(
+                        f"{card.where()}: {path} instantiates {model}, which none of the given files define"
+                    )
                 if len(actual) != len(definition.ports):
                     raise NetlistError(
                         f"{card.where()}: {name} connects {len(actual)} nodes to {model}, "
                         f"which has {len(definition.ports)} ports"
                     )
                 visit(definition.cards, path, dict(zip(definition.ports, actual)), depth + 1)
+            else:
+                raise NetlistError(
+                    f"{card.where()}: transistor {path} has model {model}, which titra.stress does not rate"
+                )
 
     visit(top, "", {}, 0)
     if not netlist.devices:
@@ -355,8 +380,8 @@ def run(argv):
             f"# {stress.ratio:.4f} {stress.device.name} {stress.device.model} {a}-{b} "
             f"{stress.volts:.4g} V of {stress.rating:g} V at {stress.time * 1e9:.4g} ns"
         )
-    for model, count in sorted(netlist.skipped.items()):
-        lines.append(f"# skipped {model} x {count}")
+    for model, count in sorted(netlist.unrated.items()):
+        lines.append(f"# unrated {model} x {count}")
     return lines
 
 

@@ -3,19 +3,24 @@
 The bench drives the amplifier from a 50 ohm source in N equal steps of
 rising amplitude, the first starting at t = 0, and the last part of each step
 is measured. The raw file must hold ``v(src)`` (the source's open-circuit
-voltage), ``v(load)`` (the voltage across the 50 ohm load) and ``i(vpa)`` (the
-current of the output-stage supply source, negative when it delivers).
+voltage), ``v(load)`` (the voltage across the load, 50 ohm unless
+``--load-ohms`` says otherwise) and ``i(vpa)`` (the current of the
+output-stage supply source, negative when it delivers). It must end within
+half a step of the last step, so that a file with more steps than ``--steps``
+is refused.
 
 Usage::
 
     python3 -m titra.sweep RAW --steps N --step-ns T --window-ns W --vpa V
         [--freq-ghz F] [--min NAME=EXPR ...] [--max NAME=EXPR ...]
-        [--source EXPR] [--load EXPR] [--supply-current EXPR]
+        [--source EXPR] [--load EXPR] [--load-ohms R] [--supply-current EXPR]
 
 ``--min`` and ``--max`` print the extreme of a vector expression over the
 measuring window of the step nearest to P1dB. ``--source``, ``--load`` and
-``--supply-current`` name other vectors, or sums and differences of vectors
-such as ``v(outp)-v(outn)``, in place of the three above.
+``--supply-current`` name other vectors, or sums and differences of vectors,
+in place of the three above. A differential load is given as its voltage
+difference with its whole resistance, for example ``--load v(outp)-v(outn)
+--load-ohms 100``.
 """
 
 import argparse
@@ -25,7 +30,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from titra import ArgumentParser, harmonic, rawfile, run_main
+from titra import ArgumentParser, InputError, harmonic, rawfile, run_main
 
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
@@ -35,7 +40,7 @@ COMPRESSION_DB = 1.0
 AMPM_SPAN_DB = 10.0
 
 
-class SweepError(ValueError):
+class SweepError(InputError):
     pass
 
 
@@ -65,10 +70,22 @@ def step_windows(steps, step_ns, window_ns):
     return [(((k + 1) * step_ns - window_ns) * 1e-9, (k + 1) * step_ns * 1e-9) for k in range(steps)]
 
 
-def measure_steps(t, vsrc, vload, ipa, vpa, steps, step_ns, window_ns, freq_hz=CARRIER_HZ):
+def require_length(t, steps, step_ns):
+    end_ns = float(np.max(t)) * 1e9
+    if end_ns > (steps + 0.5) * step_ns:
+        raise SweepError(
+            f"waveforms run to {end_ns:.6g} ns, past the end of {steps} steps of {step_ns:g} ns at "
+            f"{steps * step_ns:.6g} ns; the file holds more steps than given"
+        )
+
+
+def measure_steps(t, vsrc, vload, ipa, vpa, steps, step_ns, window_ns, freq_hz=CARRIER_HZ, load_ohms=LOAD_OHMS):
     if not vpa > 0:
         raise SweepError(f"supply voltage {vpa} V is not positive")
+    if not load_ohms > 0:
+        raise SweepError(f"load resistance {load_ohms} ohm is not positive")
     windows = step_windows(steps, step_ns, window_ns)
+    require_length(t, steps, step_ns)
     source = np.empty(steps, dtype=complex)
     load = np.empty(steps, dtype=complex)
     supply = np.empty(steps)
@@ -82,7 +99,7 @@ def measure_steps(t, vsrc, vload, ipa, vpa, steps, step_ns, window_ns, freq_hz=C
     if np.any(np.abs(source) == 0) or np.any(np.abs(load) == 0):
         raise SweepError("a step has no source or load signal at the carrier")
     pav = dbm(np.abs(source) ** 2 / (8.0 * SOURCE_OHMS))
-    pout = dbm(np.abs(load) ** 2 / (2.0 * LOAD_OHMS))
+    pout = dbm(np.abs(load) ** 2 / (2.0 * load_ohms))
     phase = np.degrees(np.unwrap(np.angle(load) - np.angle(source)))
     return Steps(pav, pout, phase, supply, windows)
 
@@ -196,6 +213,7 @@ def run(argv):
     parser.add_argument("--freq-ghz", type=float, default=CARRIER_HZ / 1e9)
     parser.add_argument("--source", default="v(src)", metavar="EXPR")
     parser.add_argument("--load", default="v(load)", metavar="EXPR")
+    parser.add_argument("--load-ohms", type=float, default=LOAD_OHMS, metavar="R")
     parser.add_argument("--supply-current", default="i(vpa)", metavar="EXPR")
     parser.add_argument("--min", type=_extreme_term, action="append", default=[], dest="minimum")
     parser.add_argument("--max", type=_extreme_term, action="append", default=[], dest="maximum")
@@ -206,7 +224,7 @@ def run(argv):
     steps = measure_steps(
         time, rawfile.evaluate(plot, args.source), rawfile.evaluate(plot, args.load),
         rawfile.evaluate(plot, args.supply_current), args.vpa,
-        args.steps, args.step_ns, args.window_ns, args.freq_ghz * 1e9,
+        args.steps, args.step_ns, args.window_ns, args.freq_ghz * 1e9, args.load_ohms,
     )
     results, position = figures(steps)
     extra = [name for name, _ in args.minimum + args.maximum]

@@ -14,7 +14,7 @@ routn outn mid 60
 rmid mid 0 20
 .control
 set num_threads=1
-sp lin 5 2e9 3e9 0
+sp dec 1 100meg 10g
 set filetype=ascii
 write sparam_four_port.raw s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 .endc

@@ -6,7 +6,7 @@ gm out 0 in 0 0.1
 rout out 0 50
 .control
 set num_threads=1
-sp lin 3 2e9 3e9 0
+sp dec 1 100meg 10g
 set filetype=ascii
 write sparam_two_port.raw s_1_1 s_1_2 s_2_1 s_2_2
 .endc

@@ -1,0 +1,145 @@
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "results_table.py"
+
+spec = importlib.util.spec_from_file_location("results_table", SCRIPT)
+results_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results_table)
+
+LIMITS = """
+[[spec]]
+name = "gain"
+figure = "sparam.gain_db"
+min = 10
+unit = "dB"
+
+[[spec]]
+name = "error"
+figure = "detector.error_db"
+max = 1.5
+unit = "dB"
+
+[[spec]]
+name = "evm"
+figure = "model.pout_evm25_dbm"
+min = 9
+unit = "dBm"
+
+[[spec]]
+name = "ripple"
+figure = "sweep.ripple_db"
+max = 0.5
+unit = "dB"
+
+[[spec]]
+name = "match"
+figure = "sparam.input_rl_db"
+min = 8
+unit = "dB"
+stretch = true
+"""
+
+VALUES = [
+    ("gain", "tt", "22.5", "dB", "schematic"),
+    ("gain", "ff_hot", "21.0", "dB", "schematic"),
+    ("error", "tt temp=-40", "1.7", "dB", "configured"),
+    ("error", "tt temp=85", "0.4", "dB", "configured"),
+    ("ripple", "ss_cold", "0.6", "dB", "schematic"),
+    ("match", "ss_hot", "14.2", "dB", "schematic"),
+]
+
+
+def report(**changes):
+    items = [
+        {"name": "gain", "status": "pass", "text": "21 dB (at least 10) at ff_hot"},
+        {"name": "error", "status": "fail", "text": "1.7 dB (at most 1.5) at tt temp=-40"},
+        {"name": "evm", "status": "fail", "text": "there is no [[bench]] named model yet",
+         "pending": "the model bench is not built yet"},
+        # the limit would fail 0.6 dB, so a 'met' here shows the status is copied and not judged again
+        {"name": "ripple", "status": "pass", "text": "0.6 dB (at most 0.5) at ss_cold"},
+    ]
+    data = {
+        "verdict": "OPEN",
+        "figures": {"spec.gain": 21.0, "spec.error": 1.7, "spec.ripple": 0.6, "spec.match": 14.2},
+        "checks": {"spec": {"status": "open", "items": items, "notes": [
+            "titra_driver: simulated from the SPICE netlist, with no layout extracted",
+            "stretch row match, met on the schematic: 14.2 dB (at least 8) at ss_hot",
+        ]}},
+    }
+    data.update(changes)
+    return data
+
+
+def build(tmp_path, data, values=VALUES):
+    folder = tmp_path / "build" / "signoff" / "titra"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps(data))
+    lines = ["row,where,value,unit,netlist"] + [",".join(entry) for entry in values]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# Title\n\n{results_table.BEGIN}\nstale table\n{results_table.END}\n\nAfter.\n")
+    return readme, limits, folder
+
+
+def rows(readme):
+    text = readme.read_text()
+    found = {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if line.startswith("| ") and cells[0] not in ("row", "---"):
+            found[cells[0]] = cells
+    return text, found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_statuses_and_worst_values_are_copied_from_the_report(tmp_path, order):
+    readme, limits, folder = build(tmp_path, report(), VALUES[::order])
+    results_table.main(readme, limits, folder)
+    text, found = rows(readme)
+    assert text.startswith("# Title\n\n") and text.endswith(f"{results_table.END}\n\nAfter.\n") and "stale table" not in text
+    assert found["gain"] == ["gain", "at least 10", "21", "dB", "ff_hot", "schematic", "met on the schematic"]
+    assert found["error"] == ["error", "at most 1.5", "1.7", "dB", "tt temp=-40", "extracted", "missed"]
+    assert found["evm"] == ["evm", "at least 9", "", "dBm", "", "", "pending"]
+    assert found["ripple"][-1] == "met on the schematic"
+    assert found["match"] == ["match", "at least 8", "14.2", "dB", "ss_hot", "schematic", "met on the schematic (stretch)"]
+    assert "verdict OPEN" in text
+
+
+def test_a_failed_row_without_values_is_not_measured(tmp_path):
+    data = report()
+    data["checks"]["spec"]["items"][2].pop("pending")
+    readme, limits, folder = build(tmp_path, data)
+    results_table.main(readme, limits, folder)
+    assert rows(readme)[1]["evm"][-1] == "not measured"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["checks"].pop("spec"), "the report has no spec check"),
+    (lambda data: data["checks"]["spec"]["items"].pop(0), "the report's spec check has no item gain"),
+    (lambda data: data["checks"]["spec"]["notes"].pop(1), "has no note on the stretch row match"),
+    (lambda data: data["figures"].pop("spec.error"), "has values for error and no figure spec.error"),
+    (lambda data: data["figures"].update({"spec.gain": 20.0}), "no value of gain in values.csv equals its figure 20"),
+    (lambda data: data["checks"]["spec"]["items"][1].update(status="maybe"), "unknown status 'maybe'"),
+])
+def test_a_report_that_lacks_a_row_fails(tmp_path, change, message):
+    data = report()
+    change(data)
+    readme, limits, folder = build(tmp_path, data)
+    before = readme.read_text()
+    with pytest.raises(SystemExit, match=message):
+        results_table.main(readme, limits, folder)
+    assert readme.read_text() == before
+
+
+def test_a_missing_report_fails(tmp_path):
+    readme, limits, folder = build(tmp_path, report())
+    (folder / "report.json").unlink()
+    with pytest.raises(SystemExit, match="report.json is missing; run signoff first"):
+        results_table.main(readme, limits, folder)

@@ -2,13 +2,13 @@
 * tap dividers, c1 (met3 bottom plate) toward the drain
 xcap_outer_p tap_p middle_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, two in series keep each MIM under 3 V at full swing
 xcap_inner_p middle_p gate_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ second half of the 75 fF series tap
-xcap_shunt_p gate_p vss sky130_fd_pr__cap_mim_m3_1 w=8.24 l=8.24 $ 141 fF plus the follower gate give 1:4
+xcap_shunt_p gate_p vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF plus the follower gate give about 1:4.6, which keeps the gate under 1.98 V at ff with high capacitors
 xcap_outer_n tap_n middle_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ mirror of the p side
 xcap_inner_n middle_n gate_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ mirror of the p side
-xcap_shunt_n gate_n vss sky130_fd_pr__cap_mim_m3_1 w=8.24 l=8.24 $ mirror of the p side
+xcap_shunt_n gate_n vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ mirror of the p side
 xres_middle_p middle_p vdd vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 25 kohm pins the midpoint at vdd, far above the 0.2 kohm node reactance
 xres_middle_n middle_n vdd vss sky130_fd_pr__res_high_po w=0.35 l=24 $ mirror of the p side
-xres_gate_p gate_p bias vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 16 kohm on 300 fF recovers the gate level in 5 ns
+xres_gate_p gate_p bias vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 16 kohm on about 350 fF recovers the gate level in 6 ns
 xres_gate_n gate_n bias vss sky130_fd_pr__res_high_po w=0.35 l=15 $ mirror of the p side
 
 * gate bias one follower drop above a 0.36 V level

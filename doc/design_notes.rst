@@ -97,3 +97,108 @@ swings 1.7 V peak to peak at saturation, so a gate kept under 1.3 V would need a
 0.65 V, below the follower's own gate-source drop, and the sink would have no headroom. The
 bias stays near 1 V, and the stress bench at tt and -40 C put the gate at 1.87 V against its
 body, under the 1.98 V of every terminal pair. The stress bench judges it at every corner.
+
+MIM multiplier ignored by the kit model
+---------------------------------------
+
+The kit's model of sky130_fd_pr__cap_mim_m3_1 takes ``mult`` only into its mismatch term,
+so every capacitor written with ``mult=2`` simulated at half its stated value. The main
+level-shift capacitors were 1.5 pF where 3 pF was meant, and the driver's cascode gate filter
+1.8 pF where 3.6 pF was meant. signoff's LVS also multiplies only by ``m``. Every MIM
+capacitor is now a unit of at most 30 x 30 um, the largest that the layout generator draws,
+repeated with ``m`` on the kit device. The capacitance of each unit is 2 fF/um2 times
+(w + 0.15 um)(l + 0.15 um) at tt.
+
+With the level shift at its intended 3 pF, ``signoff sim signoff/titra.toml sweep`` at the
+four corners on commit 7620e3c gave a gain of 26.6 dB and P1dB of 18.1 dBm at tt, and P1dB of
+15.75 dBm at ff_hot, where the CI run of d23826e had given 16.61 dBm. The main pair now takes
+a larger share of the driver swing than the auxiliary pair, so the auxiliary pair's rising
+transconductance no longer balanced the main pair's compression. The next entry gives the
+fix.
+
+P1dB margin at fast and hot
+---------------------------
+
+The probe of the ff_hot sweep put most of the compression in the output stage, with the main
+pair's large-signal transconductance falling faster than the auxiliary pair's rose. Per step,
+the ff_hot sweep on commit 7620e3c split the gain loss at 16 dBm into 0.2 dB in the driver
+and 0.9 dB in the output stage. Scratch ngspice runs of the sweep deck that ``signoff sim``
+wrote on that commit, with one change at a time applied to a copy of its netlist, gave these
+P1dB figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - P1dB at ss_hot (dBm)
+     - P1dB at ff_hot (dBm)
+   * - none
+     - 16.8
+     - 15.7
+   * - auxiliary bias doubled
+     - 16.8
+     - 15.7
+   * - auxiliary pair 360 um
+     - 18.2
+     - 16.8
+   * - auxiliary pair 480 um
+     - not run
+     - 17.3
+   * - auxiliary pair 360 um and its level shift 3 pF
+     - 18.9
+     - 18.5
+
+The auxiliary level shift is now 3 pF, like the main one, so the auxiliary gate swings a
+little more than the main gate, and the auxiliary pair has 96 fingers of 5 um (480 um). The
+driver coil was then retuned and the stage neutralized (next entries). On commit 9562b42,
+``signoff sim signoff/titra.toml sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` gave
+P1dB of 20.46, 20.40, 19.09 and 18.63 dBm, with AM-PM at most 3.5 degrees (ss_cold) and drain
+efficiency at least 28.3% (ff_hot). ``make offset-gm`` repeats the comparison with the
+auxiliary pair held off.
+
+Driver coil tuned low after the level-shift change
+--------------------------------------------------
+
+The larger auxiliary level shift and wider auxiliary pair add gate load to the driver. A
+sparam run at tt on a fine grid (101 points from 1.5 to 3.5 GHz), with the auxiliary pair at
+360 um and 3 pF, put the whole amplifier's gain peak at 2.32 GHz with 3 nH coil halves. With
+2.5 nH halves it sits at 2.44 GHz, and the bench passives now use 2.5 nH.
+
+Negative output conductance near 2 GHz
+--------------------------------------
+
+After the retune, the sparam bench at ss_cold gave a differential mu of 0.994 at 2.0 GHz,
+where the differential |S22| at the chip pins reached 1.006. Below the driver's resonance
+the gate network is inductive, and the main and auxiliary pairs' gate-drain capacitance
+feeds the cascode source node back through it, which gives that node a negative
+conductance that the cascode carries to the drains. Scratch sparam runs at ss_cold gave mu
+of 1.001 with the driver damping lowered from 600 to 450 ohm, 1.012 with cross-coupled
+neutralization capacitors of 0.1 pF, 0.998 with 0.2 pF, and 0.879 with 0.4 pF. The stage now
+carries 7 x 7 um neutralization capacitors from each cascode source node to the opposite main
+gate, and the driver damping is 450 ohm. The sparam bench on commit 9562b42 gave a lowest mu
+of 1.0106 (ss_cold, -40 C).
+
+Main gate over its rating at saturation
+---------------------------------------
+
+With the main level shift at 3 pF, the stress bench at ss_cold (-40 C) put the main pair's
+gate 2.017 V above its source at saturation drive (ratio 1.019). The damping of 450 ohm lowers
+the driver's swing at that drive, and the stress bench on commit 9562b42 gave 0.967 there.
+
+Decoder outputs pushed past the rail
+------------------------------------
+
+Once the stress measurement rated the standard cells' transistors from the kit's SPICE, the
+stress bench at ff_hot gave 1.0006. The decoder output en1 dipped 1.7 mV below ground
+while vdd sat at 1.98 V, because the auxiliary replica's sense node carried 62 mV of
+second-harmonic ripple from vb_cas and coupled it through the transmission gate's overlap
+capacitance. Each sense resistor now has a 1.8 pF bypass (3.6 ns on 2 kohm), and vb_aux has
+1 pF. The stress bench on commit 9562b42 gave 0.99978 at ff_hot, where every device that
+spans the 1.98 V rail sits at the rating by construction.
+
+Sweep starting too close to compression
+---------------------------------------
+
+With the gain at ss_cold near 29 dB after the level-shift fix, the sweep's first step of
+-30 dBm gave -1.05 dBm at the load, which is less than 20 dB below that corner's P1dB of
+18.9 dBm, and the measurement refused to judge. The sweep now starts at -34 dBm.

@@ -137,3 +137,58 @@ Second set of cases
        an error beyond 5% of the simulated device current, before RF starts.
      - readout at tt in CI. Outside CI, ``signoff sim signoff/titra.toml readout --corner
        ss_cold`` on commit 13b73a7 counted no error, with every current within 5%.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed again by reading its netlists, benches and measurement
+code and by probing its sweeps. Each row gives the failing case, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - The kit's MIM model ignores ``mult`` for capacitance, so the main level shift was
+       1.5 pF where 3 pF was meant, and the layout generator cannot draw the 50 x 50 um
+       cascode decoupling as one device.
+     - Every MIM capacitor is a unit of at most 30 x 30 um repeated with ``m``, the driver
+       coil was retuned to the new gate load, and the comments state the simulated values.
+     - sparam and sweep at every corner, and LVS of the drawn output stage in its own
+       configuration.
+   * - D2
+     - The detector mismatch row ran only at the calibration condition, where the two-point
+       fit absorbs any offset or gain error of the sample.
+     - The locked row now also runs at -40 C and 85 C. The detector bench uses 24 ns levels
+       at a 20 ps step to keep CI within its time.
+     - detector_error_mismatch, 8 samples at both temperatures, and detector_error at every
+       corner.
+   * - D3
+     - Devices of an unrated kit model and the decoder's standard-cell transistors were
+       skipped by the stress measurement without failing.
+     - Any kit device that is neither rated nor a listed resistor fails the measurement, and
+       the standard cells are flattened from the kit's SPICE and rated.
+     - stress at every corner at -40 C and 85 C, and the known-answer test with an unrated
+       model in tests/test_stress.py.
+   * - D4
+     - P1dB at ff_hot was 0.6 dB above its limit before layout, with the auxiliary pair
+       too weak to balance the main pair's compression at fast and hot.
+     - The auxiliary pair is 480 um with a 3 pF level shift, and the stage is neutralized.
+       P1dB is at least 17.5 dBm at every corner on the schematic.
+     - sweep at every corner, ``make offset-gm`` with the results in the design notes, and
+       the README's comparison of schematic and extracted figures.
+   * - D5
+     - The sweep accepted a raw file longer than its steps, the S-parameter figures did not
+       check their band, bad-input tests matched only an exit code, the detector's level
+       extraction had no test, the README computed row statuses, the decoder netlist was
+       compared by a make rule, and MOSFET perimeters followed three conventions.
+     - Each measurement fails on such input and has a known-answer test, a crash keeps its
+       traceback, statuses come from signoff's report, the decoder netlist is a
+       ``[[rebuilt]]`` entry, and every MOSFET follows the kit's xschem junction formula.
+     - tests/test_sweep.py, tests/test_sparam.py, tests/test_detector.py,
+       tests/test_run_main.py, tests/test_results_table.py, tests/test_cells.py, and the
+       rebuilt check of ``signoff run``.

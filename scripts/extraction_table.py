@@ -1,0 +1,88 @@
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+BEGIN = "<!-- extraction: written by scripts/extraction_table.py from two signoff runs; do not edit by hand -->"
+END = "<!-- end extraction -->"
+ROWS = (("gain", "gain", "dB"), ("p1db", "P1dB", "dBm"), ("drain_efficiency", "drain efficiency", "%"))
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+
+class TableError(Exception):
+    pass
+
+
+def read_values(path, netlist):
+    """Figure of each row at each plain corner, from a signoff values.csv of one netlist kind."""
+    try:
+        with open(path, newline="", encoding="utf-8") as handle:
+            entries = list(csv.DictReader(handle))
+    except FileNotFoundError:
+        raise TableError(f"{path}: file not found") from None
+    if not entries or not {"row", "where", "value", "netlist"} <= set(entries[0]):
+        raise TableError(f"{path}: no row, where, value and netlist columns")
+    values = {}
+    for entry in entries:
+        if entry["where"] not in CORNERS:
+            continue
+        kind = "schematic" if entry["netlist"] == "schematic" else "extracted"
+        key = (entry["row"], entry["where"])
+        if key in values:
+            raise TableError(f"{path}: row {entry['row']} at {entry['where']} appears twice")
+        values[key] = (kind, float(entry["value"]))
+    for row, _, _ in ROWS:
+        for corner in CORNERS:
+            if (row, corner) not in values:
+                raise TableError(f"{path}: no value of {row} at {corner}")
+            kind, _ = values[(row, corner)]
+            if kind != netlist:
+                raise TableError(f"{path}: {row} at {corner} was simulated on the {kind} netlist, not the {netlist}")
+    return {key: value for key, (_, value) in values.items()}
+
+
+def table(schematic, extracted, schematic_run, extracted_run):
+    lines = [
+        f"Schematic figures from `{schematic_run}`, extracted figures from `{extracted_run}`. "
+        "The extracted netlist is the output stage as drawn, with its wiring capacitance, inside "
+        "the whole amplifier.",
+        "",
+        "| figure | corner | schematic | extracted | change | unit |",
+        "| --- | --- | --- | --- | --- | --- |",
+    ]
+    for row, name, unit in ROWS:
+        for corner in CORNERS:
+            before, after = schematic[(row, corner)], extracted[(row, corner)]
+            lines.append(f"| {name} | {corner} | {before:.2f} | {after:.2f} | {after - before:+.2f} | {unit} |")
+    return lines
+
+
+def write(readme, lines):
+    text = Path(readme).read_text(encoding="utf-8")
+    if BEGIN not in text or END not in text:
+        raise TableError(f"{readme}: no extraction markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    Path(readme).write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail, encoding="utf-8")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 scripts/extraction_table.py")
+    parser.add_argument("--schematic", required=True, help="values.csv of a run with --schematic")
+    parser.add_argument("--extracted", required=True, help="values.csv of a run on the drawn stage")
+    parser.add_argument("--schematic-run", required=True, help="the command and commit of the schematic run")
+    parser.add_argument("--extracted-run", required=True, help="the command and commit of the extracted run")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args(argv)
+    try:
+        lines = table(read_values(args.schematic, "schematic"), read_values(args.extracted, "extracted"),
+                      args.schematic_run, args.extracted_run)
+        write(args.readme, lines)
+    except (TableError, ValueError) as error:
+        print(f"scripts/extraction_table.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

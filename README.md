@@ -92,7 +92,10 @@ verdict is at best SIGNOFF OPEN.
 | command | what it does |
 | --- | --- |
 | `make` | installs the Python packages, rebuilds the decoder netlist and runs the whole circuit at tt, printing gain, P1dB, AM-PM, drain efficiency and quiescent power |
-| `make test` | installs the Python packages, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make layout` | draws the output stage in Magic from `layout/titra_output_stage.tcl` into `build/layout/titra_output_stage.gds` |
+| `make test` | installs the Python packages, rebuilds the decoder netlist and the output stage's layout, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make offset-gm` | runs the sweep at tt and ff_hot with the auxiliary pair as designed and, in a copy, held off, and prints P1dB, AM-PM and the gain droop of both (outside CI) |
+| `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges and prints a table (outside CI) |
 
 `.ci/run` calls `make test`.
 
@@ -101,10 +104,29 @@ verdict is at best SIGNOFF OPEN.
 | folder | content |
 | --- | --- |
 | `cells/` | one SPICE subcircuit a block, and the top level `titra.spice` with its wire loads |
+| `layout/` | the Magic script that draws the output stage |
 | `rtl/` | the test-mode decoder in SystemVerilog |
 | `benches/` | ngspice decks, the bench passives and the scripts that measure them |
 | `titra/` | measurements in Python (raw files, harmonics, sweep, S-parameters, kick, detector, readout, stress) |
-| `scripts/` | the decoder's netlist generator and the typical-corner summary |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | design review and design notes |
+| `scripts/` | the decoder's netlist generator, the typical-corner summary, the offset-gm comparison, the crossing runs, the layout picture and the README's generated tables |
+| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, kept out of `signoff/` so that CI does not run it |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | design review, design notes and the layout picture |
+
+## Device conventions
+
+Every MOSFET's junction areas and perimeters follow the kit's xschem formula, with W the total
+width in um and nf the number of fingers:
+
+| parameter | value |
+| --- | --- |
+| ad | int((nf + 1) / 2) W / nf 0.29 |
+| as | int((nf + 2) / 2) W / nf 0.29 |
+| pd | 2 int((nf + 1) / 2) (W / nf + 0.29) |
+| ps | 2 int((nf + 2) / 2) (W / nf + 0.29) |
+
+The kit's models use `permod = 1`, so pd and ps include the gate-side edge of each diffusion.
+`tests/test_cells.py` checks every MOSFET in `cells/`. Every MIM capacitor is a unit of at most
+30 x 30 um, the largest that the layout generator draws, repeated with `m` on the kit device,
+because the kit's model takes `mult` only into its mismatch term.

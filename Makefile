@@ -3,7 +3,7 @@ CONFIG := signoff/titra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all setup typical decoder test pytest signoff clean
+.PHONY: all setup typical decoder layout extract test pytest signoff clean offset-gm crossings
 
 all: typical
 
@@ -13,12 +13,27 @@ setup:
 typical: setup decoder
 	$(PYTHON) scripts/typical.py $(CONFIG)
 
-# the committed decoder netlist must equal one rebuilt from the RTL
+# signoff's rebuilt check compares this netlist with the committed one
 decoder:
 	$(PYTHON) scripts/decoder_spice.py --output build/decoder/titra_test_decoder.spice
-	cmp build/decoder/titra_test_decoder.spice cells/titra_test_decoder.spice
 
-test: setup decoder pytest signoff
+# the drawn output stage; Magic exits cleanly after a script error, so the GDS is checked
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/titra_output_stage.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/titra_output_stage.tcl </dev/null >build/layout/magic.log 2>&1
+	test -s build/layout/titra_output_stage.gds || { cat build/layout/magic.log; exit 1; }
+
+# Magic extracts one device a finger, which makes every whole-amplifier bench about ten times
+# slower, so the parallel fingers are merged into the schematic's devices with their
+# extracted junctions and all of the wiring capacitance
+extract: layout
+	signoff extract signoff/titra_output_stage.toml titra_output_stage
+	$(PYTHON) scripts/merge_fingers.py cells/titra_output_stage.spice \
+		build/extracted/titra_output_stage.spice build/extracted/titra_output_stage.merged.spice
+
+test: setup decoder extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -27,6 +42,14 @@ pytest:
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# sweep with the auxiliary pair on and held off
+offset-gm: setup
+	$(PYTHON) scripts/offset_gm.py
+
+# shortest benches at the crossings, outside CI
+crossings: setup
+	$(PYTHON) scripts/crossings.py -j 2
 
 clean:
 	rm -rf build spec

@@ -23,6 +23,9 @@ def main(bench):
                            "--vpa", environment("SIGNOFF_VDD_PA"), "--source", "v(s0)",
                            "--min", "cs_min_v=v(xdut.xoutput.cs_p)",
                            "--min", "drv_trough_v=v(drvp)"])
+    if bench == "stage":
+        return sweep.main([raw, "--steps", "16", "--step-ns", "50", "--window-ns", "20",
+                           "--vpa", environment("SIGNOFF_VDD_PA"), "--source", "v(s0)"])
     if bench == "sparam":
         return sparam.main(["--two-port", raw, "--four-port", raw, "--ports", "3,4,5,6"])
     if bench == "kick":
@@ -30,7 +33,8 @@ def main(bench):
     if bench == "stress":
         cells = sorted(os.path.join("cells", name) for name in os.listdir("cells")
                        if name.startswith("titra_") and name.endswith(".spice"))
-        return stress.main(["benches/amplifier.inc", "--cells", *cells, "--raw", raw])
+        kit_cells = os.path.join(environment("PDK_ROOT"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        return stress.main(["benches/amplifier.inc", "--cells", *cells, kit_cells, "--raw", raw])
     if bench == "readout":
         return readout.main([raw, "benches/readout.json"])
     sys.exit(f"benches/post.py: no measurement for bench '{bench}'")

@@ -14,9 +14,7 @@ rwgp drv_p g_p 0.1
 rwgn drv_n g_n 0.1
 cwgp g_p vss 30f
 cwgn g_n vss 30f
-* output drains to pads, 20 um wide metal 4 and 5 stacked, about 200 um
-cwop pa_out_p vss 60f
-cwon pa_out_n vss 60f
+* the output drains' bus is drawn and extracted with the output stage
 * detector taps, about 100 um of 1 um metal 3 from the drains
 rwtp pa_out_p tap_p 1
 rwtn pa_out_n tap_n 1

@@ -38,4 +38,10 @@ xmcn out_n vb_cas cs_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1200 l=0.5 nf=120 ad=1
 * cascode gate decoupling, 5 pF in three 29 um units against about 1 kohm of bias keeps 5 ns
 xccas vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=3
 
+* stabilizing load, 1 kohm differential in two halves with a floating midpoint
+* The cascodes' drain-source capacitance over a capacitive source node makes the output
+* conductance negative near 1.8 GHz, and this load takes about 8% of the output power to hold
+* the differential mu above one. Each half carries 5 mA rms at saturation on 4 um of poly.
+xrop out_p stabilize sky130_fd_pr__res_generic_po w=4 l=41.6
+xron stabilize out_n sky130_fd_pr__res_generic_po w=4 l=41.6
 .ends titra_output_stage

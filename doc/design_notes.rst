@@ -202,3 +202,53 @@ Sweep starting too close to compression
 With the gain at ss_cold near 29 dB after the level-shift fix, the sweep's first step of
 -30 dBm gave -1.05 dBm at the load, which is less than 20 dB below that corner's P1dB of
 18.9 dBm, and the measurement refused to judge. The sweep now starts at -34 dBm.
+
+One extracted device a finger
+-----------------------------
+
+Magic extracts the drawn output stage as one transistor a finger, 576 in all, where the
+schematic has six devices. With that netlist the stage bench took 10.6 minutes of CPU at tt
+where the schematic takes well under one, and every whole-amplifier bench would have slowed
+by a similar factor. ``scripts/merge_fingers.py`` merges the parallel fingers of each
+schematic device into one device with their finger count, and each diffusion net keeps the
+sum of its fingers' extracted junction areas and perimeters. Every wiring capacitance of the
+extraction stays, and signoff checks the merged netlist against the schematic and against
+Magic's own capacitance before it is simulated. On one layout at tt the stage bench gave P1dB
+of 21.02 dBm, drain efficiency of 44.6% and AM-PM of 2.6 degrees per finger
+(``signoff sim`` of the stage bench with Magic's netlist, 638 s), and 20.96 dBm, 44.2% and
+3.0 degrees merged (38 s).
+
+Cascode drain-source capacitance makes the output conductance negative
+-------------------------------------------------------------------------
+
+The first whole-amplifier sparam run with the extracted stage gave a differential mu of 0.954
+(ss_cold, 85 C) near 1.8 GHz, with the differential |S22| at the chip pins at 1.05. The drawn
+cascodes carry about 190 fF from drain to source, mostly between their interleaved
+first-metal fingers. A common-gate device whose source node holds capacitance presents a
+negative conductance of about the square of the frequency times that drain-source capacitance
+times the source node's capacitance, over its transconductance, and the cascode's own output
+conductance is far smaller. Scratch sparam runs on the extracted netlist gave mu of 1.008 to
+1.031 with that capacitance removed, and these figures with the changes tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - lowest mu over ss_cold, tt and ff_hot
+   * - none
+     - 0.954
+   * - neutralization capacitors of 0.18 pF in place of 0.1 pF
+     - 0.966
+   * - 200 ohm between the cascode source nodes
+     - 0.979
+   * - cross-coupled capacitors of 0.19 pF from each drain to the other cascode source
+     - 0.92 (common mode)
+   * - 2 kohm across the drains
+     - 0.996
+   * - 1 kohm across the drains
+     - 1.009
+
+The stage now carries a 1 kohm differential resistor across its drains, in two halves of the
+kit's generic poly. It takes about 8% of the output power, and on the extracted netlist
+without it the sweep gave P1dB of 18.0 dBm at ff_hot and AM-PM of 5.5 degrees at ss_cold,
+against 17.5 dBm and 4.8 degrees with it.

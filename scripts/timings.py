@@ -6,9 +6,15 @@ import sys
 import time
 from pathlib import Path
 
-BENCHES = ("sparam", "kick", "sweep", "stress", "quiescent", "detector", "readout")
-# CPU seconds a run that the plan's benches table budgets
-PLANNED = {"sparam": 20, "kick": 30, "sweep": 240, "stress": 40, "quiescent": 20, "detector": 60, "readout": 200}
+BENCHES = (
+    ("signoff/titra.toml", "sparam"), ("signoff/titra.toml", "kick"), ("signoff/titra.toml", "sweep"),
+    ("signoff/titra.toml", "stress"), ("signoff/titra.toml", "quiescent"), ("signoff/titra.toml", "detector"),
+    ("signoff/titra.toml", "readout"), ("signoff/titra_output_stage.toml", "stage"),
+    ("signoff/titra_crossing.toml", "stress"),
+)
+# CPU seconds a run that the plan budgets; the stage is a quarter of the drawn block's 7 minutes
+PLANNED = {"sparam": 20, "kick": 30, "sweep": 240, "stress": 40, "quiescent": 20, "detector": 60, "readout": 200,
+           "stage": 105}
 BEGIN = {
     "bench": "<!-- bench times: written by scripts/timings.py bench; do not edit by hand -->",
     "ci": "<!-- ci time: written by scripts/timings.py ci; do not edit by hand -->",
@@ -26,11 +32,13 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def bench_rows(config):
+def bench_rows():
     rows = []
-    for bench in BENCHES:
+    for config, bench in BENCHES:
         before, start = child_cpu(), time.monotonic()
-        result = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt"], capture_output=True, text=True)
+        # a configuration without a tt corner runs at its own single corner
+        corner = ["--corner", "tt"] if "crossing" not in config else []
+        result = subprocess.run(["signoff", "sim", config, bench, *corner], capture_output=True, text=True)
         if result.returncode != 0:
             raise SystemExit(f"scripts/timings.py: signoff sim {bench} failed:\n{result.stdout}{result.stderr}")
         cpu, wall = child_cpu() - before, time.monotonic() - start
@@ -38,14 +46,14 @@ def bench_rows(config):
         runs = len([entry for entry in folder.iterdir() if entry.is_dir()])
         if runs == 0:
             raise SystemExit(f"scripts/timings.py: no runs found in {folder}")
-        rows.append(f"| {bench} | {runs} | {cpu:.0f} | {cpu / runs:.0f} | {PLANNED[bench]} | {wall:.0f} |")
+        rows.append(f"| {Path(config).stem} | {bench} | {runs} | {cpu:.0f} | {cpu / runs:.0f} | {PLANNED[bench]} | {wall:.0f} |")
     return [
-        f"CPU time of `signoff sim signoff/titra.toml BENCH --corner tt` on commit {commit()}, "
+        f"CPU time of `signoff sim CONFIG BENCH --corner tt` on commit {commit()}, "
         f"one bench at a time on {os.cpu_count()} cores. The runs are every tt run of the bench's "
-        "rows, mismatch samples included.",
+        "rows, mismatch samples included, and for titra_crossing the runs at its one corner.",
         "",
-        "| bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |",
-        "| --- | --- | --- | --- | --- | --- |",
+        "| configuration | bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
         *rows,
     ]
 
@@ -74,7 +82,7 @@ def write(readme, part, lines):
 
 def main(argv):
     if len(argv) == 1 and argv[0] == "bench":
-        write("README.md", "bench", bench_rows("signoff/titra.toml"))
+        write("README.md", "bench", bench_rows())
     elif len(argv) == 2 and argv[0] == "ci":
         write("README.md", "ci", ci_rows(argv[1]))
     else:

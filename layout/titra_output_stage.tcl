@@ -1,0 +1,351 @@
+# device sizes of the schematic
+set finger_width 5.0
+set finger_length 0.15
+set main_fingers 72
+set aux_fingers 96
+set cascode_finger_width 10.0
+set cascode_length 0.5
+set cascode_fingers 120
+set cascode_groups 4
+set shift_main_units 2
+set shift_aux_units 2
+set shift_unit_width 30.0
+set shift_unit_length 25.0
+set neutral_size 7.0
+set decap_units 3
+set decap_size 29.0
+set feed_width 1.0
+set feed_length 6.0
+
+# wire sizing
+# The kit gives no electromigration limits, so the output buses use 1.5 mA/um on met4 and
+# 2.3 mA/um on met5, values estimated for this aluminium stack, against the 90 mA drain peak.
+set drain_peak_ma 90.0
+set met4_ma_per_um 1.5
+set met5_ma_per_um 2.3
+set output_bus [expr {ceil($drain_peak_ma / ($met4_ma_per_um + $met5_ma_per_um))}]
+set cascode_source 6.0
+set gate_trunk 2.0
+
+# row pattern, each device in four groups
+set thin_row {main_p aux_n main_n aux_p main_n aux_p main_p aux_n aux_n main_p aux_p main_n aux_p main_n aux_n main_p}
+foreach total [list $main_fingers $aux_fingers] {
+    if {$total % 4} {error "$total fingers do not split into four groups"}
+}
+set group_fingers(main) [expr {$main_fingers / 4}]
+set group_fingers(aux) [expr {$aux_fingers / 4}]
+
+# finger pitch of the kit generator, gate plus one contacted diffusion
+# The offsets of 0.145, 0.16 and 0.39 um below are where that generator puts the diffusion
+# edge and the gate contacts, so the straps and gate bars land on its metal.
+set thin_pitch [expr {max($finger_length, 0.185) + 0.295}]
+set cascode_pitch [expr {$cascode_length + 0.29}]
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# metals and cuts from one layer up to another over one rectangle
+set stack_layers {li m1 m2 m3 m4 m5}
+set stack_cuts {mcon m2c m3c via3 via4}
+set cut_inset {0.06 0.06 0.06 0.06 0.2}
+proc stack {from to x1 y1 x2 y2} {
+    global stack_layers stack_cuts cut_inset
+    set low [lsearch $stack_layers $from]
+    set high [lsearch $stack_layers $to]
+    for {set i $low} {$i <= $high} {incr i} {
+        rect [lindex $stack_layers $i] $x1 $y1 $x2 $y2
+    }
+    for {set i $low} {$i < $high} {incr i} {
+        set d [lindex $cut_inset $i]
+        rect [lindex $stack_cuts $i] [expr {min($x1, $x2) + $d}] [expr {min($y1, $y2) + $d}] \
+            [expr {max($x1, $x2) - $d}] [expr {max($y1, $y2) - $d}]
+    }
+}
+
+proc place {cell x y {orientation ""}} {
+    box values 0 0 0 0
+    if {$orientation eq ""} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+    }
+}
+
+proc tap_strip {kind x1 x2 y} {
+    set tap [expr {$kind eq "mv" ? "mvpsd" : "psd"}]
+    set contact [expr {$kind eq "mv" ? "mvpsc" : "psc"}]
+    rect $tap $x1 $y $x2 [expr {$y + 0.5}]
+    rect li [expr {$x1 + 0.1}] [expr {$y + 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.42}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y + 0.165}] [expr {$x2 - 0.2}] [expr {$y + 0.335}]
+}
+
+cellname create titra_output_stage
+load titra_output_stage
+
+# heights above the row centre, mirrored below for the negative side
+set half [expr {$finger_width / 2.0}]
+set thin_tap [expr {$half + 0.75}]
+set aux_trunk_low [expr {$half + 1.7}]
+set main_trunk_low [expr {$aux_trunk_low + $gate_trunk + 0.4}]
+set trunk_top [expr {$main_trunk_low + $gate_trunk}]
+set cascode_source_low [expr {$trunk_top + 0.4}]
+set cascode_source_high [expr {$cascode_source_low + $cascode_source}]
+set cascode_half [expr {$cascode_finger_width / 2.0}]
+set cascode_centre [expr {$cascode_source_high + 1.0 + $cascode_half}]
+set cascode_edge [expr {$cascode_centre + $cascode_half}]
+set cell_top [expr {$cascode_centre + 0.4 + $output_bus}]
+
+# main and auxiliary rows
+set thin_cell [dict create]
+foreach kind {main aux} {
+    dict set thin_cell $kind [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+        w $finger_width l $finger_length nf $group_fingers($kind) guard 0]
+}
+set x 0.0
+foreach code $thin_row {
+    lassign [split $code _] kind side
+    set s [expr {$side eq "p" ? 1 : -1}]
+    set n $group_fingers($kind)
+    set first [expr {$x + 0.6}]
+    set last [expr {$first + $n * $thin_pitch}]
+    place [dict get $thin_cell $kind] [expr {($first + $last) / 2.0}] 0
+
+    # gate contacts alternate, odd fingers below and even fingers above
+    set top_end [expr {$first + (($n / 2) * 2 - 0.5) * $thin_pitch + 0.145}]
+    set bottom_end [expr {$first + ((($n - 1) / 2) * 2 + 0.5) * $thin_pitch + 0.145}]
+    rect m1 $x [expr {$half + 0.16}] $top_end [expr {$half + 0.39}]
+    rect m1 $x [expr {-$half - 0.16}] $bottom_end [expr {-$half - 0.39}]
+    set trunk [expr {$kind eq "main" ? $main_trunk_low : $aux_trunk_low}]
+    rect m1 $x [expr {-$s * ($half + 0.39)}] [expr {$x + 0.3}] [expr {$s * ($trunk + $gate_trunk)}]
+    rect m2c [expr {$x + 0.02}] [expr {$s * ($trunk + 0.2)}] [expr {$x + 0.28}] \
+        [expr {$s * ($trunk + $gate_trunk - 0.2)}]
+
+    # drains to the cascode sources of this side, sources to vss
+    set inner 0.3
+    set outer [expr {$half - 0.2}]
+    rect m2 [expr {$first - 0.13}] [expr {$s * $inner}] [expr {$last + 0.13}] [expr {$s * $outer}]
+    rect m2 [expr {$first - 0.13}] [expr {-$s * $inner}] [expr {$last + 0.13}] [expr {-$s * $outer}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set xs [expr {$first + $k * $thin_pitch}]
+        set y [expr {$k % 2 ? $s : -$s}]
+        rect m2c [expr {$xs - 0.13}] [expr {$y * $inner}] [expr {$xs + 0.13}] [expr {$y * $outer}]
+    }
+    set left [expr {$first - 0.145}]
+    set right [expr {$last + 0.145}]
+    rect m3 $left [expr {$s * $inner}] $right [expr {$s * ($cascode_source_low + 0.5)}]
+    rect m3 $left [expr {-$s * $inner}] $right [expr {-$s * $outer}]
+    rect m3c $first [expr {$s * ($inner + 0.05)}] $last [expr {$s * ($outer - 0.05)}]
+    rect m3c $first [expr {-$s * ($inner + 0.05)}] $last [expr {-$s * ($outer - 0.05)}]
+    rect via3 $first [expr {-$s * ($inner + 0.05)}] $last [expr {-$s * ($outer - 0.05)}]
+    set x [expr {$last + 0.3}]
+}
+set row_width $x
+
+# cross-coupled neutralization beyond the right end of the rows
+# Each unit sits on its own side with its top plate on that side's cascode sources, and its
+# bottom plate reaches the other side's main trunk on metal 3 under the vss band.
+set neutral_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $neutral_size l $neutral_size]
+set neutral_half [expr {$neutral_size / 2.0 + 0.93}]
+set neutral_centre [expr {$trunk_top + 1.0 + $neutral_size / 2.0}]
+set neutral_first [expr {$row_width + 2.0 + $neutral_half}]
+set neutral_second [expr {$neutral_first + 2 * $neutral_half + 2.0}]
+foreach {xn s} [list $neutral_first 1 $neutral_second -1] {
+    set yn [expr {$s * $neutral_centre}]
+    place $neutral_cell $xn $yn
+    rect m4 [expr {$row_width - 3.0}] [expr {$yn - 3.0}] [expr {$xn - 2.0}] [expr {$yn + 3.0}]
+    rect via3 [expr {$row_width - 2.8}] [expr {$s * max($neutral_centre - 2.8, $cascode_source_low + 0.2)}] \
+        [expr {$row_width - 0.2}] [expr {$s * min($neutral_centre + 2.8, $cascode_source_high - 0.2)}]
+    rect m3 [expr {$xn - 1.5}] [expr {$s * ($neutral_centre - $neutral_size / 2.0)}] [expr {$xn + 1.5}] \
+        [expr {-$s * $trunk_top}]
+    rect m2 $row_width [expr {-$s * $main_trunk_low}] [expr {$xn + 1.5}] [expr {-$s * $trunk_top}]
+    rect m3c [expr {$xn - 1.3}] [expr {-$s * ($main_trunk_low + 0.2)}] [expr {$xn + 1.3}] \
+        [expr {-$s * ($trunk_top - 0.2)}]
+}
+
+# vss spines at both ends of the rows, with the band over the main and auxiliary row
+set spine_width 5.0
+set spine_gap 2.0
+set left_spine [expr {-$spine_gap - $spine_width}]
+set right_inner [expr {$neutral_second + $neutral_half + 2.0}]
+set right_spine [expr {$right_inner + $spine_width}]
+set spine_top [expr {$cascode_edge + 2.0}]
+foreach x1 [list $left_spine $right_inner] {
+    stack m3 m5 $x1 [expr {-$spine_top}] [expr {$x1 + $spine_width}] $spine_top
+}
+stack m4 m5 $left_spine [expr {-$trunk_top}] $right_spine $trunk_top
+
+# substrate taps along every row, tied to the spines
+set tap_rows [list [list lv $thin_tap] [list mv [expr {$cascode_edge + 1.5}]] \
+    [list mv [expr {$cascode_centre - $cascode_half - 2.0}]]]
+foreach row $tap_rows {
+    lassign $row kind y
+    foreach s {1 -1} {
+        set y1 [expr {$s > 0 ? $y : -$y - 0.5}]
+        tap_strip $kind $left_spine $right_spine $y1
+        foreach x1 [list $left_spine $right_inner] {
+            stack li m3 [expr {$x1 + 0.5}] $y1 [expr {$x1 + $spine_width - 0.5}] [expr {$y1 + 0.5}]
+        }
+    }
+}
+
+# decoupling of vb_cas, mirrored so that each unit's bottom-plate strip faces the right spine
+set decap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $decap_size l $decap_size]
+set decap_half [expr {$decap_size / 2.0 + 0.93}]
+set decap_x [expr {$right_spine + $decap_half + 0.5}]
+set decap_pitch [expr {$decap_size + 0.4 + 1.5}]
+set cascode_bias_x [expr {$decap_x + $decap_half + 2.0}]
+set decap_reach 0.0
+for {set i 0} {$i < $decap_units} {incr i} {
+    set y [expr {($i - ($decap_units - 1) / 2.0) * $decap_pitch}]
+    place $decap_cell $decap_x $y h
+    rect m3 [expr {$right_spine - 0.1}] [expr {$y - $decap_size / 2.0}] [expr {$right_spine + 0.6}] \
+        [expr {$y + $decap_size / 2.0}]
+    rect m4 [expr {$decap_x + $decap_size / 2.0 - 4.0}] [expr {$y - 5.0}] \
+        [expr {$cascode_bias_x + 2.0}] [expr {$y + 5.0}]
+    set decap_reach [expr {max($decap_reach, abs($y) + 5.0)}]
+}
+set bias_reach [expr {max($decap_reach, $cascode_edge + 1.16)}]
+stack m1 m4 $cascode_bias_x [expr {-$bias_reach}] [expr {$cascode_bias_x + 2.0}] $bias_reach
+
+# cascodes above the positive drains and below the negative ones
+set base [expr {$cascode_fingers / $cascode_groups}]
+set extra [expr {$cascode_fingers % $cascode_groups}]
+for {set g 0} {$g < $cascode_groups} {incr g} {
+    set n [expr {$base + ($g < $extra ? 1 : 0)}]
+    set cascode_cell($g) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
+        w $cascode_finger_width l $cascode_length nf $n guard 0 topc 1 botc 1]
+    set cascode_count($g) $n
+}
+foreach s {1 -1} {
+    set yc [expr {$s * $cascode_centre}]
+    for {set g 0} {$g < $cascode_groups} {incr g} {
+        set n $cascode_count($g)
+        set xc [expr {$row_width * ($g + 0.5) / $cascode_groups}]
+        place $cascode_cell($g) $xc $yc
+        set first [expr {$xc - $n * $cascode_pitch / 2.0}]
+        set last [expr {$xc + $n * $cascode_pitch / 2.0}]
+        set inner [expr {$yc - $s * 0.4}]
+        set inner_end [expr {$yc - $s * ($cascode_half - 0.2)}]
+        set outer [expr {$yc + $s * 0.4}]
+        set outer_end [expr {$yc + $s * ($cascode_half - 0.2)}]
+        rect m2 [expr {$first - 0.13}] $inner [expr {$last + 0.13}] $inner_end
+        rect m2 [expr {$first - 0.13}] $outer [expr {$last + 0.13}] $outer_end
+        for {set k 0} {$k <= $n} {incr k} {
+            set xs [expr {$first + $k * $cascode_pitch}]
+            if {$k % 2} {
+                rect m2c [expr {$xs - 0.13}] $inner [expr {$xs + 0.13}] $inner_end
+            } else {
+                rect m2c [expr {$xs - 0.13}] $outer [expr {$xs + 0.13}] $outer_end
+            }
+        }
+        set left [expr {$first - 0.145}]
+        set right [expr {$last + 0.145}]
+        rect m3 $left $inner $right [expr {$s * ($cascode_source_high - 0.5)}]
+        rect m3 $left $outer $right $outer_end
+        rect m3c $first [expr {$inner - $s * 0.05}] $last [expr {$inner_end + $s * 0.05}]
+        rect m3c $first [expr {$outer + $s * 0.05}] $last [expr {$outer_end - $s * 0.05}]
+        rect via3 $first [expr {$outer + $s * 0.05}] $last [expr {$outer_end - $s * 0.05}]
+    }
+
+    # both gate contact rows run to the vb_cas spine beyond the decoupling
+    set gate_start [expr {$row_width / (2.0 * $cascode_groups) - $cascode_count(0) * $cascode_pitch / 2.0}]
+    foreach edge [list 1 -1] {
+        set y1 [expr {$yc + $edge * ($cascode_half + 0.16)}]
+        set y2 [expr {$yc + $edge * ($cascode_half + 1.16)}]
+        rect m1 $gate_start $y1 [expr {$cascode_bias_x + 2.0}] $y2
+    }
+
+    # cascode sources and output bus
+    stack m2 m3 0 [expr {$s * $cascode_source_low}] $row_width [expr {$s * $cascode_source_high}]
+    stack m4 m5 0 $outer $row_width [expr {$s * $cell_top}]
+}
+
+# gate trunks from the level-shift capacitors across the rows
+set shift_half [expr {$shift_unit_width / 2.0 + 0.93}]
+set shift_height [expr {$shift_unit_length + 0.4}]
+set shift_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    w $shift_unit_width l $shift_unit_length]
+set feed_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
+    w $feed_width l $feed_length]
+set feed_pad [expr {$feed_length / 2.0 + 0.9975}]
+set feed_pitch 3.5
+set feed_first [expr {$left_spine - 2.5}]
+set shift_right [expr {$feed_first - 3 * $feed_pitch - 2.5}]
+set units [concat [lrepeat $shift_aux_units aux] [lrepeat $shift_main_units main]]
+set shift_left [expr {$shift_right - [llength $units] * ($shift_half * 2 + 1.5) + 1.5}]
+set aux_line [expr {abs($aux_trunk_low + $gate_trunk / 2.0 - 2 * $feed_pad)}]
+
+foreach s {1 -1} {
+    set reach(main) $row_width
+    set reach(aux) $row_width
+    set i 0
+    foreach kind $units {
+        set xu [expr {$shift_right - $shift_half - $i * ($shift_half * 2 + 1.5)}]
+        set low [expr {$trunk_top + 0.8}]
+        set yu [expr {$s * ($low + $shift_height / 2.0)}]
+        place $shift_cell $xu $yu
+        set trunk [expr {$kind eq "main" ? $main_trunk_low : $aux_trunk_low}]
+        rect m3 [expr {$xu - 4.0}] [expr {$s * $trunk}] [expr {$xu + 4.0}] [expr {$s * ($low + 0.5)}]
+        rect m3c [expr {$xu - 3.8}] [expr {$s * ($trunk + 0.2)}] [expr {$xu + 3.8}] \
+            [expr {$s * ($trunk + $gate_trunk - 0.2)}]
+        rect m4 [expr {$xu - 4.0}] [expr {$s * ($low + $shift_height - 1.5)}] [expr {$xu + 4.0}] \
+            [expr {$s * ($low + $shift_height + 2.2)}]
+        set reach($kind) [expr {$xu - 4.5}]
+        incr i
+    }
+    set bar [expr {$low + $shift_height + 1.2}]
+    rect m4 $shift_left [expr {$s * $bar}] $shift_right [expr {$s * ($bar + 2.0)}]
+    foreach kind {main aux} {
+        set trunk [expr {$kind eq "main" ? $main_trunk_low : $aux_trunk_low}]
+        rect m2 $reach($kind) [expr {$s * $trunk}] $row_width [expr {$s * ($trunk + $gate_trunk)}]
+    }
+
+    # gate feeds from vb_main and vb_aux
+    foreach {kind column} {main 0 aux 2} {
+        set xr [expr {$feed_first - ($column + ($s > 0 ? 0 : 1)) * $feed_pitch}]
+        set trunk [expr {$kind eq "main" ? $main_trunk_low : $aux_trunk_low}]
+        set centre [expr {$s * ($trunk + $gate_trunk / 2.0 - $feed_pad)}]
+        place $feed_cell $xr $centre
+        rect m2c [expr {$xr - 0.3}] [expr {$s * ($trunk + 0.3)}] [expr {$xr + 0.3}] \
+            [expr {$s * ($trunk + $gate_trunk - 0.3)}]
+        set free [expr {$centre - $s * $feed_pad}]
+        set line [expr {$kind eq "main" ? 0.0 : -$s * $aux_line}]
+        rect m1 [expr {$xr - 0.45}] $free [expr {$xr + 0.45}] $line
+        rect m2c [expr {$xr - 0.3}] [expr {$line - 0.3}] [expr {$xr + 0.3}] [expr {$line + 0.3}]
+        rect m2 $shift_left [expr {$line - 0.4}] [expr {$xr + 0.45}] [expr {$line + 0.4}]
+    }
+}
+rect m3 $shift_left [expr {-$aux_line - 0.4}] [expr {$shift_left + 1.0}] [expr {$aux_line + 0.4}]
+foreach s {1 -1} {
+    stack m2 m3 $shift_left [expr {$s * $aux_line - 0.4}] [expr {$shift_left + 1.0}] [expr {$s * $aux_line + 0.4}]
+}
+
+# ports on metal, in the schematic's order
+set ports [list \
+    g_p m4 [expr {$shift_left + 1.0}] $bar \
+    g_n m4 [expr {$shift_left + 1.0}] [expr {-$bar - 2.0}] \
+    vb_main m2 [expr {$shift_left + 2.0}] -0.4 \
+    vb_aux m2 [expr {$shift_left + 2.0}] [expr {$aux_line - 0.4}] \
+    vb_cas m4 $cascode_bias_x [expr {-$bias_reach}] \
+    out_p m5 [expr {$row_width / 2.0 - 1.0}] [expr {$cell_top - 2.0}] \
+    out_n m5 [expr {$row_width / 2.0 - 1.0}] [expr {-$cell_top}] \
+    vss m5 $left_spine -1.0]
+set index 1
+foreach {name layer x1 y1} $ports {
+    set height [expr {$layer eq "m2" ? 0.8 : 2.0}]
+    box values [um $x1] [um $y1] [um [expr {$x1 + 2.0}]] [um [expr {$y1 + $height}]]
+    label $name c $layer
+    port make $index
+    incr index
+}
+
+select top cell
+gds write build/layout/titra_output_stage.gds
+quit -noprompt

@@ -25,13 +25,14 @@ layout:
 		layout/titra_output_stage.tcl </dev/null >build/layout/magic.log 2>&1
 	test -s build/layout/titra_output_stage.gds || { cat build/layout/magic.log; exit 1; }
 
-# Magic extracts one device a finger, which makes every whole-amplifier bench about ten times
-# slower, so the parallel fingers are merged into the schematic's devices with their
-# extracted junctions and all of the wiring capacitance
+# Magic extracts one device a finger, which made the stage bench sixteen times slower, so the
+# parallel fingers are merged into the schematic's devices with their extracted junctions and
+# all of the wiring capacitance; merged= makes signoff extract Magic's own netlist
 extract: layout
-	signoff extract signoff/titra_output_stage.toml titra_output_stage
+	signoff extract signoff/titra_output_stage.toml titra_output_stage -D merged= --out build/extract/log --to build/extract
+	mkdir -p build/extracted
 	$(PYTHON) scripts/merge_fingers.py cells/titra_output_stage.spice \
-		build/extracted/titra_output_stage.spice build/extracted/titra_output_stage.merged.spice
+		build/extract/titra_output_stage.spice build/extracted/titra_output_stage.merged.spice
 
 test: setup decoder extract pytest signoff
 

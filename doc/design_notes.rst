@@ -252,3 +252,27 @@ The stage now carries a 1 kohm differential resistor across its drains, in two h
 kit's generic poly. It takes about 8% of the output power, and on the extracted netlist
 without it the sweep gave P1dB of 18.0 dBm at ff_hot and AM-PM of 5.5 degrees at ss_cold,
 against 17.5 dBm and 4.8 degrees with it.
+
+Detector bench too long for CI
+------------------------------
+
+Once the detector mismatch row ran at both temperature ends, the detector bench ran 32 times
+in CI at about 84 CPU s each (``signoff sim signoff/titra.toml detector --corner tt`` on
+commit 7620e3c). Each run now holds its ten levels for 24 ns with a 4 ns window at a 20 ps
+step, in place of 40 ns, 10 ns and 10 ps. On the same tree at tt the error rose by 0.016 to
+0.022 dB at the four conditions (0.789 to 0.811 dB at the worst) and a run took 29 CPU s. A
+40 ps step moved the error by 0.08 dB and 20 ns levels by 0.04 dB, so neither was taken.
+
+Detector gate over its rating with high capacitors
+--------------------------------------------------
+
+The crossing run of fast transistors with high resistors and capacitors at 1.98 V, 3.6 V and
+-40 C (``make crossings`` on the tree of commit 9562b42) put the detector followers' gates
+2.061 V above their body at saturation drive (ratio 1.041). The tap divider's MIMs grow with
+the capacitor corner while the follower gate does not, so the tap ratio rises, and at 3.6 V the
+drains swing 6.9 V. The shunt capacitor of each tap is now 200 fF, which gives about 1:4.6.
+The stress bench at that crossing gave 0.99978, with the decoder outputs on the 1.98 V rail as
+the worst devices, and the detector bench's worst error over the four corners rose from 0.80
+to 0.86 dB. A row's conditions cannot set the resistor and capacitor corner, and a corner in
+signoff/titra.toml would run every row there, so the case is kept as the row
+rated_voltage_passives_high of its own configuration, signoff/titra_crossing.toml.

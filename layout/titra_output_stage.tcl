@@ -16,6 +16,8 @@ set decap_units 3
 set decap_size 29.0
 set feed_width 1.0
 set feed_length 6.0
+set load_width 4.0
+set load_length 41.6
 
 # wire sizing
 # The kit gives no electromigration limits, so the output buses use 1.5 mA/um on met4 and
@@ -26,6 +28,8 @@ set met5_ma_per_um 2.3
 set output_bus [expr {ceil($drain_peak_ma / ($met4_ma_per_um + $met5_ma_per_um))}]
 set cascode_source 6.0
 set gate_trunk 2.0
+set load_rms_ma 5.0
+set load_wire [expr {max(2.0, ceil($load_rms_ma / $met5_ma_per_um))}]
 
 # row pattern, each device in four groups
 set thin_row {main_p aux_n main_n aux_p main_n aux_p main_p aux_n aux_n main_p aux_p main_n aux_p main_n aux_n main_p}
@@ -266,6 +270,28 @@ foreach s {1 -1} {
     stack m2 m3 0 [expr {$s * $cascode_source_low}] $row_width [expr {$s * $cascode_source_high}]
     stack m4 m5 0 $outer $row_width [expr {$s * $cell_top}]
 }
+
+# stabilizing load in a column beyond the vb_cas spine
+# The generator ends each body in a 2.15 um contact head, and the two inner heads meet on the
+# centre line as the floating midpoint.
+set load_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
+    w $load_width l $load_length guard 0]
+set load_head 2.15
+set load_gap 1.0
+set load_x [expr {$cascode_bias_x + 4.0 + $load_width / 2.0}]
+set load_left [expr {$load_x - $load_width / 2.0}]
+set load_right [expr {$load_x + $load_width / 2.0}]
+set load_inner [expr {$load_gap / 2.0 + $load_head}]
+set load_outer [expr {$load_inner + $load_length + $load_head}]
+foreach s {1 -1} {
+    place $load_cell $load_x [expr {$s * ($load_gap / 2.0 + $load_head + $load_length / 2.0)}]
+    stack m1 m5 $load_left [expr {$s * ($load_outer - $load_head)}] $load_right [expr {$s * $load_outer}]
+    rect m5 [expr {$row_width - $load_wire}] [expr {$s * ($load_outer - $load_wire)}] \
+        $load_right [expr {$s * $load_outer}]
+}
+rect m1 $load_left [expr {-$load_inner}] $load_right $load_inner
+box values [um $load_left] [um -1.0] [um $load_right] [um 1.0]
+label stabilize c m1
 
 # gate trunks from the level-shift capacitors across the rows
 set shift_half [expr {$shift_unit_width / 2.0 + 0.93}]

@@ -93,7 +93,15 @@ def worst_of(row, report, values):
     return value, where[0]
 
 
-def table(limits, report_path, values_path):
+def markers(config):
+    """The README markers of a configuration's table; signoff/titra.toml keeps the plain ones."""
+    name = Path(config).stem
+    if name == "titra":
+        return BEGIN, END
+    return BEGIN.replace("<!-- results:", f"<!-- results {name}:"), END.replace("end results", f"end results {name}")
+
+
+def table(limits, report_path, values_path, config="signoff/titra.toml"):
     report = json.loads(report_path.read_text())
     items, stretch = spec_check(report)
     with values_path.open(newline="") as handle:
@@ -102,7 +110,7 @@ def table(limits, report_path, values_path):
             found.setdefault(entry["row"], []).append(entry)
     when = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
     lines = [
-        f"Figures from `signoff run signoff/titra.toml` on {commit(report_path.parents[3])}, finished {when:%Y-%m-%d %H:%M} UTC, "
+        f"Figures from `signoff run {config}` on {commit(report_path.parents[3])}, finished {when:%Y-%m-%d %H:%M} UTC, "
         f"verdict {report['verdict']}. Each worst value is signoff's, taken over every corner, condition and sample "
         "that the row names, and each status is the one that signoff's report gives the row.",
         "",
@@ -121,25 +129,26 @@ def table(limits, report_path, values_path):
     return lines
 
 
-def main(readme, limits_path, build):
+def main(readme, limits_path, build, config="signoff/titra.toml"):
     limits = tomllib.loads(Path(limits_path).read_text())
     folder = Path(build)
     for needed in (folder / "report.json", folder / "spec" / "values.csv"):
         if not needed.exists():
             raise SystemExit(f"scripts/results_table.py: {needed} is missing; run signoff first")
     try:
-        lines = table(limits, folder / "report.json", folder / "spec" / "values.csv")
+        lines = table(limits, folder / "report.json", folder / "spec" / "values.csv", config)
     except ReportError as error:
         raise SystemExit(f"scripts/results_table.py: {folder / 'report.json'}: {error}") from None
+    begin, end = markers(config)
     text = Path(readme).read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"scripts/results_table.py: {readme} has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    Path(readme).write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    if begin not in text or end not in text:
+        raise SystemExit(f"scripts/results_table.py: {readme} has no results markers for {config}")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    Path(readme).write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: python3 scripts/results_table.py README LIMITS BUILD_FOLDER")
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: python3 scripts/results_table.py README LIMITS BUILD_FOLDER [CONFIG]")
     main(*sys.argv[1:])

@@ -143,3 +143,14 @@ def test_a_missing_report_fails(tmp_path):
     (folder / "report.json").unlink()
     with pytest.raises(SystemExit, match="report.json is missing; run signoff first"):
         results_table.main(readme, limits, folder)
+
+
+def test_another_configuration_writes_between_its_own_markers(tmp_path):
+    readme, limits, folder = build(tmp_path, report(), VALUES)
+    begin, end = results_table.markers("signoff/titra_crossing.toml")
+    plain = readme.read_text()
+    readme.write_text(plain + f"\n{begin}\nold crossing table\n{end}\n")
+    results_table.main(readme, limits, folder, "signoff/titra_crossing.toml")
+    text = readme.read_text()
+    assert "stale table" in text and "old crossing table" not in text
+    assert "Figures from `signoff run signoff/titra_crossing.toml`" in text.split(begin, 1)[1]

@@ -55,8 +55,30 @@ Figures from `signoff run signoff/titra.toml` on commit d23826e, finished 2026-1
 <!-- end results -->
 
 The rows, parts and planted faults not built or not met yet are listed in `signoff/pending`
-with their reasons. Gain and input return loss are judged on the output stage's schematic
-until it is drawn and extracted.
+with their reasons. Every bench of the whole amplifier simulates the output stage as drawn and
+extracted (capacitance only), and the other blocks on their schematics.
+
+### Schematic against extracted
+
+<!-- extraction: written by scripts/extraction_table.py from two signoff runs; do not edit by hand -->
+<!-- end extraction -->
+
+### Drawn output stage
+
+The drawn output stage also has its own configuration, `signoff/titra_output_stage.toml`,
+whose row judges the stage's drain efficiency at its own compression on the stage bench. DRC
+and LVS of the drawn stage are checks of that configuration.
+
+<!-- results titra_output_stage: written by scripts/results_table.py from a signoff report; do not edit by hand -->
+<!-- end results titra_output_stage -->
+
+### Crossing kept as a row
+
+The crossing of fast transistors with high resistors and capacitors is kept as a row of
+`signoff/titra_crossing.toml`.
+
+<!-- results titra_crossing: written by scripts/results_table.py from a signoff report; do not edit by hand -->
+<!-- end results titra_crossing -->
 
 ## Run time
 

@@ -17,8 +17,10 @@ LEVEL_NS = 24.0
 WINDOW_NS = 4.0
 STEP_PS = 20
 # available source power of each level in dBm, 3 dB apart, so that the load sees 5 to 16 dBm
-# over a small-signal gain of 20 to 30 dB
-LEVELS_DBM = (-28.0, -25.0, -22.0, -19.0, -16.0, -13.0, -10.0, -7.0, -4.0, -1.0)
+# over a small-signal gain of 17 to 27 dB
+# The top level reaches 16 dBm at ff, 85 C and low supplies, where the gain is lowest and the
+# amplifier is already 1 dB into compression there.
+LEVELS_DBM = (-25.0, -22.0, -19.0, -16.0, -13.0, -10.0, -7.0, -4.0, -1.0, 2.0)
 NOMINAL = {"vdd": 1.8, "vdd_pa": 3.3, "temp": 27.0}
 
 

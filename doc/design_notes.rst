@@ -1,9 +1,89 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was built, with its cause and its fix. Its
-figures come from the run named beside them, on the circuit as it stood before the fix, so
-no generator remakes them.
+These notes begin with the drawn output stage and what the offset-gm pair buys. Each later
+entry is a failure met while the circuit was built, with its cause and its fix. Its figures
+come from the run named beside them, on the circuit as it stood before the fix, so no
+generator remakes them.
+
+Layout of the output stage
+--------------------------
+
+``layout/titra_output_stage.tcl`` draws the stage in Magic from the kit's device generators,
+and ``make layout`` writes ``build/layout/titra_output_stage.gds``. The picture below is
+written by ``scripts/layout_png.py`` from that GDS.
+
+.. image:: titra_output_stage.png
+
+The cell is 400 x 93 um. The main and auxiliary devices sit in one row of 16 groups of
+5 x 0.15 um fingers, the eight main groups with 18 fingers and the eight auxiliary groups
+with 24. The order is
+Mp An Mn Ap Mn Ap Mp An, then mirrored, so each pair is ABBA, every auxiliary group sits
+between main groups, and all four devices share the row's centroid. The positive side's
+cascodes, four groups of 30 fingers of 10 x 0.5 um, lie above the row and the negative
+side's below it as a mirror image. The level-shift capacitor units and the gate-feed
+resistors are on the left, where g_p, g_n, vb_main and vb_aux enter. The neutralization
+capacitors, the vb_cas decoupling units and the vb_cas spine are on the right.
+The two halves of the stabilizing load stand in a column beyond the vb_cas spine, joined
+at the cell's centre line, with a 3 um met5 band from each to its drain bus.
+
+Each output drain bus is met4 and met5 stacked, 24 um deep over the whole cascode row. The
+kit gives no electromigration limits, so it is sized from estimates of 1.5 mA/um for met4
+and 2.3 mA/um for met5 against the 90 mA drain peak. Each cascode source rises on met3 as
+wide as its diffusion into a 6 um met2 and met3 bus. vss is a met4 and met5 band over the row
+with met3 to met5 spines at both ends, and substrate taps run along every row.
+
+Dummy fingers, guard rings around the transistor groups, fill, pads and the seal ring are not
+drawn, antenna rules are not run, and the extraction is capacitance only. The largest
+extracted wiring capacitances are about 300 fF from each cascode source node to vss, 190 fF
+from it to its drain, and 407 fF on vb_cas.
+
+What the offset-gm pair buys
+----------------------------
+
+``make offset-gm`` runs the sweep bench at tt and ff_hot on the schematic twice, once as
+designed and once in a copy whose auxiliary gates are tied to vss, with their level-shift
+capacitors and gate feeds still loading the driver. On commit d8f5017 it printed these
+figures. Droop is the reference gain less the gain where the output lies 10 dB below P1dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - auxiliary pair
+     - P1dB (dBm)
+     - AM-PM (deg)
+     - gain (dB)
+     - droop (dB)
+   * - tt
+     - on
+     - 20.05
+     - 2.02
+     - 24.16
+     - -0.009
+   * - tt
+     - held off
+     - 11.34
+     - 0.49
+     - 20.43
+     - 0.095
+   * - ff_hot
+     - on
+     - 18.06
+     - 0.89
+     - 21.46
+     - 0.075
+   * - ff_hot
+     - held off
+     - 11.05
+     - 0.57
+     - 17.77
+     - 0.093
+
+With the auxiliary pair held off, the main pair alone compresses from about 11 dBm, so the
+technique adds about 8.7 dB of P1dB at tt and 7.0 dB at ff_hot. The auxiliary pair also
+carries part of the small-signal current, which adds 3.7 dB of gain, and it costs up to
+1.5 degrees of AM-PM.
 
 Cascode bias with a zero-current state
 --------------------------------------

@@ -85,6 +85,50 @@ technique adds about 8.7 dB of P1dB at tt and 7.0 dB at ff_hot. The auxiliary pa
 carries part of the small-signal current, which adds 3.7 dB of gain, and it costs up to
 1.5 degrees of AM-PM.
 
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block at the crossings that the
+specification's ranges allow, through ``signoff sim`` on ``crossings/titra_crossings.toml``,
+which adds the crossing corners to the sign-off configuration. The amplifier's crossings run
+sparam, sweep, stress, quiescent, readout, detector and kick, and the skewed corners run
+quiescent and readout for the pMOS mirrors and the transmission gates. It ran on commit
+5f6378f with the drawn output stage and no mismatch samples, in 33 minutes on two cores.
+``signoff sim`` labels each figure as met or missed on the schematic, although the run folders'
+netlists hold the merged extraction of the drawn stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, supplies, temperature, passives
+     - rows missed
+   * - ss_cold
+     - ss, 1.62 V, vdd_pa 3.0 V, -40 C, res and cap high
+     - none
+   * - ff_hot_low_supply
+     - ff, 1.62 V, vdd_pa 3.0 V, 85 C, res and cap low
+     - p1db 15.89 dBm, and detector_error not measured at 1.62 V and 85 C because the load
+       did not reach 16 dBm
+   * - ss_cold_passives_low
+     - ss, 1.62 V, vdd_pa 3.0 V, -40 C, res and cap low
+     - none
+   * - ff_hot_passives_high
+     - ff, 1.98 V, vdd_pa 3.6 V, 85 C, res and cap high
+     - none of the rows set at every corner. quiescent_power, a row of tt only, read 216.7 mW
+   * - sf
+     - sf, 1.8 V, vdd_pa 3.3 V, 27 C, res and cap nominal
+     - none
+   * - fs
+     - fs, 1.8 V, vdd_pa 3.3 V, 27 C, res and cap nominal
+     - none
+
+The lowest figures over the crossings were a mu of 1.0059 and a rating ratio of 0.99977, both
+at ff_hot_passives_high, AM-PM of 4.80 degrees at ss_cold, and a detector error of 0.870 dB at
+ss_cold_passives_low. An earlier run of the same target, on the tree of commit 9562b42, found
+the detector gate over its rating at ff_hot_passives_high. The entries on the detector gate
+and on P1dB with both supplies low give the details, and both cases are kept as rows.
+
 Cascode bias with a zero-current state
 --------------------------------------
 
@@ -356,3 +400,17 @@ the worst devices, and the detector bench's worst error over the four corners ro
 to 0.86 dB. A row's conditions cannot set the resistor and capacitor corner, and a corner in
 signoff/titra.toml would run every row there, so the case is kept as the row
 rated_voltage_passives_high of its own configuration, signoff/titra_crossing.toml.
+
+P1dB short at fast and hot with both supplies low
+-------------------------------------------------
+
+The crossing of ff at 85 C with both supplies at their low ends (1.62 V and vdd_pa 3.0 V) gave
+P1dB of 15.89 dBm on the drawn stage (``make crossings`` on commit 5f6378f), against the
+specification's 16 dBm, and the detector bench could not reach 16 dBm at the load at that
+condition of the ff_hot corner. ``signoff sim signoff/titra.toml sweep --corner ff_hot --at``
+put each low supply alone at about 1 dB below ff_hot's 17.5 dBm, 16.44 dBm at 1.62 V and
+16.63 dBm at 3.0 V. The top detector level is now 2 dBm available, which reaches 16.9 dBm
+there. Gating the driver cascodes from vdd rather than from the filtered vb_cas, tried as a
+scratch run, gave 13.0 dBm at the crossing and 10.6 dBm P1dB at ss_hot, because the driver's
+thin devices then ran out of drain voltage. The crossing is kept as the row
+p1db_low_supplies of signoff/titra.toml and stands in signoff/pending with its figure.

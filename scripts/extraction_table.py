@@ -13,37 +13,37 @@ class TableError(Exception):
     pass
 
 
-def read_values(path, netlist):
-    """Figure of each row at each plain corner, from a signoff values.csv of one netlist kind."""
+def read_values(path):
+    """Figure of each row at each plain corner, from a signoff values.csv.
+
+    signoff labels a figure schematic while any block of the run is a schematic, so the two
+    runs are told apart by the caller, never by that label.
+    """
     try:
         with open(path, newline="", encoding="utf-8") as handle:
             entries = list(csv.DictReader(handle))
     except FileNotFoundError:
         raise TableError(f"{path}: file not found") from None
-    if not entries or not {"row", "where", "value", "netlist"} <= set(entries[0]):
-        raise TableError(f"{path}: no row, where, value and netlist columns")
+    if not entries or not {"row", "where", "value"} <= set(entries[0]):
+        raise TableError(f"{path}: no row, where and value columns")
     values = {}
     for entry in entries:
         if entry["where"] not in CORNERS:
             continue
-        kind = "schematic" if entry["netlist"] == "schematic" else "extracted"
         key = (entry["row"], entry["where"])
         if key in values:
             raise TableError(f"{path}: row {entry['row']} at {entry['where']} appears twice")
-        values[key] = (kind, float(entry["value"]))
+        values[key] = float(entry["value"])
     for row, _, _ in ROWS:
         for corner in CORNERS:
             if (row, corner) not in values:
                 raise TableError(f"{path}: no value of {row} at {corner}")
-            kind, _ = values[(row, corner)]
-            if kind != netlist:
-                raise TableError(f"{path}: {row} at {corner} was simulated on the {kind} netlist, not the {netlist}")
-    return {key: value for key, (_, value) in values.items()}
+    return values
 
 
 def table(schematic, extracted, schematic_run, extracted_run):
     lines = [
-        f"Schematic figures from `{schematic_run}`, extracted figures from `{extracted_run}`. "
+        f"Schematic figures from {schematic_run}, extracted figures from {extracted_run}. "
         "The extracted netlist is the output stage as drawn, with its wiring capacitance, inside "
         "the whole amplifier.",
         "",
@@ -75,7 +75,7 @@ def main(argv):
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
     try:
-        lines = table(read_values(args.schematic, "schematic"), read_values(args.extracted, "extracted"),
+        lines = table(read_values(args.schematic), read_values(args.extracted),
                       args.schematic_run, args.extracted_run)
         write(args.readme, lines)
     except (TableError, ValueError) as error:

@@ -25,30 +25,31 @@ def values_file(path, netlist, base):
 
 
 def test_change_is_extracted_minus_schematic(tmp_path):
-    schematic = extraction_table.read_values(values_file(tmp_path / "s.csv", "schematic", 20.0), "schematic")
-    extracted = extraction_table.read_values(values_file(tmp_path / "e.csv", "c", 19.5), "extracted")
+    schematic = extraction_table.read_values(values_file(tmp_path / "s.csv", "schematic", 20.0))
+    extracted = extraction_table.read_values(values_file(tmp_path / "e.csv", "schematic", 19.5))
     lines = extraction_table.table(schematic, extracted, "run a", "run b")
     assert "| P1dB | ss_cold | 31.00 | 30.50 | -0.50 | dBm |" in lines
     assert "| gain | tt | 20.00 | 19.50 | -0.50 | dB |" in lines
     assert not any("99" in line for line in lines)
 
 
-def test_wrong_netlist_kind_fails(tmp_path):
+def test_repeated_row_fails(tmp_path):
     path = values_file(tmp_path / "s.csv", "schematic", 20.0)
-    with pytest.raises(extraction_table.TableError, match="simulated on the schematic netlist, not the extracted"):
-        extraction_table.read_values(path, "extracted")
+    path.write_text(path.read_text() + "gain,tt,1,dB,schematic\n")
+    with pytest.raises(extraction_table.TableError, match="row gain at tt appears twice"):
+        extraction_table.read_values(path)
 
 
 def test_missing_corner_fails(tmp_path):
     path = values_file(tmp_path / "s.csv", "schematic", 20.0)
     path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if ",ff_hot," not in line))
     with pytest.raises(extraction_table.TableError, match="no value of gain at ff_hot"):
-        extraction_table.read_values(path, "schematic")
+        extraction_table.read_values(path)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(extraction_table.TableError, match="file not found"):
-        extraction_table.read_values(tmp_path / "none.csv", "schematic")
+        extraction_table.read_values(tmp_path / "none.csv")
 
 
 def test_readme_without_markers_fails(tmp_path):

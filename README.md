@@ -28,26 +28,26 @@ Q = 10 at 2.45 GHz and k = 0.75 (`benches/passives.spice`). They lie outside the
 ## Results
 
 <!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra.toml` on commit d23826e, finished 2026-12-21 21:51 UTC, verdict OPEN. Each worst value is taken over every corner, condition and sample that the row names.
+Figures from `signoff run signoff/titra.toml` on commit 43fdcd0 with uncommitted changes, finished 2026-12-22 01:51 UTC, verdict OPEN. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain | at least 10 | 22.57 | dB | ff_hot | schematic | met |
-| p1db | at least 16 | 16.61 | dBm | ff_hot | schematic | met |
-| am_pm | at most 6 | 1.309 | deg | ss_cold | schematic | met |
-| drain_efficiency | at least 15 | 20.76 | % | ff_hot | schematic | met |
+| gain | at least 10 | 18.8 | dB | ff_hot | schematic | met on the schematic |
+| p1db | at least 16 | 17.45 | dBm | ff_hot | schematic | met on the schematic |
+| am_pm | at most 6 | 4.804 | deg | ss_cold | schematic | met on the schematic |
+| drain_efficiency | at least 15 | 22.49 | % | ff_hot | schematic | met on the schematic |
 | pout_evm25 | at least 9 |  | dBm |  |  | pending |
-| detector_error | at most 1.5 | 0.7672 | dB | tt temp=-40 vdd=1.98 | schematic | met |
-| quiescent_power | at most 200 | 153.1 | mW | tt | schematic | met |
-| rated_voltage | at most 1 | 0.9998 |  | ff_hot temp=-40 | schematic | met |
-| input_return_loss | at least 8 | 14.16 | dB | ss_hot | schematic | met (stretch) |
+| detector_error | at most 1.5 | 0.8549 | dB | tt temp=-40 vdd=1.98 | schematic | met on the schematic |
+| quiescent_power | at most 200 | 157.3 | mW | tt | schematic | met on the schematic |
+| rated_voltage | at most 1 | 0.9998 |  | ff_hot temp=-40 | schematic | met on the schematic |
+| input_return_loss | at least 8 | 14.07 | dB | ss_hot | schematic | met on the schematic (stretch) |
 | pout_evm28 | at least 9 |  | dBm |  |  | not measured (stretch) |
-| test_readout | at most 0 | 0 |  | tt | schematic | met |
-| stability | at least 1 | 1.008 |  | ss_cold temp=-40 | schematic | met |
-| stability_kick | at most 0.1 | 6.12e-06 |  | ff_hot temp=-40 | schematic | met |
+| test_readout | at most 0 | 0 |  | tt | schematic | met on the schematic |
+| stability | at least 1 | 1.008 |  | tt temp=-40 | schematic | met on the schematic |
+| stability_kick | at most 0.1 | 7.027e-06 |  | ff_hot temp=-40 | schematic | met on the schematic |
 | model_agreement | at most 0.5 |  | dB |  |  | pending |
-| detector_error_mismatch | at most 1.5 | 0.4098 | dB | tt sample 5 | schematic | met |
-| am_pm_mismatch | at most 6 | 1.432 | deg | tt sample 2 | schematic | met |
+| detector_error_mismatch | at most 1.5 | 0.789 | dB | tt temp=-40 sample 4 | schematic | met on the schematic |
+| am_pm_mismatch | at most 6 | 4.168 | deg | tt sample 1 | schematic | met on the schematic |
 | logic_bench | at most 0 |  |  |  |  | pending |
 | logic_slack_slow | at least 0 |  | ns |  |  | pending |
 | logic_slack_fast | at least 0 |  | ns |  |  | pending |
@@ -56,11 +56,30 @@ Figures from `signoff run signoff/titra.toml` on commit d23826e, finished 2026-1
 
 The rows, parts and planted faults not built or not met yet are listed in `signoff/pending`
 with their reasons. Every bench of the whole amplifier simulates the output stage as drawn and
-extracted (capacitance only), and the other blocks on their schematics.
+extracted (capacitance only, with its fingers merged by `make extract`), and the other blocks
+on their schematics. signoff labels a figure as met on the schematic while any block of the
+run is a schematic, and its report's notes name the driver, bias, detector, test mux and
+decoder as the blocks simulated from their SPICE netlists.
 
 ### Schematic against extracted
 
 <!-- extraction: written by scripts/extraction_table.py from two signoff runs; do not edit by hand -->
+Schematic figures from `signoff sim signoff/titra.toml sweep sparam --schematic --samples 0` on commit d8f5017, extracted figures from `signoff run signoff/titra.toml` on commit 43fdcd0. The extracted netlist is the output stage as drawn, with its wiring capacitance, inside the whole amplifier.
+
+| figure | corner | schematic | extracted | change | unit |
+| --- | --- | --- | --- | --- | --- |
+| gain | tt | 24.03 | 21.10 | -2.93 | dB |
+| gain | ss_cold | 26.32 | 23.03 | -3.29 | dB |
+| gain | ss_hot | 24.65 | 20.96 | -3.69 | dB |
+| gain | ff_hot | 21.34 | 18.80 | -2.54 | dB |
+| P1dB | tt | 20.05 | 19.68 | -0.37 | dBm |
+| P1dB | ss_cold | 20.14 | 19.88 | -0.26 | dBm |
+| P1dB | ss_hot | 18.78 | 18.22 | -0.56 | dBm |
+| P1dB | ff_hot | 18.06 | 17.45 | -0.61 | dBm |
+| drain efficiency | tt | 36.52 | 35.28 | -1.24 | % |
+| drain efficiency | ss_cold | 41.28 | 40.33 | -0.96 | % |
+| drain efficiency | ss_hot | 33.89 | 31.44 | -2.44 | % |
+| drain efficiency | ff_hot | 24.49 | 22.49 | -2.00 | % |
 <!-- end extraction -->
 
 ### Drawn output stage
@@ -70,6 +89,11 @@ whose row judges the stage's drain efficiency at its own compression on the stag
 and LVS of the drawn stage are checks of that configuration.
 
 <!-- results titra_output_stage: written by scripts/results_table.py from a signoff report; do not edit by hand -->
+Figures from `signoff run signoff/titra_output_stage.toml` on commit 43fdcd0 with uncommitted changes, finished 2026-12-22 01:54 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+
+| row | limit | worst | unit | where | from | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| stage_drain_efficiency | at least 15 | 32.35 | % | ff_hot | extracted | met |
 <!-- end results titra_output_stage -->
 
 ### Crossing kept as a row
@@ -78,22 +102,29 @@ The crossing of fast transistors with high resistors and capacitors is kept as a
 `signoff/titra_crossing.toml`.
 
 <!-- results titra_crossing: written by scripts/results_table.py from a signoff report; do not edit by hand -->
+Figures from `signoff run signoff/titra_crossing.toml` on commit 43fdcd0 with uncommitted changes, finished 2026-12-22 01:53 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+
+| row | limit | worst | unit | where | from | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| rated_voltage_passives_high | at most 1 | 0.9998 |  | ff_hot_passives_high temp=-40 | schematic | met on the schematic |
 <!-- end results titra_crossing -->
 
 ## Run time
 
 <!-- bench times: written by scripts/timings.py bench; do not edit by hand -->
-CPU time of `signoff sim signoff/titra.toml BENCH --corner tt` on commit 6d98c77, one bench at a time on 8 cores. The runs are every tt run of the bench's rows, mismatch samples included.
+CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 43fdcd0, one bench at a time on 8 cores. The runs are every tt run of the bench's rows, mismatch samples included, and for titra_crossing the runs at its one corner.
 
-| bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |
-| --- | --- | --- | --- | --- | --- |
-| sparam | 3 | 7 | 2 | 20 | 2 |
-| kick | 2 | 42 | 21 | 30 | 21 |
-| sweep | 5 | 917 | 183 | 240 | 187 |
-| stress | 2 | 33 | 16 | 40 | 17 |
-| quiescent | 1 | 6 | 6 | 20 | 5 |
-| detector | 12 | 1112 | 93 | 60 | 185 |
-| readout | 1 | 204 | 204 | 200 | 203 |
+| configuration | bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |
+| --- | --- | --- | --- | --- | --- | --- |
+| titra | sparam | 3 | 14 | 5 | 20 | 9 |
+| titra | kick | 2 | 51 | 26 | 30 | 29 |
+| titra | sweep | 5 | 940 | 188 | 240 | 200 |
+| titra | stress | 2 | 36 | 18 | 40 | 21 |
+| titra | quiescent | 1 | 9 | 9 | 20 | 9 |
+| titra | detector | 20 | 603 | 30 | 60 | 126 |
+| titra | readout | 1 | 214 | 214 | 200 | 214 |
+| titra_output_stage | stage | 1 | 42 | 42 | 105 | 42 |
+| titra_crossing | stress | 2 | 47 | 24 | 40 | 29 |
 <!-- end bench times -->
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->

@@ -177,8 +177,9 @@ code and by probing its sweeps. Each row gives the failing case, the fix and wha
    * - D4
      - P1dB at ff_hot was 0.6 dB above its limit before layout, with the auxiliary pair
        too weak to balance the main pair's compression at fast and hot.
-     - The auxiliary pair is 480 um with a 3 pF level shift, and the stage is neutralized.
-       P1dB is at least 17.5 dBm at every corner on the schematic.
+     - The auxiliary pair is 480 um with a 3 pF level shift, the stage is neutralized and
+       carries a 1 kohm stabilizing load. P1dB is at least 17.5 dBm at every corner on the
+       schematic, and the README compares it with the extracted stage at every corner.
      - sweep at every corner, ``make offset-gm`` with the results in the design notes, and
        the README's comparison of schematic and extracted figures.
    * - D5

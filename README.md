@@ -128,7 +128,7 @@ CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 43fdcd0, one bench 
 <!-- end bench times -->
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
-A whole `bash .ci/run` in a fresh clone of commit d23826e with an empty HOME took 9.7 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
+A whole `bash .ci/run` in a fresh clone of commit cda6a51 with an empty HOME took 10.5 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
 <!-- end ci time -->
 
 ## Sign-off
@@ -146,6 +146,7 @@ verdict is at best SIGNOFF OPEN.
 | --- | --- |
 | `make` | installs the Python packages, rebuilds the decoder netlist and runs the whole circuit at tt, printing gain, P1dB, AM-PM, drain efficiency and quiescent power |
 | `make layout` | draws the output stage in Magic from `layout/titra_output_stage.tcl` into `build/layout/titra_output_stage.gds` |
+| `make extract` | extracts the drawn stage through `signoff extract` and merges its parallel fingers into `build/extracted/titra_output_stage.merged.spice`, the netlist that every bench simulates |
 | `make test` | installs the Python packages, rebuilds the decoder netlist and the output stage's layout, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make offset-gm` | runs the sweep at tt and ff_hot with the auxiliary pair as designed and, in a copy, held off, and prints P1dB, AM-PM and the gain droop of both (outside CI) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges and prints a table (outside CI) |

@@ -5,7 +5,7 @@ xmpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=
 
 * pmos copies of iref, l = 4 so that drain voltage moves a copy by well under 1%
 xmpm vb_main iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-xmpd vb_drv iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xmpd vb_drv iref vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=4 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 xmpa vb_aux iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpt vb_det iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpr vs_ref iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
@@ -13,7 +13,7 @@ xmpr vs_ref iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=31.9 p
 * bias diodes, each one finger of the device it biases
 * main: 250 uA in one 5 um finger, 1/72 of a main device
 xmdm vb_main vb_main vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* driver: 250 uA in one 5 um finger, 1/20 of a driver device
+* driver: 350 uA in one 5 um finger, 1/20 of a driver device
 xmdd vb_drv vb_drv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * auxiliary: 10 uA in one 5 um finger, 1/96 of an auxiliary device
 xmda vb_aux vb_aux vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -13,7 +13,8 @@ xcinn in_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=20 m=2
 xrgp vb_drv g_p vss sky130_fd_pr__res_high_po w=1 l=8
 xrgn vb_drv g_n vss sky130_fd_pr__res_high_po w=1 l=8
 
-* common-source pair, 5 mA each at about 50 uA/um
+* common-source pair, 7 mA each at about 70 uA/um, for the gate swing that ff needs at 85 C
+* and 1.62 V
 xmdp cd_p g_p vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xmdn cd_n g_n vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 

@@ -412,5 +412,9 @@ put each low supply alone at about 1 dB below ff_hot's 17.5 dBm, 16.44 dBm at 1.
 16.63 dBm at 3.0 V. The top detector level is now 2 dBm available, which reaches 16.9 dBm
 there. Gating the driver cascodes from vdd rather than from the filtered vb_cas, tried as a
 scratch run, gave 13.0 dBm at the crossing and 10.6 dBm P1dB at ss_hot, because the driver's
-thin devices then ran out of drain voltage. The crossing is kept as the row
-p1db_low_supplies of signoff/titra.toml and stands in signoff/pending with its figure.
+thin devices then ran out of drain voltage. Per step, the sweep at the crossing put most of
+the gain loss in the driver (0.58 dB at 15.3 dBm, against 0.26 dB in the output stage),
+because at fast and hot the output stage's lower transconductance asks for more gate swing.
+The driver now runs at 7 mA a side instead of 5 mA, and a scratch run of the same deck gave
+16.53 dBm at the crossing. The crossing is kept as the row p1db_low_supplies of
+signoff/titra.toml.

@@ -10,7 +10,7 @@ all: typical
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-typical: setup decoder
+typical: setup decoder extract
 	$(PYTHON) scripts/typical.py $(CONFIG)
 
 # signoff's rebuilt check compares this netlist with the committed one

@@ -144,10 +144,10 @@ verdict is at best SIGNOFF OPEN.
 
 | command | what it does |
 | --- | --- |
-| `make` | installs the Python packages, rebuilds the decoder netlist and runs the whole circuit at tt, printing gain, P1dB, AM-PM, drain efficiency and quiescent power |
+| `make` | installs the Python packages, rebuilds the decoder netlist and the extracted output stage, and runs the whole circuit at tt, printing gain, P1dB, AM-PM, drain efficiency and quiescent power |
 | `make layout` | draws the output stage in Magic from `layout/titra_output_stage.tcl` into `build/layout/titra_output_stage.gds` |
 | `make extract` | extracts the drawn stage through `signoff extract` and merges its parallel fingers into `build/extracted/titra_output_stage.merged.spice`, the netlist that every bench simulates |
-| `make test` | installs the Python packages, rebuilds the decoder netlist and the output stage's layout, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make test` | installs the Python packages, rebuilds the decoder netlist and the extracted output stage, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make offset-gm` | runs the sweep at tt and ff_hot with the auxiliary pair as designed and, in a copy, held off, and prints P1dB, AM-PM and the gain droop of both (outside CI) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges and prints a table (outside CI) |
 

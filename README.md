@@ -28,26 +28,26 @@ Q = 10 at 2.45 GHz and k = 0.75 (`benches/passives.spice`). They lie outside the
 ## Results
 
 <!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra.toml` on commit 43fdcd0 with uncommitted changes, finished 2026-12-22 01:51 UTC, verdict OPEN. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra.toml` on commit 594388f, finished 2026-12-22 02:25 UTC, verdict OPEN. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain | at least 10 | 18.8 | dB | ff_hot | schematic | met on the schematic |
-| p1db | at least 16 | 17.45 | dBm | ff_hot | schematic | met on the schematic |
-| am_pm | at most 6 | 4.804 | deg | ss_cold | schematic | met on the schematic |
-| drain_efficiency | at least 15 | 22.49 | % | ff_hot | schematic | met on the schematic |
+| gain | at least 10 | 18.97 | dB | ff_hot | schematic | met on the schematic |
+| p1db | at least 16 | 18.31 | dBm | ff_hot | schematic | met on the schematic |
+| am_pm | at most 6 | 4.329 | deg | ss_cold | schematic | met on the schematic |
+| drain_efficiency | at least 15 | 25.59 | % | ff_hot | schematic | met on the schematic |
 | pout_evm25 | at least 9 |  | dBm |  |  | pending |
-| detector_error | at most 1.5 | 0.8549 | dB | tt temp=-40 vdd=1.98 | schematic | met on the schematic |
-| quiescent_power | at most 200 | 157.3 | mW | tt | schematic | met on the schematic |
-| rated_voltage | at most 1 | 0.9998 |  | ff_hot temp=-40 | schematic | met on the schematic |
-| input_return_loss | at least 8 | 14.07 | dB | ss_hot | schematic | met on the schematic (stretch) |
+| detector_error | at most 1.5 | 0.843 | dB | ff_hot temp=-40 vdd=1.98 | schematic | met on the schematic |
+| quiescent_power | at most 200 | 163.6 | mW | tt | schematic | met on the schematic |
+| rated_voltage | at most 1 | 0.9997 |  | ff_hot temp=-40 | schematic | met on the schematic |
+| input_return_loss | at least 8 | 14.06 | dB | ss_hot | schematic | met on the schematic (stretch) |
 | pout_evm28 | at least 9 |  | dBm |  |  | not measured (stretch) |
 | test_readout | at most 0 | 0 |  | tt | schematic | met on the schematic |
 | stability | at least 1 | 1.008 |  | tt temp=-40 | schematic | met on the schematic |
-| stability_kick | at most 0.1 | 7.027e-06 |  | ff_hot temp=-40 | schematic | met on the schematic |
+| stability_kick | at most 0.1 | 6.993e-06 |  | ff_hot temp=-40 | schematic | met on the schematic |
 | model_agreement | at most 0.5 |  | dB |  |  | pending |
-| detector_error_mismatch | at most 1.5 | 0.789 | dB | tt temp=-40 sample 4 | schematic | met on the schematic |
-| am_pm_mismatch | at most 6 | 4.168 | deg | tt sample 1 | schematic | met on the schematic |
+| detector_error_mismatch | at most 1.5 | 0.7772 | dB | tt temp=-40 sample 2 | schematic | met on the schematic |
+| am_pm_mismatch | at most 6 | 3.765 | deg | tt sample 1 | schematic | met on the schematic |
 | logic_bench | at most 0 |  |  |  |  | pending |
 | logic_slack_slow | at least 0 |  | ns |  |  | pending |
 | logic_slack_fast | at least 0 |  | ns |  |  | pending |
@@ -64,22 +64,22 @@ decoder as the blocks simulated from their SPICE netlists.
 ### Schematic against extracted
 
 <!-- extraction: written by scripts/extraction_table.py from two signoff runs; do not edit by hand -->
-Schematic figures from `signoff sim signoff/titra.toml sweep sparam --schematic --samples 0` on commit d8f5017, extracted figures from `signoff run signoff/titra.toml` on commit 43fdcd0. The extracted netlist is the output stage as drawn, with its wiring capacitance, inside the whole amplifier.
+Schematic figures from `signoff sim signoff/titra.toml sweep sparam --schematic --samples 0` on commit cd750f6, extracted figures from `signoff run signoff/titra.toml` on commit cd750f6. The extracted netlist is the output stage as drawn, with its wiring capacitance, inside the whole amplifier.
 
 | figure | corner | schematic | extracted | change | unit |
 | --- | --- | --- | --- | --- | --- |
-| gain | tt | 24.03 | 21.10 | -2.93 | dB |
-| gain | ss_cold | 26.32 | 23.03 | -3.29 | dB |
-| gain | ss_hot | 24.65 | 20.96 | -3.69 | dB |
-| gain | ff_hot | 21.34 | 18.80 | -2.54 | dB |
-| P1dB | tt | 20.05 | 19.68 | -0.37 | dBm |
-| P1dB | ss_cold | 20.14 | 19.88 | -0.26 | dBm |
-| P1dB | ss_hot | 18.78 | 18.22 | -0.56 | dBm |
-| P1dB | ff_hot | 18.06 | 17.45 | -0.61 | dBm |
-| drain efficiency | tt | 36.52 | 35.28 | -1.24 | % |
-| drain efficiency | ss_cold | 41.28 | 40.33 | -0.96 | % |
-| drain efficiency | ss_hot | 33.89 | 31.44 | -2.44 | % |
-| drain efficiency | ff_hot | 24.49 | 22.49 | -2.00 | % |
+| gain | tt | 24.56 | 21.65 | -2.92 | dB |
+| gain | ss_cold | 26.86 | 23.58 | -3.28 | dB |
+| gain | ss_hot | 25.00 | 21.34 | -3.66 | dB |
+| gain | ff_hot | 21.49 | 18.97 | -2.52 | dB |
+| P1dB | tt | 20.24 | 19.99 | -0.25 | dBm |
+| P1dB | ss_cold | 20.19 | 20.07 | -0.12 | dBm |
+| P1dB | ss_hot | 18.87 | 18.41 | -0.46 | dBm |
+| P1dB | ff_hot | 18.71 | 18.31 | -0.40 | dBm |
+| drain efficiency | tt | 37.41 | 36.55 | -0.86 | % |
+| drain efficiency | ss_cold | 41.54 | 41.10 | -0.44 | % |
+| drain efficiency | ss_hot | 34.31 | 32.11 | -2.20 | % |
+| drain efficiency | ff_hot | 26.96 | 25.59 | -1.36 | % |
 <!-- end extraction -->
 
 ### Drawn output stage
@@ -89,7 +89,7 @@ whose row judges the stage's drain efficiency at its own compression on the stag
 and LVS of the drawn stage are checks of that configuration.
 
 <!-- results titra_output_stage: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_output_stage.toml` on commit 43fdcd0 with uncommitted changes, finished 2026-12-22 01:54 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_output_stage.toml` on commit 594388f with uncommitted changes, finished 2026-12-22 02:28 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -102,11 +102,11 @@ The crossing of fast transistors with high resistors and capacitors is kept as a
 `signoff/titra_crossing.toml`.
 
 <!-- results titra_crossing: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_crossing.toml` on commit 43fdcd0 with uncommitted changes, finished 2026-12-22 01:53 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_crossing.toml` on commit 594388f with uncommitted changes, finished 2026-12-22 02:27 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| rated_voltage_passives_high | at most 1 | 0.9998 |  | ff_hot_passives_high temp=-40 | schematic | met on the schematic |
+| rated_voltage_passives_high | at most 1 | 0.9997 |  | ff_hot_passives_high temp=-40 | schematic | met on the schematic |
 <!-- end results titra_crossing -->
 
 ## Run time

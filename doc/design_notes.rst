@@ -127,7 +127,9 @@ The lowest figures over the crossings were a mu of 1.0059 and a rating ratio of 
 at ff_hot_passives_high, AM-PM of 4.80 degrees at ss_cold, and a detector error of 0.870 dB at
 ss_cold_passives_low. An earlier run of the same target, on the tree of commit 9562b42, found
 the detector gate over its rating at ff_hot_passives_high. The entries on the detector gate
-and on P1dB with both supplies low give the details, and both cases are kept as rows.
+and on P1dB with both supplies low give the details, and both cases are kept as rows. The
+driver current was raised after this run, and the whole crossing run has not been repeated
+since. The two kept rows run in CI on every commit.
 
 Cascode bias with a zero-current state
 --------------------------------------

@@ -128,7 +128,7 @@ CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 43fdcd0, one bench 
 <!-- end bench times -->
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
-A whole `bash .ci/run` in a fresh clone of commit cda6a51 with an empty HOME took 10.5 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
+A whole `bash .ci/run` in a fresh clone of commit 49e57f6 with an empty HOME took 10.0 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
 <!-- end ci time -->
 
 ## Sign-off

@@ -15,7 +15,8 @@ written by ``scripts/layout_png.py`` from that GDS.
 
 .. image:: titra_output_stage.png
 
-The cell is 400 x 93 um. The main and auxiliary devices sit in one row of 16 groups of
+The cell is 400 x 93 um (37155 um2, the area that ``signoff run`` on commit cd750f6
+reports). The main and auxiliary devices sit in one row of 16 groups of
 5 x 0.15 um fingers, the eight main groups with 18 fingers and the eight auxiliary groups
 with 24. The order is
 Mp An Mn Ap Mn Ap Mp An, then mirrored, so each pair is ABBA, every auxiliary group sits
@@ -34,9 +35,10 @@ wide as its diffusion into a 6 um met2 and met3 bus. vss is a met4 and met5 band
 with met3 to met5 spines at both ends, and substrate taps run along every row.
 
 Dummy fingers, guard rings around the transistor groups, fill, pads and the seal ring are not
-drawn, antenna rules are not run, and the extraction is capacitance only. The largest
-extracted wiring capacitances are about 300 fF from each cascode source node to vss, 190 fF
-from it to its drain, and 407 fF on vb_cas.
+drawn, antenna rules are not run, and the extraction is capacitance only. In ``make extract``
+on commit 5f6378f, whose layout is the one signed off, the largest extracted wiring
+capacitances were about 300 fF from each cascode source node to vss, 190 fF from it to its
+drain, and 406 fF on vb_cas.
 
 What the offset-gm pair buys
 ----------------------------
@@ -285,19 +287,22 @@ auxiliary pair held off.
 Driver coil tuned low after the level-shift change
 --------------------------------------------------
 
-The larger auxiliary level shift and wider auxiliary pair add gate load to the driver. A
-sparam run at tt on a fine grid (101 points from 1.5 to 3.5 GHz), with the auxiliary pair at
-360 um and 3 pF, put the whole amplifier's gain peak at 2.32 GHz with 3 nH coil halves. With
+The larger auxiliary level shift and wider auxiliary pair add gate load to the driver. An
+ngspice run of the sparam deck that ``signoff sim`` wrote at tt from the working tree between
+commits 7620e3c and 9562b42, on a fine grid (101 points from 1.5 to 3.5 GHz) and with the
+auxiliary pair at 360 um and 3 pF, put the whole amplifier's gain peak at 2.32 GHz with 3 nH coil halves. With
 2.5 nH halves it sits at 2.44 GHz, and the bench passives now use 2.5 nH.
 
 Negative output conductance near 2 GHz
 --------------------------------------
 
-After the retune, the sparam bench at ss_cold gave a differential mu of 0.994 at 2.0 GHz,
+After the retune, ``signoff sim`` of the sparam bench on the working tree between commits
+7620e3c and 9562b42 gave a differential mu of 0.994 at ss_cold and 2.0 GHz,
 where the differential |S22| at the chip pins reached 1.006. Below the driver's resonance
 the gate network is inductive, and the main and auxiliary pairs' gate-drain capacitance
 feeds the cascode source node back through it, which gives that node a negative
-conductance that the cascode carries to the drains. Scratch sparam runs at ss_cold gave mu
+conductance that the cascode carries to the drains. ngspice runs of that run's ss_cold deck,
+each with one change applied to a copy of its netlist, gave mu
 of 1.001 with the driver damping lowered from 600 to 450 ohm, 1.012 with cross-coupled
 neutralization capacitors of 0.1 pF, 0.998 with 0.2 pF, and 0.879 with 0.4 pF. The stage now
 carries 7 x 7 um neutralization capacitors from each cascode source node to the opposite main
@@ -307,15 +312,16 @@ of 1.0106 (ss_cold, -40 C).
 Main gate over its rating at saturation
 ---------------------------------------
 
-With the main level shift at 3 pF, the stress bench at ss_cold (-40 C) put the main pair's
-gate 2.017 V above its source at saturation drive (ratio 1.019). The damping of 450 ohm lowers
+With the main level shift at 3 pF, ``signoff sim`` of the stress bench on the working tree
+between commits 7620e3c and 9562b42 put the main pair's
+gate 2.017 V above its source at saturation drive at ss_cold and -40 C (ratio 1.019). The damping of 450 ohm lowers
 the driver's swing at that drive, and the stress bench on commit 9562b42 gave 0.967 there.
 
 Decoder outputs pushed past the rail
 ------------------------------------
 
-Once the stress measurement rated the standard cells' transistors from the kit's SPICE, the
-stress bench at ff_hot gave 1.0006. The decoder output en1 dipped 1.7 mV below ground
+Once the stress measurement rated the standard cells' transistors from the kit's SPICE,
+``signoff sim`` of the stress bench at ff_hot on the same working tree gave 1.0006. The decoder output en1 dipped 1.7 mV below ground
 while vdd sat at 1.98 V, because the auxiliary replica's sense node carried 62 mV of
 second-harmonic ripple from vb_cas and coupled it through the transmission gate's overlap
 capacitance. Each sense resistor now has a 1.8 pF bypass (3.6 ns on 2 kohm), and vb_aux has
@@ -325,8 +331,8 @@ spans the 1.98 V rail sits at the rating by construction.
 Sweep starting too close to compression
 ---------------------------------------
 
-With the gain at ss_cold near 29 dB after the level-shift fix, the sweep's first step of
--30 dBm gave -1.05 dBm at the load, which is less than 20 dB below that corner's P1dB of
+With the gain at ss_cold near 29 dB after the level-shift fix, the sweep at ss_cold on commit
+7620e3c (the run named under the MIM multiplier) had its first step of -30 dBm give -1.05 dBm at the load, which is less than 20 dB below that corner's P1dB of
 18.9 dBm, and the measurement refused to judge. The sweep now starts at -34 dBm.
 
 One extracted device a finger
@@ -347,13 +353,15 @@ of 21.02 dBm, drain efficiency of 44.6% and AM-PM of 2.6 degrees per finger
 Cascode drain-source capacitance makes the output conductance negative
 -------------------------------------------------------------------------
 
-The first whole-amplifier sparam run with the extracted stage gave a differential mu of 0.954
+The first ``signoff sim`` of the sparam bench with the extracted stage, on the working tree
+between commits b11de28 and d8f5017 with the first drawn stage, gave a differential mu of 0.954
 (ss_cold, 85 C) near 1.8 GHz, with the differential |S22| at the chip pins at 1.05. The drawn
 cascodes carry about 190 fF from drain to source, mostly between their interleaved
 first-metal fingers. A common-gate device whose source node holds capacitance presents a
 negative conductance of about the square of the frequency times that drain-source capacitance
 times the source node's capacitance, over its transconductance, and the cascode's own output
-conductance is far smaller. Scratch sparam runs on the extracted netlist gave mu of 1.008 to
+conductance is far smaller. ngspice runs of that run's decks, each with one change applied
+to a copy of its netlist, gave mu of 1.008 to
 1.031 with that capacitance removed, and these figures with the changes tried.
 
 .. list-table::
@@ -375,9 +383,10 @@ conductance is far smaller. Scratch sparam runs on the extracted netlist gave mu
      - 1.009
 
 The stage now carries a 1 kohm differential resistor across its drains, in two halves of the
-kit's generic poly. It takes about 8% of the output power, and on the extracted netlist
-without it the sweep gave P1dB of 18.0 dBm at ff_hot and AM-PM of 5.5 degrees at ss_cold,
-against 17.5 dBm and 4.8 degrees with it.
+kit's generic poly. It takes about 8% of the output power. ngspice runs of the sweep decks
+that ``signoff sim`` wrote from the same tree, without the load and with it added to a copy,
+gave P1dB of 18.0 dBm at ff_hot and AM-PM of 5.5 degrees at ss_cold without it, against
+17.5 dBm and 4.8 degrees with it.
 
 Detector bench too long for CI
 ------------------------------
@@ -410,13 +419,14 @@ The crossing of ff at 85 C with both supplies at their low ends (1.62 V and vdd_
 P1dB of 15.89 dBm on the drawn stage (``make crossings`` on commit 5f6378f), against the
 specification's 16 dBm, and the detector bench could not reach 16 dBm at the load at that
 condition of the ff_hot corner. ``signoff sim signoff/titra.toml sweep --corner ff_hot --at``
-put each low supply alone at about 1 dB below ff_hot's 17.5 dBm, 16.44 dBm at 1.62 V and
-16.63 dBm at 3.0 V. The top detector level is now 2 dBm available, which reaches 16.9 dBm
-there. Gating the driver cascodes from vdd rather than from the filtered vb_cas, tried as a
-scratch run, gave 13.0 dBm at the crossing and 10.6 dBm P1dB at ss_hot, because the driver's
-thin devices then ran out of drain voltage. Per step, the sweep at the crossing put most of
+on commit d56cace put each low supply alone at about 1 dB below ff_hot's 17.5 dBm, 16.44 dBm at 1.62 V and
+16.63 dBm at 3.0 V. The top detector level is now 2 dBm available, which reached 16.9 dBm
+there in ``signoff sim signoff/titra.toml detector`` on the tree of commit d56cace. Gating the driver cascodes from vdd rather than from the filtered vb_cas, tried in ngspice
+runs of the crossing's sweep deck and of the corners' sweep decks of ``signoff run`` on
+commit 5f6378f with the change applied to a copy of the netlist, gave 13.0 dBm at the crossing and 10.6 dBm P1dB at ss_hot, because the driver's
+thin devices then ran out of drain voltage. Per step, the crossing's sweep deck rerun unchanged put most of
 the gain loss in the driver (0.58 dB at 15.3 dBm, against 0.26 dB in the output stage),
 because at fast and hot the output stage's lower transconductance asks for more gate swing.
-The driver now runs at 7 mA a side instead of 5 mA, and a scratch run of the same deck gave
-16.53 dBm at the crossing. The crossing is kept as the row p1db_low_supplies of
+The driver now runs at 7 mA a side instead of 5 mA, and ``signoff run signoff/titra.toml`` on
+commit cd750f6 gave 16.53 dBm at the crossing. The crossing is kept as the row p1db_low_supplies of
 signoff/titra.toml.

@@ -3,7 +3,7 @@ CONFIG := signoff/titra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all setup typical decoder layout extract test pytest signoff clean offset-gm crossings
+.PHONY: all setup typical decoder layout extract flow datasheet test pytest signoff clean offset-gm crossings
 
 all: typical
 
@@ -34,6 +34,10 @@ extract: layout
 	$(PYTHON) scripts/merge_fingers.py cells/titra_output_stage.spice \
 		build/extract/titra_output_stage.spice build/extracted/titra_output_stage.merged.spice
 
+# the decoder through the stock OpenROAD flow; the flow bench runs the same script in its own folder
+flow:
+	bash scripts/decoder_flow.sh build/flow
+
 test: setup decoder extract pytest signoff
 
 pytest:
@@ -43,6 +47,10 @@ pytest:
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# tables and plots of the datasheet from the last whole runs of both configurations
+datasheet: setup
+	$(PYTHON) scripts/datasheet.py
 
 # sweep with the auxiliary pair on and held off
 offset-gm: setup

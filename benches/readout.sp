@@ -1,9 +1,9 @@
 TITRA test-pin readout of every code with the amplifier at compression
 .include benches/amplifier.inc
 
-* RF at the typical input compression point (-3.4 dBm available) from 100 ns
+* RF at the typical input compression point (-0.7 dBm available) from 100 ns
 vlevel level 0 pwl(0 0 100n 0 100.1n 1)
-bsource s0 0 v = v(level) * sqrt(0.4*pow(10, -3.4/10)) * sin(2*pi*2.45e9*time)
+bsource s0 0 v = v(level) * sqrt(0.4*pow(10, -0.7/10)) * sin(2*pi*2.45e9*time)
 rsource s0 src 50
 rload load 0 50
 

@@ -9,12 +9,13 @@ from pathlib import Path
 BENCHES = (
     ("signoff/titra.toml", "sparam"), ("signoff/titra.toml", "kick"), ("signoff/titra.toml", "sweep"),
     ("signoff/titra.toml", "stress"), ("signoff/titra.toml", "quiescent"), ("signoff/titra.toml", "detector"),
-    ("signoff/titra.toml", "readout"), ("signoff/titra_output_stage.toml", "stage"),
+    ("signoff/titra.toml", "readout"), ("signoff/titra.toml", "model"), ("signoff/titra.toml", "logic"),
+    ("signoff/titra.toml", "flow"), ("signoff/titra_output_stage.toml", "stage"),
     ("signoff/titra_crossing.toml", "stress"),
 )
 # CPU seconds a run that the plan budgets; the stage is a quarter of the drawn block's 7 minutes
 PLANNED = {"sparam": 20, "kick": 30, "sweep": 240, "stress": 40, "quiescent": 20, "detector": 60, "readout": 200,
-           "stage": 105}
+           "model": 300, "logic": 20, "flow": 300, "stage": 105}
 BEGIN = {
     "bench": "<!-- bench times: written by scripts/timings.py bench; do not edit by hand -->",
     "ci": "<!-- ci time: written by scripts/timings.py ci; do not edit by hand -->",

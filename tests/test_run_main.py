@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from titra import InputError, detector, harmonic, kick, rawfile, readout, run_main, sparam, stress, sweep
+from titra import InputError, detector, harmonic, kick, model, ofdm, rawfile, readout, run_main, sparam, stress, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,6 +24,9 @@ def raising(error):
     kick.KickError("x.raw: raw file not found"),
     readout.ReadoutError("x.raw: raw file not found"),
     stress.NetlistError("x.raw: raw file not found"),
+    model.ModelError("x.raw: raw file not found"),
+    ofdm.ConstellationError("x.raw: raw file not found"),
+    ofdm.EvmError("x.raw: raw file not found"),
 ])
 def test_bad_input_is_one_line(capsys, error):
     assert isinstance(error, InputError)

@@ -1,0 +1,142 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+# signoff starts bench scripts by path, so the repository root is put on the import path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+# the frames are millions of samples long, and a threaded BLAS would take every core of the machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np
+
+from titra import InputError, model, ofdm, rawfile, sweep
+
+STEP_NS = 50.0
+WINDOW_NS = 20.0
+# available source power of each step in dBm
+# The steps run from more than 20 dB below P1dB at every corner, 1 dB apart through compression,
+# past the saturation drive of 5.3 dBm (6 dB above the typical input compression point) to 9 dBm.
+# The top three steps are there because the peaks of a frame at -25 dB EVM reach about 8 dBm at
+# ff_hot, where the gain is lowest, and the model must not be evaluated above its top step.
+LEVELS_DBM = (-34.0, -24.0, -17.0, -12.0, -8.0, -5.5, -3.5, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0,
+              5.3, 6.5, 7.75, 9.0)
+TARGETS_DB = (-25.0, -28.0)
+# the EVM curve of the datasheet, drives below the top drive in dB
+CURVE_DB = tuple(range(-20, 1))
+SEED = 1
+VECTORS = "v(s0) v(load) i(vpa)"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"benches/model.py: {name} is not set; this script runs as a signoff command bench")
+    return value
+
+
+def level_source():
+    points = []
+    for index, level in enumerate(LEVELS_DBM):
+        start = index * STEP_NS
+        points.append(f"{start + (0.01 if index else 0):g}n {level:g}")
+        points.append(f"{start + STEP_NS:g}n {level:g}")
+    return "vlevel level 0 pwl(" + " ".join(points) + ")"
+
+
+def deck(folder):
+    stop = STEP_NS * len(LEVELS_DBM)
+    lines = [
+        "TITRA power sweep for the AM-AM and AM-PM model",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {os.path.join(os.getcwd(), 'benches', 'amplifier.inc')}",
+        level_source(),
+        "bsource s0 0 v = sqrt(0.4*pow(10, v(level)/10)) * sin(2*pi*2.45e9*time)",
+        "rsource s0 src 50",
+        "rload load 0 50",
+        "vsel0 sel0_drive 0 0",
+        "vsel1 sel1_drive 0 0",
+        "vsel2 sel2_drive 0 0",
+        f".save {VECTORS}",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {stop:g}n 0 5p",
+        f"linearize {VECTORS}",
+        "set filetype=ascii",
+        f"write model.raw {VECTORS}",
+        ".endc",
+        ".end",
+    ]
+    path = os.path.join(folder, "model.sp")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(folder):
+    path = deck(folder)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"benches/model.py: ngspice failed with code {result.returncode}, see ngspice.log")
+    plot = rawfile.read(os.path.join(folder, "model.raw"))
+    return sweep.measure_steps(
+        plot.scale, rawfile.evaluate(plot, "v(s0)"), rawfile.evaluate(plot, "v(load)"),
+        rawfile.evaluate(plot, "i(vpa)"), float(environment("SIGNOFF_VDD_PA")),
+        len(LEVELS_DBM), STEP_NS, WINDOW_NS,
+    )
+
+
+def evm_curve(fitted, frame):
+    peak = float(np.max(np.abs(frame.envelope)))
+    top_dbm = ofdm.average_dbm(frame.envelope) + 20.0 * np.log10(fitted.top * (1.0 - 1e-9) / peak)
+    curve = []
+    for offset in CURVE_DB:
+        drive = ofdm.scaled(frame.envelope, top_dbm + offset)
+        output = fitted(drive)
+        curve.append({"input_dbm": ofdm.average_dbm(drive), "output_dbm": ofdm.average_dbm(output),
+                      "evm_db": ofdm.evm_db(output, frame)})
+    return curve
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    steps = simulate(folder)
+    try:
+        transistor, _ = sweep.figures(steps)
+        fitted = model.fit(steps.pav_dbm, steps.pout_dbm, steps.phase_deg)
+        error, model_p1db, transistor_p1db = model.compression_error(fitted, steps.pav_dbm, steps.pout_dbm)
+        frame = ofdm.generate(SEED)
+        points = {target: ofdm.drive_at_evm(fitted, frame, target, fitted.top) for target in TARGETS_DB}
+        curve = evm_curve(fitted, frame)
+    except InputError as error:
+        sys.exit(f"benches/model.py: {error}")
+    record = {
+        "pav_dbm": steps.pav_dbm.tolist(),
+        "pout_dbm": steps.pout_dbm.tolist(),
+        "phase_deg": steps.phase_deg.tolist(),
+        "psupply_mw": steps.psupply_mw.tolist(),
+        "model": fitted.parameters(),
+        "p1db_transistor_dbm": transistor_p1db,
+        "p1db_model_dbm": model_p1db,
+        "evm": {str(target): point._asdict() for target, point in points.items()},
+        "evm_curve": curve,
+    }
+    with open(os.path.join(folder, "model.json"), "w", encoding="utf-8") as handle:
+        json.dump(record, handle, indent=1)
+    psat = transistor["psat_dbm"]
+    print(f"pout_evm25_dbm = {points[-25.0].output_dbm:.6g}")
+    print(f"pout_evm28_dbm = {points[-28.0].output_dbm:.6g}")
+    print(f"p1db_error_db = {abs(error):.6g}")
+    print(f"psat_dbm = {psat:.6g}")
+    print(f"backoff_evm25_db = {psat - points[-25.0].output_dbm:.6g}")
+    print(f"p1db_transistor_dbm = {transistor_p1db:.6g}")
+    print(f"p1db_model_dbm = {model_p1db:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,864 @@
+TITRA datasheet
+===============
+
+TITRA is a 2.45 GHz differential linear power amplifier stage for the transmit path of a WLAN
+system-on-chip on SKY130. A cascoded common-source driver feeds an output stage whose input
+device is split into a main pair, biased near class A, and an auxiliary pair, biased below
+threshold. As the main pair's transconductance compresses, the auxiliary pair turns on and
+holds the sum flatter (offset-gm linearization). Thick-oxide cascodes take the drain swing on
+a 3.3 V supply. An envelope detector reports the output power, and a test multiplexer lets a
+production tester read the bias currents and the detector through one analog pin.
+
+The tables and plots marked as written by ``scripts/datasheet.py`` come from the whole
+sign-off runs that each of them names. The rest of this document describes the design.
+
+Block diagram
+-------------
+
+::
+
+                  vdd (1.8 V)                                       vdd_pa (3.3 V)
+                     |  driver coil, centre tap on vdd                   |  transformer centre tap
+     rf_in_p/n --> [ titra_driver ] --drv_p/n--> [ titra_output_stage ] --pa_out_p/n--> output transformer --> 50 ohm
+     (input balun)    cascoded CS       MIM level shift, main + aux, cascodes |
+                      ^      ^              ^        ^       ^                |
+               vb_drv |      +---- vb_cas --+ vb_main| vb_aux|       MIM tap  v
+     iref --> [ titra_bias ] ---------------+--------+-------+     [ titra_detector ] --det_out, det_ref--+
+                 | vs_main, vs_aux, vs_drv, vs_ref                                                         |
+                 +-------------------------------------------> [ titra_test_mux ] <------------------------+
+     tm_sel[2:0] --> [ titra_test_decoder ] --en, en_b-->              |
+                                                                      test
+
+The input balun, the driver coil and the output transformer lie outside the cell. The benches
+model them as lumped coupled coils with Q = 10 at 2.45 GHz and k = 0.75
+(``benches/passives.spice``), and every figure below includes them.
+
+Pins
+----
+
+The top cell is ``titra`` in ``cells/titra.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 60
+
+   * - pin
+     - direction
+     - domain
+     - function
+   * - rf_in_p, rf_in_n
+     - input
+     - vdd
+     - Differential RF input, terminated by 100 ohm in two halves to vss and coupled to the
+       driver gates through 2 pF.
+   * - drv_p, drv_n
+     - output
+     - vdd
+     - Drains of the driver's thick-oxide cascodes, which also feed the output stage's level
+       shift inside the cell. The driver coil connects across them with its centre tap on vdd,
+       and they swing above vdd.
+   * - pa_out_p, pa_out_n
+     - output
+     - vdd_pa
+     - Drains of the output stage's thick-oxide cascodes. The output transformer connects
+       across them with its centre tap on vdd_pa and drives the 50 ohm load. The detector taps
+       these pins inside the cell, and a 1 kohm differential resistor across them holds the
+       stage stable.
+   * - iref
+     - input
+     - vdd
+     - Reference current. The system sinks I_ref from this pin, the gate and drain of a pMOS
+       diode to vdd, and every bias branch copies it.
+   * - tm_sel0, tm_sel1, tm_sel2
+     - input
+     - vdd, digital
+     - Test-mode code, tm_sel2 the most significant bit. A weak pull-down on each line holds
+       an open bus at code 000.
+   * - test
+     - output
+     - vdd, analog
+     - Test pin. Codes 001 to 110 each connect one internal voltage through a transmission
+       gate, and codes 000 and 111 leave the pin open.
+   * - vdd
+     - supply
+     - 1.8 V
+     - Bias block, detector, decoder, test multiplexer and the bypass of the driver's
+       damping. The driver's drain current flows through the driver coil's centre tap on the
+       same supply.
+   * - vdd_pa
+     - supply
+     - 3.3 V
+     - Thick-oxide pMOS mirrors of the bias block, which fold the replica currents onto their
+       sense resistors and feed the cascode bias. The output stage's drain current flows
+       through the output transformer's centre tap on the same supply.
+   * - vss
+     - ground
+     -
+     - Ground of every block and the sources of the driver and output pairs.
+
+Operation
+---------
+
+In normal operation the select lines rest at code 000 and the test pin is open. The bias
+block copies I_ref into diodes of one finger of the main, auxiliary and driver devices and
+into the reference of the detector's sinks, so each bias current is a copy of I_ref. The
+cascode gate line vb_cas comes from a thick-oxide diode on a resistive drop, fed from vdd_pa
+by a branch that does not depend on vb_cas. The level-shift capacitors between the driver
+and the output stage let the main and auxiliary gates sit at their own bias while both take
+the driver's swing. Each bias branch has a replica, one or a few fingers of its device under
+its own cascode, whose current a sense resistor turns into the voltage that the test mode
+reads.
+
+Operating conditions and ratings
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typ
+     - max
+     - unit
+   * - vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - vdd_pa
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - I_ref, sunk from iref
+     -
+     - 50
+     -
+     - uA
+   * - carrier
+     -
+     - 2.45
+     -
+     - GHz
+   * - load through the output transformer
+     -
+     - 50
+     -
+     - ohm
+
+The specification's rows run at these corners, some only at tt and some also at both
+temperature ends or both supply ends, as the conditions column of the electrical
+characteristics gives them.
+
+.. corners: written by scripts/datasheet.py; do not edit by hand
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd (V)
+     - vdd_pa (V)
+     - temperature (C)
+     - resistors
+     - capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 3.30
+     - 27
+     - nominal
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.62
+     - 3.00
+     - -40
+     - high
+     - high
+   * - ss_hot
+     - ss
+     - 1.62
+     - 3.00
+     - 85
+     - high
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 3.60
+     - 85
+     - low
+     - low
+
+.. end corners
+
+The specification sets no absolute maximum ratings for the pins. It rates each device of the
+kit by the voltage across its terminals, and the row on rated voltage requires every rated
+device to stay within these ratings at saturation drive, at every corner and both
+temperature ends. The capacitors' rating is the one that the stress measurement applies.
+
+.. ratings: written by scripts/datasheet.py; do not edit by hand
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - terminal pairs
+     - rating (V)
+   * - sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8_lvt, sky130_fd_pr__pfet_01v8_hvt
+     - every pair of drain, gate, source and body
+     - 1.98
+   * - sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5
+     - gate-source, gate-drain, source-body and gate-body
+     - 5.5
+   * - sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5
+     - drain-source and drain-body
+     - 10.5
+   * - sky130_fd_pr__cap_mim_m3_1, sky130_fd_pr__cap_mim_m3_2
+     - across the capacitor
+     - 5
+
+.. end ratings
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from a simulation of the whole amplifier with its bench passives, except
+the last row, which simulates the output stage alone. The from column says what was
+simulated. Extracted means the output stage as drawn and extracted, with its wiring
+capacitance and its parallel fingers merged, inside the other blocks' schematics, which is
+what every bench of a whole sign-off run simulates. signoff's own label for such a figure
+reads "on the schematic" while any block is a schematic, as the status column shows.
+Schematic means every block on its schematic, and model means the fitted model of the section
+Behavioural model.
+
+.. characteristics: written by scripts/datasheet.py; do not edit by hand
+
+Figures from ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitted changes, finished 2026-12-22 02:25 UTC, verdict OPEN, the model rows from the model bench run alone into build/me/sim_model, which has no report, on commit 75a82f1 with uncommitted changes, written 2026-12-22 03:24 UTC, and the output stage's row from ``signoff run signoff/titra_output_stage.toml`` on commit 75a82f1 with uncommitted changes, finished 2026-12-22 02:28 UTC, verdict PASS. Min and max are taken over every corner, condition and sample that the row names, and typ is the figure at tt with nominal supplies and 27 C, which a row measured only at other conditions or samples does not have. Worst at names where the run gave the figure nearest the limit. The status is the one that signoff's report gives the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - limit
+     - min
+     - typ
+     - max
+     - unit
+     - worst at
+     - from
+     - status
+   * - small-signal gain at 2.45 GHz
+     - every corner
+     - at least 10
+     - 18.97
+     - 21.65
+     - 23.58
+     - dB
+     - ff_hot
+     - extracted
+     - met on the schematic
+   * - output 1 dB compression point
+     - every corner
+     - at least 16
+     - 18.31
+     - 19.99
+     - 20.07
+     - dBm
+     - ff_hot
+     - extracted
+     - met on the schematic
+   * - AM-PM, 10 dB below P1dB up to P1dB
+     - every corner
+     - at most 6
+     - 1.887
+     - 3.308
+     - 4.329
+     - deg
+     - ss_cold
+     - extracted
+     - met on the schematic
+   * - drain efficiency at P1dB
+     - every corner
+     - at least 15
+     - 25.59
+     - 36.55
+     - 41.10
+     - %
+     - ff_hot
+     - extracted
+     - met on the schematic
+   * - average OFDM output power at -25 dB EVM
+     - every corner
+     - at least 9
+     - 14.00
+     - 15.43
+     - 15.43
+     - dBm
+     - ss_hot
+     - model
+     - not judged, no report
+   * - detector error after calibration, 5 to 16 dBm
+     - every corner, vdd 1.62 V and 1.98 V, -40 C and 85 C
+     - at most 1.5
+     - 0.5127
+     -
+     - 0.8430
+     - dB
+     - ff_hot temp=-40 vdd=1.98
+     - extracted
+     - met on the schematic
+   * - quiescent supply power, both domains
+     - tt
+     - at most 200
+     - 163.6
+     - 163.6
+     - 163.6
+     - mW
+     - tt
+     - extracted
+     - met on the schematic
+   * - largest terminal voltage over its rating
+     - every corner, -40 C and 85 C
+     - at most 1
+     - 0.8179
+     -
+     - 0.9997
+     -
+     - ff_hot temp=-40
+     - extracted
+     - met on the schematic
+   * - input return loss at 2.45 GHz
+     - every corner
+     - at least 8
+     - 14.06
+     - 15.62
+     - 15.72
+     - dB
+     - ss_hot
+     - extracted
+     - met on the schematic (stretch)
+   * - average OFDM output power at -28 dB EVM
+     - every corner
+     - at least 9
+     - 12.98
+     - 14.44
+     - 14.44
+     - dBm
+     - ss_hot
+     - model
+     - not judged, no report
+   * - test-pin codes or currents beyond tolerance
+     - tt
+     - at most 0
+     - 0
+     - 0
+     - 0
+     -
+     - tt
+     - extracted
+     - met on the schematic
+   * - lowest stability factor mu, 0.1 to 10 GHz
+     - every corner, -40 C and 85 C
+     - at least 1
+     - 1.008
+     -
+     - 1.014
+     -
+     - tt temp=-40
+     - extracted
+     - met on the schematic
+   * - ring ratio after a current kick
+     - every corner, -40 C and 85 C
+     - at most 0.1
+     - 2.459e-06
+     -
+     - 6.993e-06
+     -
+     - ff_hot temp=-40
+     - extracted
+     - met on the schematic
+   * - model P1dB against the transistor sweep
+     - every corner
+     - at most 0.5
+     - 0.01864
+     - 0.07337
+     - 0.1047
+     - dB
+     - ss_hot
+     - model
+     - not judged, no report
+   * - detector error with local mismatch
+     - tt, -40 C and 85 C, 8 mismatch samples
+     - at most 1.5
+     - 0.6300
+     -
+     - 0.7772
+     - dB
+     - tt temp=-40 sample 2
+     - extracted
+     - met on the schematic
+   * - AM-PM with local mismatch
+     - tt, 4 mismatch samples
+     - at most 6
+     - 3.056
+     -
+     - 3.765
+     - deg
+     - tt sample 1
+     - extracted
+     - met on the schematic
+   * - decoder bench mismatches and unknown outputs
+     - tt
+     - at most 0
+     -
+     -
+     -
+     -
+     -
+     -
+     - pending
+   * - decoder slack at the slow corner
+     - tt
+     - at least 0
+     -
+     -
+     -
+     - ns
+     -
+     -
+     - pending
+   * - decoder slack at the fast corner
+     - tt
+     - at least 0
+     -
+     -
+     -
+     - ns
+     -
+     -
+     - pending
+   * - decoder routing violations
+     - tt
+     - at most 0
+     -
+     -
+     -
+     -
+     -
+     -
+     - pending
+   * - P1dB at ff, 85 C, 1.62 V and vdd_pa 3.0 V
+     - ff_hot, vdd 1.62 V, vdd_pa 3 V
+     - at least 16
+     - 16.53
+     -
+     - 16.53
+     - dBm
+     - ff_hot vdd=1.62 vdd_pa=3.0
+     - extracted
+     - met on the schematic
+   * - drain efficiency of the output stage alone
+     - every corner
+     - at least 15
+     - 32.35
+     - 39.72
+     - 42.91
+     - %
+     - ff_hot
+     - extracted
+     - met
+
+.. end characteristics
+
+Curves
+------
+
+Each plot draws each corner of the specification in its own colour.
+
+.. curves: written by scripts/datasheet.py; do not edit by hand
+
+The sweep, efficiency and EVM curves from the model bench run alone into build/me/sim_model, which has no report, on commit 75a82f1 with uncommitted changes, written 2026-12-22 03:24 UTC, the others from ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitted changes, finished 2026-12-22 02:25 UTC, verdict OPEN.
+
+.. figure:: datasheet_sweep.png
+
+   Output power, gain and AM-PM against available input power, from the transistor sweep of the model bench. AM-PM is the output phase less its value at the lowest step.
+
+.. figure:: datasheet_efficiency.png
+
+   Drain efficiency of the output stage, output power into 50 ohm over the output-stage supply power, from the same sweep.
+
+.. figure:: datasheet_sparam.png
+
+   S21 and S11 from 0.1 to 10 GHz through the bench's input balun and output transformer, 50 ohm on each side. The dashed line marks 2.45 GHz.
+
+.. figure:: datasheet_detector.png
+
+   V_det against output power at both temperature ends and both supply ends, and its error after each corner's calibration at 27 C and nominal supplies. The shaded span is the judged range and the line the specification's limit. The ss_cold curves lie under those of ss_hot, whose runs they repeat.
+
+.. figure:: datasheet_evm.png
+
+   EVM of the model driven with the OFDM frame against average output power, over the 20 dB of drive below the drive whose peaks reach r_top.
+
+.. end curves
+
+Behavioural model
+-----------------
+
+A memoryless AM-AM and AM-PM model, fitted at each corner to a transistor sweep of the whole
+amplifier, stands in for the amplifier when it is driven with OFDM frames. Amplitudes are
+complex envelopes in sqrt(W), so ``|x|^2`` is the available input power and ``|y|^2`` the
+output power. With ``r = |x|`` and ``u = r / r_top``, where r_top is the top step of the
+sweep, the model is
+
+::
+
+    |y|    = g r (1 + k u^2) / (1 + (g r / a_sat)^(2 s))^(1 / (2 s))
+    phi(r) = c2 u^2 + c3 u^3 + c4 u^4 + c5 u^5
+    y      = |y| exp(j (arg x + phi(r)))
+
+with small-signal gain g, saturated output amplitude a_sat, smoothness s and the gain change
+k that the main and auxiliary pairs leave below saturation. The gain g is the sweep's own
+reference gain, the mean of its steps at least 20 dB below P1dB. A least-squares fit of the
+gain in dB gives a_sat, s and k, and a linear fit of the phase gives c2 to c5, with the
+constant phase left out. The model refuses any amplitude above r_top, so it is never
+extrapolated. The model bench (``benches/model.py``) runs the sweep up to 9 dBm available
+input power and drives the model with an IEEE 802.11a 54 Mb/s frame of 64-QAM OFDM symbols
+(``titra/ofdm.py``). EVM is the RMS error of the data subcarriers after one complex gain over
+the frame, relative to the RMS of the constellation.
+
+The tables give g in dB, a_sat and r_top as powers in dBm, and the phase coefficients in
+degrees.
+
+.. model: written by scripts/datasheet.py; do not edit by hand
+
+From the model bench run alone into build/me/sim_model, which has no report, on commit 75a82f1 with uncommitted changes, written 2026-12-22 03:24 UTC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain (dB)
+     - a_sat (dBm)
+     - s
+     - k
+     - c2 (deg)
+     - c3 (deg)
+     - c4 (deg)
+     - c5 (deg)
+     - r_top (dBm)
+   * - tt
+     - 21.70
+     - 21.52
+     - 2.302
+     - 0.0364
+     - -125.95
+     - 400.18
+     - -445.41
+     - 168.74
+     - 8.99
+   * - ss_cold
+     - 23.64
+     - 21.18
+     - 2.738
+     - 0.0541
+     - -195.88
+     - 687.63
+     - -825.55
+     - 331.67
+     - 8.99
+   * - ss_hot
+     - 21.38
+     - 20.33
+     - 2.066
+     - 0.0281
+     - -114.82
+     - 397.96
+     - -468.80
+     - 184.96
+     - 8.99
+   * - ff_hot
+     - 19.03
+     - 24.02
+     - 1.235
+     - -0.1340
+     - -33.64
+     - 62.84
+     - -42.22
+     - 9.61
+     - 8.99
+
+The compression points of the fit and of the transistor sweep it was fitted to, and the average powers of the OFDM frame where the model's EVM reaches -25 and -28 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - P1dB transistor (dBm)
+     - P1dB model (dBm)
+     - difference (dB)
+     - input at -25 dB (dBm)
+     - output at -25 dB (dBm)
+     - input at -28 dB (dBm)
+     - output at -28 dB (dBm)
+   * - tt
+     - 19.98
+     - 19.90
+     - -0.07
+     - -5.79
+     - 15.43
+     - -6.96
+     - 14.44
+   * - ss_cold
+     - 19.97
+     - 19.95
+     - -0.02
+     - -7.86
+     - 15.36
+     - -8.97
+     - 14.42
+   * - ss_hot
+     - 18.43
+     - 18.32
+     - -0.10
+     - -6.86
+     - 14.00
+     - -8.07
+     - 12.98
+   * - ff_hot
+     - 18.36
+     - 18.38
+     - +0.02
+     - -3.25
+     - 14.97
+     - -4.88
+     - 13.61
+
+.. end model
+
+Output power detector
+---------------------
+
+Each output drain drives the gate of a source follower through a capacitive tap of about
+1:4.6. The two followers share one source node and its current sink, so that node follows
+the higher gate and rises with the amplitude of the drain swing, and a 320 ohm and 16 pF
+filter turns it into det_out. A replica pair without RF gives det_ref through an equal
+filter (``cells/titra_detector.spice``). The detector reading is
+
+::
+
+    V_det = V(det_out) - V(det_ref) = V(100) - V(101)
+
+where V(code) is the test pin's voltage under that code. V_det is close to a straight line
+in the output amplitude A = sqrt(10^(P / 10)), with P the output power into 50 ohm in dBm and
+A in sqrt(mW).
+
+A system calibrates each part once, at 27 C and nominal supplies. It reads V_det with the
+output at 7 dBm and at 15 dBm, and fits the line V_det = a + b A through the two points, so
+that
+
+::
+
+    b = (V_15 - V_7) / (A_15 - A_7)
+    a = V_7 - b A_7
+    P = 20 log10((V_det - a) / b)   dBm
+
+with A_7 and A_15 the amplitudes at 7 and 15 dBm. A reading at or below a has no power
+estimate. The detector bench (``benches/detector.py``) runs that calibration at each corner
+and then the same levels at each supply and temperature end, where the output-stage supply
+follows vdd to the same end of its range. The calibration interpolates V_det at 7 and 15 dBm
+in amplitude between the bench's levels. The error is ``|P - P_true|``, judged as its largest
+value from 5 to 16 dBm. Corners ss_cold and ss_hot differ only in temperature, which these
+conditions set, so their rows match.
+
+.. detector: written by scripts/datasheet.py; do not edit by hand
+
+From ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitted changes, finished 2026-12-22 02:25 UTC, verdict OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V_det at 7 dBm (mV)
+     - V_det at 15 dBm (mV)
+     - a (mV)
+     - b (mV per sqrt(mW))
+   * - tt
+     - 32.04
+     - 124.65
+     - -29.20
+     - 27.359
+   * - ss_cold
+     - 31.71
+     - 124.50
+     - -29.67
+     - 27.416
+   * - ss_hot
+     - 31.71
+     - 124.50
+     - -29.67
+     - 27.416
+   * - ff_hot
+     - 32.65
+     - 126.42
+     - -29.37
+     - 27.703
+
+Largest error from 5 to 16 dBm after each corner's calibration, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 0.696
+     - 0.820
+     - 0.721
+     - 0.572
+   * - ss_cold
+     - 0.748
+     - 0.822
+     - 0.677
+     - 0.593
+   * - ss_hot
+     - 0.748
+     - 0.822
+     - 0.677
+     - 0.593
+   * - ff_hot
+     - 0.546
+     - 0.843
+     - 0.741
+     - 0.513
+
+.. end detector
+
+Test mode
+---------
+
+The decoder turns the code on tm_sel2, tm_sel1 and tm_sel0 into one enable of the test
+multiplexer, whose transmission gates connect one source to the test pin. The tester reads
+the pin with a channel of 10 pF and 1 Mohm, which the benches of the amplifier place on it.
+For each reading the tester
+
+1. drives the code onto the select lines with the amplifier powered and I_ref applied,
+2. waits for the pin to settle, and reads its level,
+3. returns the lines to code 000, or leaves them open, for normal operation.
+
+The bias currents follow from the sense voltages and the reference, which carries a fixed
+copy of I_ref on a sense resistor drawn like the others, so the resistors' spread cancels in
+the ratio.
+
+::
+
+    I = K I_ref V(code) / V(110)
+
+Each K follows from the width of the branch's devices over its replica's, the mirror ratio
+onto its sense resistor and the reference copy's ratio to I_ref (``cells/titra_bias.spice``).
+The output power comes from V_det as the section Output power detector gives it.
+
+The readout bench (``benches/readout.sp``) steps through codes 001 to 110 with the amplifier
+at its typical input compression point, switching the select lines with 1 ns edges through
+50 ohm drivers, and holds each code for its dwell. The table gives each code's dwell in the
+bench and how far the pin ended from its source. The currents table gives the bias currents
+read with the formula against the simulated drain currents.
+
+.. readout: written by scripts/datasheet.py; do not edit by hand
+
+From ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitted changes, finished 2026-12-22 02:25 UTC, verdict OPEN. The bench reads each level as the mean of the last 5 ns of its dwell and judges the pin against the unloaded source within 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - the test pin carries
+     - K
+     - dwell in the bench (ns)
+     - pin against source (%)
+   * - 000
+     - nothing, every gate open
+     -
+     - 100 to 300
+     -
+   * - 001
+     - vs_main, the main replica's sense voltage
+     - 720
+     - 300 to 550
+     - 0.200
+   * - 010
+     - vs_aux, the auxiliary replica's sense voltage
+     - 48
+     - 550 to 800
+     - 0.067
+   * - 011
+     - vs_drv, the driver replica's sense voltage
+     - 200
+     - 800 to 1050
+     - 0.194
+   * - 100
+     - det_out, the detector output
+     -
+     - 1050 to 1300
+     - 0.049
+   * - 101
+     - det_ref, the detector replica's output
+     -
+     - 1300 to 1550
+     - 0.055
+   * - 110
+     - vs_ref, the reference copy's sense voltage
+     -
+     - 1550 to 1800
+     - 0.214
+   * - 111
+     - nothing, every gate open
+     -
+     - not run
+     -
+
+The bench reads the currents with I_ref = 50 uA from the sources' levels from 60 to 100 ns, before the RF starts, and judges each against the simulated drain current within 5 %. It counts 0 codes or currents beyond their tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - K
+     - read (mA)
+     - simulated (mA)
+     - error (%)
+   * - main pair, both sides
+     - 720
+     - 37.498
+     - 37.201
+     - 0.80
+   * - auxiliary pair, both sides
+     - 48
+     - 2.765
+     - 2.685
+     - 2.96
+   * - driver pair, both sides
+     - 200
+     - 12.445
+     - 12.518
+     - 0.58
+
+.. end readout
+
+Layout of the output stage
+--------------------------
+
+The output stage is drawn in Magic from the kit's device generators. The picture is the drawn
+cell, and the design notes describe its floor plan under Layout of the output stage.
+
+.. image:: titra_output_stage.png

@@ -10,8 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 # the frames are millions of samples long, and a threaded BLAS would take every core of the machine
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-import numpy as np
-
 from titra import InputError, model, ofdm, rawfile, sweep
 
 STEP_NS = 50.0
@@ -23,9 +21,10 @@ WINDOW_NS = 20.0
 # ff_hot, where the gain is lowest, and the model must not be evaluated above its top step.
 LEVELS_DBM = (-34.0, -24.0, -17.0, -12.0, -8.0, -5.5, -3.5, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0,
               5.3, 6.5, 7.75, 9.0)
+# A 10 ps step halves the run against the sweep bench's 5 ps. On the same netlists at tt and
+# ff_hot it moved P1dB by 0.03 to 0.04 dB and the output power at -25 dB EVM by 0.03 dB.
+STEP_PS = 10
 TARGETS_DB = (-25.0, -28.0)
-# the EVM curve of the datasheet, drives below the top drive in dB
-CURVE_DB = tuple(range(-20, 1))
 SEED = 1
 VECTORS = "v(s0) v(load) i(vpa)"
 
@@ -63,7 +62,7 @@ def deck(folder):
         f".save {VECTORS}",
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop:g}n 0 5p",
+        f"tran {STEP_PS}p {stop:g}n 0 {STEP_PS}p",
         f"linearize {VECTORS}",
         "set filetype=ascii",
         f"write model.raw {VECTORS}",
@@ -91,18 +90,6 @@ def simulate(folder):
     )
 
 
-def evm_curve(fitted, frame):
-    peak = float(np.max(np.abs(frame.envelope)))
-    top_dbm = ofdm.average_dbm(frame.envelope) + 20.0 * np.log10(fitted.top * (1.0 - 1e-9) / peak)
-    curve = []
-    for offset in CURVE_DB:
-        drive = ofdm.scaled(frame.envelope, top_dbm + offset)
-        output = fitted(drive)
-        curve.append({"input_dbm": ofdm.average_dbm(drive), "output_dbm": ofdm.average_dbm(output),
-                      "evm_db": ofdm.evm_db(output, frame)})
-    return curve
-
-
 def main():
     folder = environment("SIGNOFF_DIR")
     steps = simulate(folder)
@@ -111,8 +98,10 @@ def main():
         fitted = model.fit(steps.pav_dbm, steps.pout_dbm, steps.phase_deg)
         error, model_p1db, transistor_p1db = model.compression_error(fitted, steps.pav_dbm, steps.pout_dbm)
         frame = ofdm.generate(SEED)
-        points = {target: ofdm.drive_at_evm(fitted, frame, target, fitted.top) for target in TARGETS_DB}
-        curve = evm_curve(fitted, frame)
+        # the datasheet's EVM curve is the search's own scan, which both targets share
+        scanned = ofdm.scan(fitted, frame, fitted.top)
+        points = {target: ofdm.drive_at_evm(fitted, frame, target, fitted.top, scanned=scanned)
+                  for target in TARGETS_DB}
     except InputError as error:
         sys.exit(f"benches/model.py: {error}")
     record = {
@@ -124,7 +113,7 @@ def main():
         "p1db_transistor_dbm": transistor_p1db,
         "p1db_model_dbm": model_p1db,
         "evm": {str(target): point._asdict() for target, point in points.items()},
-        "evm_curve": curve,
+        "evm_curve": [drive._asdict() for drive in scanned],
     }
     with open(os.path.join(folder, "model.json"), "w", encoding="utf-8") as handle:
         json.dump(record, handle, indent=1)

@@ -430,3 +430,52 @@ because at fast and hot the output stage's lower transconductance asks for more 
 The driver now runs at 7 mA a side instead of 5 mA, and ``signoff run signoff/titra.toml`` on
 commit cd750f6 gave 16.53 dBm at the crossing. The crossing is kept as the row p1db_low_supplies of
 signoff/titra.toml.
+
+Stress and readout drives left at an earlier compression point
+--------------------------------------------------------------
+
+The stress bench drove 2.6 dBm and the readout bench -3.4 dBm, both set from a typical input
+compression point of -3.4 dBm of an earlier circuit. The driver damping, the larger level shift
+and the drawn stage's capacitance have since lowered the gain, and the sweep at tt of
+``signoff run signoff/titra.toml`` on commit 594388f gave P1dB of 19.99 dBm at a reference gain
+of 21.70 dB, an input compression point of -0.71 dBm. The stress bench now drives the
+saturation drive of 5.3 dBm and the readout bench -0.7 dBm. With the change on the tree of
+commit 75a82f1, ``signoff sim signoff/titra.toml stress`` at the four corners gave a worst
+rating ratio of 0.99971 (ff_hot, the decoder outputs on the 1.98 V rail), the same stress bench
+of signoff/titra_crossing.toml gave 0.99971, and the readout bench at tt gave no error, with
+the auxiliary current read back 2.96% from the simulated one.
+
+Model sweep ending below the OFDM peaks
+---------------------------------------
+
+A first model fitted to the sweep bench's steps of the signoff run on commit 594388f, which end
+at 1 dBm, put the -25 dB EVM point at ff_hot near -3 dBm average input. A frame's peaks lie
+11.3 to 11.9 dB above its average, so they reach about 8.5 dBm, above the saturation drive of
+5.3 dBm at which the plan ended the model's sweep. The model bench's sweep now runs to 9 dBm,
+and the model refuses any amplitude above its top step. The stress bench driven at 9 dBm in a
+copy (``signoff sim signoff/titra.toml stress`` at the four corners on the tree of commit
+75a82f1) gave a worst rating ratio of 0.99969 at ff_hot and 0.950 at ss_cold, so the top steps
+stay within the ratings.
+
+Rapp curve alone missing P1dB at fast and hot
+---------------------------------------------
+
+With the sweep to 9 dBm, a Rapp curve whose small-signal gain was fitted with its other two
+parameters gave a model P1dB 0.14 dB from the transistors' at tt and 0.39 dB at ff_hot, against
+the specification's 0.5 dB (the model bench's deck run in ngspice at tt and ff_hot on the tree
+of commit 75a82f1, with its netlists from ``signoff run`` on commit 594388f). The deep
+saturation steps pulled the fitted small-signal gain 0.07 dB below the sweep's, and on ff_hot's
+soft compression that moves P1dB by 0.4 dB. The model now takes its small-signal gain from the
+sweep's own reference gain and adds a quadratic gain term for what the main and auxiliary pairs
+leave below saturation, which gave 0.07 dB and 0.02 dB on the same sweeps. An AM-PM polynomial
+of orders 2 to 4 left 0.73 deg of residual at tt, where the phase turns back above compression,
+and the order 5 term brings it to 0.13 deg.
+
+Logic bench passing with no checks run
+--------------------------------------
+
+The first logic testbench chose its test with a case statement on a string, which Icarus 13
+cannot execute. The simulator printed its errors, exited with code 0, and the testbench
+reported no failures without making any check. The testbench now chooses the test with an if
+statement, and the bench fails on any error line from the simulator and on any run that reports
+fewer checks than its test makes (672 for the codes, 13 for the reset).

@@ -213,6 +213,17 @@ def test_search_meets_the_target_on_a_rapp_curve(frame, target):
     assert 17.0 < found.output_dbm - found.input_dbm < 20.0
 
 
+def test_targets_share_one_scan(frame):
+    scanned = ofdm.scan(rapp, frame, TOP_AMPLITUDE)
+    assert len(scanned) == 21
+    assert scanned[-1].input_dbm - scanned[0].input_dbm == pytest.approx(20.0, abs=1e-9)
+    for target in (-25.0, -28.0):
+        alone = ofdm.drive_at_evm(rapp, frame, target, TOP_AMPLITUDE)
+        assert ofdm.drive_at_evm(rapp, frame, target, TOP_AMPLITUDE, scanned=scanned) == alone
+    with pytest.raises(ofdm.EvmError, match="a scan of 20 drives does not match the 21 steps"):
+        ofdm.drive_at_evm(rapp, frame, -25.0, TOP_AMPLITUDE, scanned=scanned[1:])
+
+
 def test_search_on_an_ideal_limiter(frame):
     limit = 0.02
     found = ofdm.drive_at_evm(bounded(limiter(limit), 2.0 * limit), frame, -25.0, 2.0 * limit)

@@ -211,7 +211,34 @@ def evm_db(received, frame, constellation=None):
         return float(10.0 * np.log10(error / rms(constellation) ** 2))
 
 
-def drive_at_evm(amplifier, frame, target_db, max_amplitude, span_db=SPAN_DB, steps=BISECTION_STEPS):
+def top_scale(frame, max_amplitude):
+    """Scale of the frame's envelope at which its peak input amplitude just reaches max_amplitude."""
+    if not (math.isfinite(max_amplitude) and max_amplitude > 0):
+        raise EvmError(f"largest input amplitude {max_amplitude} sqrt(W) is not positive")
+    # the top drive stays 1e-9 below the largest amplitude so that rounding never takes a sample past the sweep
+    return max_amplitude / float(np.max(np.abs(frame.envelope))) * (1.0 - TOP_MARGIN)
+
+
+def measure(amplifier, frame, scale):
+    drive = frame.envelope * scale
+    output = np.asarray(amplifier(drive))
+    return Drive(average_dbm(drive), average_dbm(output), evm_db(output, frame))
+
+
+def scan_offsets(span_db=SPAN_DB):
+    if not (math.isfinite(span_db) and span_db > 0):
+        raise EvmError(f"drive span of {span_db} dB is not positive")
+    return np.linspace(-span_db, 0.0, math.ceil(span_db / SCAN_STEP_DB - 1e-9) + 1)
+
+
+def scan(amplifier, frame, max_amplitude, span_db=SPAN_DB):
+    """Drives from span_db below the top drive up to it, in steps of about 1 dB."""
+    top = top_scale(frame, max_amplitude)
+    return [measure(amplifier, frame, top * 10.0 ** (offset / 20.0)) for offset in scan_offsets(span_db)]
+
+
+def drive_at_evm(amplifier, frame, target_db, max_amplitude, span_db=SPAN_DB, steps=BISECTION_STEPS,
+                 scanned=None):
     """Average input and output power and EVM where the EVM reaches target_db.
 
     The drive runs from span_db below the top drive, at which the frame's
@@ -221,35 +248,28 @@ def drive_at_evm(amplifier, frame, target_db, max_amplitude, span_db=SPAN_DB, st
     the crossing to the scan step over 2^steps. The lowest crossing is the
     one taken, since the EVM of a fitted model need not rise monotonically
     with drive. The lower end of the last bracket is returned, so its EVM
-    meets the target.
+    meets the target. A scan that scan() made with the same arguments may
+    be passed in, so that several targets share it.
     """
-    if not (math.isfinite(max_amplitude) and max_amplitude > 0):
-        raise EvmError(f"largest input amplitude {max_amplitude} sqrt(W) is not positive")
-    if not (math.isfinite(span_db) and span_db > 0):
-        raise EvmError(f"drive span of {span_db} dB is not positive")
     if steps < 0:
         raise EvmError(f"bisection steps {steps} is negative")
     if not math.isfinite(target_db):
         raise EvmError(f"target EVM {target_db} dB is not finite")
-    # the top drive stays 1e-9 below the largest amplitude so that rounding never takes a sample past the sweep
-    top = max_amplitude / float(np.max(np.abs(frame.envelope))) * (1.0 - TOP_MARGIN)
+    top = top_scale(frame, max_amplitude)
+    offsets = scan_offsets(span_db)
+    if scanned is None:
+        scanned = scan(amplifier, frame, max_amplitude, span_db)
+    if len(scanned) != len(offsets):
+        raise EvmError(f"a scan of {len(scanned)} drives does not match the {len(offsets)} steps of a {span_db:g} dB span")
 
-    def measure(offset_db):
-        drive = frame.envelope * (top * 10.0 ** (offset_db / 20.0))
-        output = np.asarray(amplifier(drive))
-        evm = evm_db(output, frame)
-        return Drive(average_dbm(drive), average_dbm(output), evm)
-
-    offsets = np.linspace(-span_db, 0.0, math.ceil(span_db / SCAN_STEP_DB - 1e-9) + 1)
-    found = measure(offsets[0])
+    found = scanned[0]
     if found.evm_db >= target_db:
         raise EvmError(
             f"EVM at the lowest drive, {found.input_dbm:.2f} dBm in and {span_db:g} dB below the top drive, "
             f"is {found.evm_db:.2f} dB, already at or worse than the target of {target_db:g} dB"
         )
     below = offsets[0]
-    for above in offsets[1:]:
-        step = measure(above)
+    for above, step in zip(offsets[1:], scanned[1:]):
         if step.evm_db >= target_db:
             break
         below, found = above, step
@@ -261,7 +281,7 @@ def drive_at_evm(amplifier, frame, target_db, max_amplitude, span_db=SPAN_DB, st
         )
     for _ in range(steps):
         middle = 0.5 * (below + above)
-        step = measure(middle)
+        step = measure(amplifier, frame, top * 10.0 ** (middle / 20.0))
         if step.evm_db >= target_db:
             above = middle
         else:

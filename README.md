@@ -140,6 +140,11 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. A row or part
 met or not built yet stands in `signoff/pending` with its reason, and while one does the
 verdict is at best SIGNOFF OPEN.
 
+The benches need ngspice, Yosys with its built-in `read_slang`, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts at `$FLOW_HOME`, Magic and the SKY130 kit at `$PDK_ROOT`, all from the
+machine image, and the Python packages of `requirements.txt`. `.ci/run` fails at once if a
+tool is missing.
+
 ## Use
 
 | command | what it does |
@@ -150,6 +155,8 @@ verdict is at best SIGNOFF OPEN.
 | `make test` | installs the Python packages, rebuilds the decoder netlist and the extracted output stage, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make offset-gm` | runs the sweep at tt and ff_hot with the auxiliary pair as designed and, in a copy, held off, and prints P1dB, AM-PM and the gain droop of both (outside CI) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges and prints a table (outside CI) |
+| `make flow` | takes the decoder through the stock OpenROAD flow on sky130hd into `build/flow`, as the flow bench does in its own folder (outside CI) |
+| `make datasheet` | writes the generated tables of `doc/datasheet.rst` and its plots `doc/datasheet_*.png` from the last `signoff run` of `signoff/titra.toml` and `signoff/titra_output_stage.toml` (outside CI) |
 
 `.ci/run` calls `make test`.
 
@@ -160,13 +167,14 @@ verdict is at best SIGNOFF OPEN.
 | `cells/` | one SPICE subcircuit a block, and the top level `titra.spice` with its wire loads |
 | `layout/` | the Magic script that draws the output stage |
 | `rtl/` | the test-mode decoder in SystemVerilog |
-| `benches/` | ngspice decks, the bench passives and the scripts that measure them |
-| `titra/` | measurements in Python (raw files, harmonics, sweep, S-parameters, kick, detector, readout, stress) |
-| `scripts/` | the decoder's netlist generator, the typical-corner summary, the offset-gm comparison, the crossing runs, the layout picture and the README's generated tables |
-| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `flow/` | the decoder's OpenROAD flow configuration, its constraints and the per-corner timing script |
+| `benches/` | ngspice decks, the bench passives, the scripts that measure them, the command benches of the model, the logic and the flow, and the decoder's testbench |
+| `titra/` | measurements in Python (raw files, harmonics, sweep, S-parameters, kick, detector, readout, stress), the AM-AM and AM-PM model, and the OFDM generator and EVM measurement with its 64-QAM constellation file |
+| `scripts/` | the decoder's netlist generator and flow script, the typical-corner summary, the offset-gm comparison, the crossing runs, the layout picture, the README's generated tables and the datasheet's tables and plots |
+| `signoff/` | the three sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, kept out of `signoff/` so that CI does not run it |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet with its plots, design review, design notes and the layout picture |
 
 ## Device conventions
 

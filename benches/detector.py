@@ -1,12 +1,11 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 # signoff starts bench scripts by path, so the repository root is put on the import path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from titra import InputError, detector
+from titra import InputError, bench, detector
 
 # Each level settles for 20 ns, four time constants of the detector filter and twice those of the
 # bias networks, and is read over its last 4 ns. The residue of settling is nearly the same in the
@@ -24,11 +23,7 @@ LEVELS_DBM = (-25.0, -22.0, -19.0, -16.0, -13.0, -10.0, -7.0, -4.0, -1.0, 2.0)
 NOMINAL = {"vdd": 1.8, "vdd_pa": 3.3, "temp": 27.0}
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"benches/detector.py: {name} is not set; this script runs as a signoff command bench")
-    return value
+environment = bench.reader("benches/detector.py")
 
 
 def condition():
@@ -40,15 +35,6 @@ def condition():
     elif vdd > NOMINAL["vdd"] + 1e-6:
         vdd_pa = 3.6
     return {"vdd": vdd, "vdd_pa": vdd_pa, "temp": float(environment("SIGNOFF_TEMP"))}
-
-
-def level_source():
-    points = []
-    for index, level in enumerate(LEVELS_DBM):
-        start = index * LEVEL_NS
-        points.append(f"{start + (0.01 if index else 0):g}n {level:g}")
-        points.append(f"{start + LEVEL_NS:g}n {level:g}")
-    return "vlevel level 0 pwl(" + " ".join(points) + ")"
 
 
 def run_lines(name, settings):
@@ -65,19 +51,9 @@ def run_lines(name, settings):
 
 
 def deck(folder, settings):
-    root = os.getcwd()
     lines = [
-        "TITRA detector calibration and condition",
-        f".include {environment('SIGNOFF_HEADER')}",
-        f".include {environment('SIGNOFF_NETLIST')}",
-        f".include {os.path.join(root, 'benches', 'amplifier.inc')}",
-        level_source(),
-        "bsource s0 0 v = sqrt(0.4*pow(10, v(level)/10)) * sin(2*pi*2.45e9*time)",
-        "rsource s0 src 50",
-        "rload load 0 50",
-        "vsel0 sel0_drive 0 0",
-        "vsel1 sel1_drive 0 0",
-        "vsel2 sel2_drive 0 0",
+        *bench.driven_amplifier("TITRA detector calibration and condition", "benches/detector.py",
+                                LEVELS_DBM, LEVEL_NS),
         ".save v(s0) v(load) v(xdut.det_out) v(xdut.det_ref)",
         ".control",
         "set num_threads=1",
@@ -98,11 +74,7 @@ def main():
     folder = environment("SIGNOFF_DIR")
     settings = condition()
     path = deck(folder, settings)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"benches/detector.py: ngspice failed with code {result.returncode}, see ngspice.log")
+    bench.run_ngspice(folder, path, "benches/detector.py")
     try:
         plan = (len(LEVELS_DBM), LEVEL_NS, WINDOW_NS)
         cal_power, cal_vdet = detector.levels(os.path.join(folder, "calibration.raw"), *plan)

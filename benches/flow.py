@@ -9,7 +9,7 @@ from pathlib import Path
 # signoff starts bench scripts by path, so the repository root is put on the import path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from titra import InputError
+from titra import InputError, bench
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_SCRIPT = ROOT / "scripts" / "decoder_flow.sh"
@@ -30,11 +30,7 @@ ANTENNA_NETS = ("ANT-0002", re.compile(r"\[INFO ANT-0002\] Found (\d+) net viola
 FIGURE = re.compile(r"figure (\w+) (\S+)")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"benches/flow.py: {name} is not set; this script runs as a signoff command bench")
-    return value
+environment = bench.reader("benches/flow.py")
 
 
 def require_file(path, what):

@@ -8,7 +8,7 @@ from pathlib import Path
 # signoff starts bench scripts by path, so the repository root is put on the import path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from titra import InputError
+from titra import InputError, bench
 
 GENERATOR = "scripts/decoder_spice.py"
 TESTBENCH = "benches/titra_test_decoder_tb.sv"
@@ -26,11 +26,7 @@ TOOL_SECONDS = 300
 RESULT = re.compile(rf"^{TOP} (\w+) checks = (\d+) failures = (\d+)$")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"benches/logic.py: {name} is not set; this script runs as a signoff command bench")
-    return value
+environment = bench.reader("benches/logic.py")
 
 
 def load_generator(root):

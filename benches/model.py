@@ -1,6 +1,5 @@
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 # the frames are millions of samples long, and a threaded BLAS would take every core of the machine
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from titra import InputError, model, ofdm, rawfile, sweep
+from titra import InputError, bench, model, ofdm, rawfile, sweep
 
 STEP_NS = 50.0
 WINDOW_NS = 20.0
@@ -29,36 +28,14 @@ SEED = 1
 VECTORS = "v(s0) v(load) i(vpa)"
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"benches/model.py: {name} is not set; this script runs as a signoff command bench")
-    return value
-
-
-def level_source():
-    points = []
-    for index, level in enumerate(LEVELS_DBM):
-        start = index * STEP_NS
-        points.append(f"{start + (0.01 if index else 0):g}n {level:g}")
-        points.append(f"{start + STEP_NS:g}n {level:g}")
-    return "vlevel level 0 pwl(" + " ".join(points) + ")"
+environment = bench.reader("benches/model.py")
 
 
 def deck(folder):
     stop = STEP_NS * len(LEVELS_DBM)
     lines = [
-        "TITRA power sweep for the AM-AM and AM-PM model",
-        f".include {environment('SIGNOFF_HEADER')}",
-        f".include {environment('SIGNOFF_NETLIST')}",
-        f".include {os.path.join(os.getcwd(), 'benches', 'amplifier.inc')}",
-        level_source(),
-        "bsource s0 0 v = sqrt(0.4*pow(10, v(level)/10)) * sin(2*pi*2.45e9*time)",
-        "rsource s0 src 50",
-        "rload load 0 50",
-        "vsel0 sel0_drive 0 0",
-        "vsel1 sel1_drive 0 0",
-        "vsel2 sel2_drive 0 0",
+        *bench.driven_amplifier("TITRA power sweep for the AM-AM and AM-PM model", "benches/model.py",
+                                LEVELS_DBM, STEP_NS),
         f".save {VECTORS}",
         ".control",
         "set num_threads=1",
@@ -77,11 +54,7 @@ def deck(folder):
 
 def simulate(folder):
     path = deck(folder)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"benches/model.py: ngspice failed with code {result.returncode}, see ngspice.log")
+    bench.run_ngspice(folder, path, "benches/model.py")
     plot = rawfile.read(os.path.join(folder, "model.raw"))
     return sweep.measure_steps(
         plot.scale, rawfile.evaluate(plot, "v(s0)"), rawfile.evaluate(plot, "v(load)"),

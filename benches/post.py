@@ -5,14 +5,10 @@ from pathlib import Path
 # signoff starts bench scripts by path, so the repository root is put on the import path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from titra import kick, readout, sparam, stress, sweep
+from titra import bench, kick, readout, sparam, stress, sweep
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"benches/post.py: {name} is not set; this script runs after a signoff bench")
-    return value
+environment = bench.reader("benches/post.py", "this script runs after a signoff bench")
 
 
 def main(bench):

@@ -479,3 +479,16 @@ cannot execute. The simulator printed its errors, exited with code 0, and the te
 reported no failures without making any check. The testbench now chooses the test with an if
 statement, and the bench fails on any error line from the simulator and on any run that reports
 fewer checks than its test makes (672 for the codes, 13 for the reset).
+
+Model bench and its fault too long for CI
+-----------------------------------------
+
+The first whole ``signoff run signoff/titra.toml`` with the model bench, on commit d3911bd,
+took 1198 s of wall time on 8 cores, 687 s for the rows and 510 s for the planted faults,
+which would have put the whole of CI near its 25 minute bound. Each model run took 226 CPU s
+in ngspice and about 35 s in Python, and the model fault ran its four corners two at a time.
+The search for each EVM target now shares one scan of the drive, which is also the
+datasheet's EVM curve, and the bench's transient runs at a 10 ps step instead of 5 ps. Run on
+the netlists of that run at tt and ff_hot, the 10 ps step took 110 CPU s and moved P1dB by
+0.03 to 0.04 dB and the output power at -25 dB EVM by 0.03 dB. The whole run on commit 8b2bfbc
+took 828 s, 568 s for the rows and 258 s for the faults.

@@ -5,8 +5,7 @@ The plan was reviewed before any design work by reading and hand calculation. A 
 of cases was raised later from the plan and the specification alone. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. The figures inside each failing case are the review's hand calculations on the plan,
-not simulation results. Rows whose part is not built yet name the pending entry that holds
-them.
+not simulation results.
 
 Serious findings
 ----------------
@@ -28,7 +27,7 @@ Serious findings
        vdd, damping split across the outputs with its midpoint bypassed to vdd so that it
        carries no DC.
      - sweep prints ``drv_trough_v`` at compression at every corner, stress at ff_hot at
-       -40 C and 85 C. The slow-hot crossing run is listed in signoff/pending until run.
+       -40 C and 85 C, and ``make crossings`` at the crossings outside CI.
    * - R2
      - A cascode gate at 0.6 vdd_pa drops the cascode source to 0.1 to 0.4 V at ss_cold and
        puts it highest at ff_hot.
@@ -40,8 +39,8 @@ Serious findings
      - Back-off taken from P1dB leaves pout_evm25 short at both slow corners.
      - serious
      - Back-off budgeted from Psat, drains loaded with about 80 ohm differential.
-     - sweep prints ``psat_dbm`` at every corner now. The model bench, which prints the
-       back-off beside ``pout_evm25_dbm``, is not built yet and is listed in signoff/pending.
+     - The model bench prints ``psat_dbm`` and the back-off ``backoff_evm25_db`` beside
+       ``pout_evm25_dbm`` at every corner.
    * - R4
      - The CPU budget for CI was understated by a factor of two.
      - serious
@@ -101,8 +100,10 @@ Minor findings
      - The sweep's reference gain is taken at least 20 dB below compression.
      - sweep, whose measurement fails if no step lies that far below.
    * - OFDM peaks reach saturation.
-     - The model's own sweep runs to the saturation drive.
-     - Model bench, listed in signoff/pending.
+     - The model's own sweep runs past the saturation drive to 9 dBm, where the peaks of a
+       frame at -25 dB EVM at ff_hot still lie below its top step, and the model refuses any
+       amplitude above that step.
+     - Model bench, whose search fails rather than extrapolate.
    * - One replica follower at the full sink current offsets V_det by about 23 mV.
      - The replica copies both followers.
      - detector mismatch row.

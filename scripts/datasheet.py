@@ -525,12 +525,12 @@ def new_figure(columns):
     return figure, np.atleast_1d(axes)
 
 
-def finish(figure, axes, handles, labels):
+def finish(figure, axes, handles, labels, columns=None, top=0.93):
     for axis in axes:
         axis.grid(True, color="0.85", linewidth=0.6)
         axis.tick_params(labelsize=8)
-    figure.legend(handles, labels, loc="upper center", ncol=len(labels), fontsize=8, frameon=False)
-    figure.tight_layout(rect=(0, 0, 1, 0.93))
+    figure.legend(handles, labels, loc="upper center", ncol=columns or len(labels), fontsize=8, frameon=False)
+    figure.tight_layout(rect=(0, 0, 1, top))
     return render(figure)
 
 
@@ -604,12 +604,7 @@ def detector_plot(runs, corners, limit_db):
     handles = [Line2D([], [], color=f"C{index}") for index in range(len(corners))]
     handles += [Line2D([], [], color="0.3", linestyle=styles[index]) for index in range(len(settings))]
     labels = list(corners) + [f"{temp:g} C, {vdd:g} V" for temp, vdd in settings]
-    for axis in axes:
-        axis.grid(True, color="0.85", linewidth=0.6)
-        axis.tick_params(labelsize=8)
-    figure.legend(handles, labels, loc="upper center", ncol=4, fontsize=8, frameon=False)
-    figure.tight_layout(rect=(0, 0, 1, 0.88))
-    return render(figure)
+    return finish(figure, axes, handles, labels, columns=4, top=0.88)
 
 
 def evm_plot(models, corners):

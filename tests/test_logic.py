@@ -20,6 +20,7 @@ PROJECT_FILES = (
     "benches/logic.py",
     "benches/titra_test_decoder_tb.sv",
     "titra/__init__.py",
+    "titra/bench.py",
 )
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")

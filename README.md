@@ -54,8 +54,8 @@ Figures from `signoff run signoff/titra.toml` on commit 594388f, finished 2026-1
 | logic_violations | at most 0 |  |  |  |  | pending |
 <!-- end results -->
 
-The rows, parts and planted faults not built or not met yet are listed in `signoff/pending`
-with their reasons. Every bench of the whole amplifier simulates the output stage as drawn and
+`signoff/pending` would list any row, part or planted fault not built or not met yet, with its
+reason, and it is empty. Every bench of the whole amplifier simulates the output stage as drawn and
 extracted (capacitance only, with its fingers merged by `make extract`), and the other blocks
 on their schematics. signoff labels a figure as met on the schematic while any block of the
 run is a schematic, and its report's notes name the driver, bias, detector, test mux and
@@ -109,23 +109,57 @@ Figures from `signoff run signoff/titra_crossing.toml` on commit 594388f with un
 | rated_voltage_passives_high | at most 1 | 0.9997 |  | ff_hot_passives_high temp=-40 | schematic | met on the schematic |
 <!-- end results titra_crossing -->
 
+### Model, decoder and planted faults
+
+The model bench (`benches/model.py`) runs its own power sweep of the whole amplifier at each
+corner, from -34 dBm to 9 dBm available input power, fits the AM-AM and AM-PM model of
+`titra/model.py` to it, and drives the model with an IEEE 802.11a 54 Mb/s frame from
+`titra/ofdm.py` to find the average output power at -25 dB and -28 dB EVM. It also finds the
+model's compression point with the sweep's own P1dB code. The datasheet gives the model's
+equations and its parameters at each corner.
+
+The logic bench (`benches/logic.py`) synthesizes the decoder's RTL onto sky130_fd_sc_hd and
+runs the self-checking testbench `benches/titra_test_decoder_tb.sv` in Icarus on the RTL and
+on that netlist, over every code entered from every other code and through a power-up with
+the select lines held only by their pull-downs. The flow bench (`benches/flow.py`) takes the
+decoder through the stock OpenROAD flow on sky130hd with `scripts/decoder_flow.sh`, times it
+with OpenSTA at the slow and the fast Liberty corner with a 5% derate, and counts routing DRC
+violations, antenna violations and unrouted nets.
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the
+project. The figures are from the runs of the results tables above.
+
+| fault | slip | caught by | figure under the fault |
+| --- | --- | --- | --- |
+| main_bias_half | main bias diode drawn at half its width | quiescent_power | 324.2 mW at tt (limit 200 mW) |
+| aux_diode_whole_device | auxiliary bias diode drawn as the whole auxiliary device | model_agreement | model P1dB 0.56 to 2.44 dB from the transistors' over the four corners (limit 0.5 dB) |
+| decoder_codes_swapped | decoder codes 001 and 010 exchanged in the RTL | logic_bench | 112 failures (limit 0) |
+| aux_gate_on_main_trunk | auxiliary gate feed drawn onto the main gate trunk (signoff/titra_output_stage.toml) | LVS | LVS mismatch of the nfet_01v8 devices and the gate, cascode-source and supply nets |
+
 ## Run time
 
 <!-- bench times: written by scripts/timings.py bench; do not edit by hand -->
-CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 43fdcd0, one bench at a time on 8 cores. The runs are every tt run of the bench's rows, mismatch samples included, and for titra_crossing the runs at its one corner.
+CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 8b2bfbc, one bench at a time on 8 cores. The runs are every tt run of the bench's rows, mismatch samples included, and for titra_crossing the runs at its one corner.
 
 | configuration | bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |
 | --- | --- | --- | --- | --- | --- | --- |
-| titra | sparam | 3 | 14 | 5 | 20 | 9 |
-| titra | kick | 2 | 51 | 26 | 30 | 29 |
-| titra | sweep | 5 | 940 | 188 | 240 | 200 |
-| titra | stress | 2 | 36 | 18 | 40 | 21 |
-| titra | quiescent | 1 | 9 | 9 | 20 | 9 |
-| titra | detector | 20 | 603 | 30 | 60 | 126 |
-| titra | readout | 1 | 214 | 214 | 200 | 214 |
-| titra_output_stage | stage | 1 | 42 | 42 | 105 | 42 |
-| titra_crossing | stress | 2 | 47 | 24 | 40 | 29 |
+| titra | sparam | 3 | 13 | 4 | 20 | 8 |
+| titra | kick | 2 | 52 | 26 | 30 | 29 |
+| titra | sweep | 6 | 1126 | 188 | 240 | 195 |
+| titra | stress | 2 | 35 | 17 | 40 | 20 |
+| titra | quiescent | 1 | 10 | 10 | 20 | 9 |
+| titra | detector | 20 | 623 | 31 | 60 | 100 |
+| titra | readout | 1 | 228 | 228 | 200 | 227 |
+| titra | model | 1 | 151 | 151 | 300 | 150 |
+| titra | logic | 1 | 3 | 3 | 20 | 2 |
+| titra | flow | 1 | 58 | 58 | 300 | 55 |
+| titra_output_stage | stage | 1 | 40 | 40 | 105 | 39 |
+| titra_crossing | stress | 2 | 35 | 17 | 40 | 20 |
 <!-- end bench times -->
+
+The readout bench is the only one over its planned CPU time, by 14%. It runs 1.8 us of
+transient at a 10 ps step with the amplifier at compression, 300 ns of start-up and idle pin
+followed by six codes of 250 ns each.
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
 A whole `bash .ci/run` in a fresh clone of commit 49e57f6 with an empty HOME took 10.0 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.

@@ -240,7 +240,7 @@ Behavioural model.
 
 .. characteristics: written by scripts/datasheet.py; do not edit by hand
 
-Figures from ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitted changes, finished 2026-12-22 02:25 UTC, verdict OPEN, the model rows from the model bench run alone into build/me/sim_model, which has no report, on commit 75a82f1 with uncommitted changes, written 2026-12-22 03:24 UTC, and the output stage's row from ``signoff run signoff/titra_output_stage.toml`` on commit 75a82f1 with uncommitted changes, finished 2026-12-22 02:28 UTC, verdict PASS. Min and max are taken over every corner, condition and sample that the row names, and typ is the figure at tt with nominal supplies and 27 C, which a row measured only at other conditions or samples does not have. Worst at names where the run gave the figure nearest the limit. The status is the one that signoff's report gives the row.
+Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS and the output stage's row from ``signoff run signoff/titra_output_stage.toml`` on commit d2ac9a2, finished 2026-12-22 05:24 UTC, verdict PASS. Min and max are taken over every corner, condition and sample that the row names, and typ is the figure at tt with nominal supplies and 27 C, which a row measured only at other conditions or samples does not have. Worst at names where the run gave the figure nearest the limit. The status is the one that signoff's report gives the row.
 
 .. list-table::
    :header-rows: 1
@@ -298,13 +298,13 @@ Figures from ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitt
    * - average OFDM output power at -25 dB EVM
      - every corner
      - at least 9
-     - 14.00
-     - 15.43
-     - 15.43
+     - 13.97
+     - 15.40
+     - 15.40
      - dBm
      - ss_hot
      - model
-     - not judged, no report
+     - met on the schematic
    * - detector error after calibration, 5 to 16 dBm
      - every corner, vdd 1.62 V and 1.98 V, -40 C and 85 C
      - at most 1.5
@@ -328,7 +328,7 @@ Figures from ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitt
    * - largest terminal voltage over its rating
      - every corner, -40 C and 85 C
      - at most 1
-     - 0.8179
+     - 0.8396
      -
      - 0.9997
      -
@@ -348,13 +348,13 @@ Figures from ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitt
    * - average OFDM output power at -28 dB EVM
      - every corner
      - at least 9
-     - 12.98
-     - 14.44
-     - 14.44
+     - 12.95
+     - 14.40
+     - 14.40
      - dBm
      - ss_hot
      - model
-     - not judged, no report
+     - met on the schematic (stretch)
    * - test-pin codes or currents beyond tolerance
      - tt
      - at most 0
@@ -388,13 +388,13 @@ Figures from ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitt
    * - model P1dB against the transistor sweep
      - every corner
      - at most 0.5
-     - 0.01864
-     - 0.07337
-     - 0.1047
+     - 0.02230
+     - 0.07943
+     - 0.09448
      - dB
      - ss_hot
      - model
-     - not judged, no report
+     - met on the schematic
    * - detector error with local mismatch
      - tt, -40 C and 85 C, 8 mismatch samples
      - at most 1.5
@@ -418,43 +418,43 @@ Figures from ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitt
    * - decoder bench mismatches and unknown outputs
      - tt
      - at most 0
+     - 0
+     - 0
+     - 0
      -
-     -
-     -
-     -
-     -
-     -
-     - pending
+     - tt
+     - RTL and mapped netlist
+     - met
    * - decoder slack at the slow corner
      - tt
      - at least 0
-     -
-     -
-     -
+     - 4.428
+     - 4.428
+     - 4.428
      - ns
-     -
-     -
-     - pending
+     - tt
+     - routed decoder
+     - met
    * - decoder slack at the fast corner
      - tt
      - at least 0
-     -
-     -
-     -
+     - 4.245
+     - 4.245
+     - 4.245
      - ns
-     -
-     -
-     - pending
+     - tt
+     - routed decoder
+     - met
    * - decoder routing violations
      - tt
      - at most 0
+     - 0
+     - 0
+     - 0
      -
-     -
-     -
-     -
-     -
-     -
-     - pending
+     - tt
+     - routed decoder
+     - met
    * - P1dB at ff, 85 C, 1.62 V and vdd_pa 3.0 V
      - ff_hot, vdd 1.62 V, vdd_pa 3 V
      - at least 16
@@ -485,7 +485,7 @@ Each plot draws each corner of the specification in its own colour.
 
 .. curves: written by scripts/datasheet.py; do not edit by hand
 
-The sweep, efficiency and EVM curves from the model bench run alone into build/me/sim_model, which has no report, on commit 75a82f1 with uncommitted changes, written 2026-12-22 03:24 UTC, the others from ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitted changes, finished 2026-12-22 02:25 UTC, verdict OPEN.
+From ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS.
 
 .. figure:: datasheet_sweep.png
 
@@ -539,7 +539,7 @@ degrees.
 
 .. model: written by scripts/datasheet.py; do not edit by hand
 
-From the model bench run alone into build/me/sim_model, which has no report, on commit 75a82f1 with uncommitted changes, written 2026-12-22 03:24 UTC.
+From ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -555,45 +555,45 @@ From the model bench run alone into build/me/sim_model, which has no report, on 
      - c5 (deg)
      - r_top (dBm)
    * - tt
-     - 21.70
-     - 21.52
-     - 2.302
-     - 0.0364
-     - -125.95
-     - 400.18
-     - -445.41
-     - 168.74
-     - 8.99
+     - 21.66
+     - 21.51
+     - 2.290
+     - 0.0360
+     - -129.85
+     - 413.18
+     - -460.08
+     - 174.30
+     - 8.98
    * - ss_cold
-     - 23.64
-     - 21.18
-     - 2.738
-     - 0.0541
-     - -195.88
-     - 687.63
-     - -825.55
-     - 331.67
+     - 23.60
+     - 21.17
+     - 2.727
+     - 0.0537
+     - -199.98
+     - 705.83
+     - -850.21
+     - 342.35
      - 8.99
    * - ss_hot
-     - 21.38
-     - 20.33
-     - 2.066
-     - 0.0281
-     - -114.82
-     - 397.96
-     - -468.80
-     - 184.96
-     - 8.99
+     - 21.34
+     - 20.32
+     - 2.055
+     - 0.0265
+     - -117.60
+     - 407.53
+     - -479.95
+     - 189.30
+     - 8.98
    * - ff_hot
-     - 19.03
-     - 24.02
-     - 1.235
-     - -0.1340
-     - -33.64
-     - 62.84
-     - -42.22
-     - 9.61
-     - 8.99
+     - 19.00
+     - 24.05
+     - 1.227
+     - -0.1369
+     - -34.25
+     - 61.94
+     - -38.90
+     - 7.70
+     - 8.98
 
 The compression points of the fit and of the transistor sweep it was fitted to, and the average powers of the OFDM frame where the model's EVM reaches -25 and -28 dB.
 
@@ -609,37 +609,37 @@ The compression points of the fit and of the transistor sweep it was fitted to, 
      - input at -28 dB (dBm)
      - output at -28 dB (dBm)
    * - tt
-     - 19.98
-     - 19.90
-     - -0.07
-     - -5.79
-     - 15.43
-     - -6.96
-     - 14.44
-   * - ss_cold
-     - 19.97
      - 19.95
+     - 19.87
+     - -0.08
+     - -5.78
+     - 15.40
+     - -6.96
+     - 14.40
+   * - ss_cold
+     - 19.95
+     - 19.93
      - -0.02
-     - -7.86
-     - 15.36
-     - -8.97
-     - 14.42
+     - -7.85
+     - 15.34
+     - -8.96
+     - 14.39
    * - ss_hot
-     - 18.43
-     - 18.32
-     - -0.10
-     - -6.86
-     - 14.00
-     - -8.07
-     - 12.98
+     - 18.39
+     - 18.30
+     - -0.09
+     - -6.84
+     - 13.97
+     - -8.06
+     - 12.95
    * - ff_hot
-     - 18.36
-     - 18.38
-     - +0.02
+     - 18.31
+     - 18.34
+     - +0.03
      - -3.25
-     - 14.97
+     - 14.94
      - -4.88
-     - 13.61
+     - 13.57
 
 .. end model
 
@@ -680,7 +680,7 @@ conditions set, so their rows match.
 
 .. detector: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitted changes, finished 2026-12-22 02:25 UTC, verdict OPEN.
+From ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -776,7 +776,7 @@ read with the formula against the simulated drain currents.
 
 .. readout: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitted changes, finished 2026-12-22 02:25 UTC, verdict OPEN. The bench reads each level as the mean of the last 5 ns of its dwell and judges the pin against the unloaded source within 1 %.
+From ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS. The bench reads each level as the mean of the last 5 ns of its dwell and judges the pin against the unloaded source within 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -795,22 +795,22 @@ From ``signoff run signoff/titra.toml`` on commit 75a82f1 with uncommitted chang
      - vs_main, the main replica's sense voltage
      - 720
      - 300 to 550
-     - 0.200
+     - 0.187
    * - 010
      - vs_aux, the auxiliary replica's sense voltage
      - 48
      - 550 to 800
-     - 0.067
+     - 0.046
    * - 011
      - vs_drv, the driver replica's sense voltage
      - 200
      - 800 to 1050
-     - 0.194
+     - 0.181
    * - 100
      - det_out, the detector output
      -
      - 1050 to 1300
-     - 0.049
+     - 0.033
    * - 101
      - det_ref, the detector replica's output
      -

@@ -94,8 +94,9 @@ Crossings
 specification's ranges allow, through ``signoff sim`` on ``crossings/titra_crossings.toml``,
 which adds the crossing corners to the sign-off configuration. The amplifier's crossings run
 sparam, sweep, stress, quiescent, readout, detector and kick, and the skewed corners run
-quiescent and readout for the pMOS mirrors and the transmission gates. It ran on commit
-5f6378f with the drawn output stage and no mismatch samples, in 33 minutes on two cores.
+quiescent and readout for the pMOS mirrors and the transmission gates. It last ran on the tree
+of commit 8b2bfbc, with the drawn output stage, the driver at 7 mA a side, the stress bench at
+5.3 dBm and no mismatch samples, in 29 minutes with six simulations at a time.
 ``signoff sim`` labels each figure as met or missed on the schematic, although the run folders'
 netlists hold the merged extraction of the drawn stage.
 
@@ -110,14 +111,13 @@ netlists hold the merged extraction of the drawn stage.
      - none
    * - ff_hot_low_supply
      - ff, 1.62 V, vdd_pa 3.0 V, 85 C, res and cap low
-     - p1db 15.89 dBm, and detector_error not measured at 1.62 V and 85 C because the load
-       did not reach 16 dBm
+     - none, with P1dB at 16.53 dBm
    * - ss_cold_passives_low
      - ss, 1.62 V, vdd_pa 3.0 V, -40 C, res and cap low
      - none
    * - ff_hot_passives_high
      - ff, 1.98 V, vdd_pa 3.6 V, 85 C, res and cap high
-     - none of the rows set at every corner. quiescent_power, a row of tt only, read 216.7 mW
+     - none of the rows set at every corner. quiescent_power, a row of tt only, read 223.4 mW
    * - sf
      - sf, 1.8 V, vdd_pa 3.3 V, 27 C, res and cap nominal
      - none
@@ -125,13 +125,14 @@ netlists hold the merged extraction of the drawn stage.
      - fs, 1.8 V, vdd_pa 3.3 V, 27 C, res and cap nominal
      - none
 
-The lowest figures over the crossings were a mu of 1.0059 and a rating ratio of 0.99977, both
-at ff_hot_passives_high, AM-PM of 4.80 degrees at ss_cold, and a detector error of 0.870 dB at
-ss_cold_passives_low. An earlier run of the same target, on the tree of commit 9562b42, found
-the detector gate over its rating at ff_hot_passives_high. The entries on the detector gate
-and on P1dB with both supplies low give the details, and both cases are kept as rows. The
-driver current was raised after this run, and the whole crossing run has not been repeated
-since. The two kept rows run in CI on every commit.
+The lowest figures over the crossings were a mu of 1.0059 and a rating ratio of 0.99971, both
+at ff_hot_passives_high, AM-PM of 4.33 degrees at ss_cold, and a detector error of 0.906 dB at
+ss_cold_passives_low. The first run of the same target, on commit 5f6378f before the driver
+current was raised, gave P1dB of 15.89 dBm at ff_hot_low_supply and 216.7 mW of quiescent power
+at ff_hot_passives_high, and an earlier one, on the tree of commit 9562b42, found the detector
+gate over its rating at ff_hot_passives_high. The entries on the detector gate and on P1dB
+with both supplies low give the details, and both cases are kept as rows that run in CI on
+every commit.
 
 Cascode bias with a zero-current state
 --------------------------------------

@@ -158,7 +158,8 @@ def load_run(folder, config):
     if "verdict" not in report:
         raise DatasheetError(f"{report_path} has no verdict")
     values = read_values(folder / "spec" / "values.csv")
-    name = (f"``signoff run {config}`` on {results_table.commit(ROOT)}, finished "
+    # the run names the commit of the tree that made it, as the README does
+    name = (f"``signoff run {config}`` on {results_table.commit(report_path.resolve().parents[3])}, finished "
             f"{finished(report_path):%Y-%m-%d %H:%M} UTC, verdict {report['verdict']}")
     return Run(folder, name, report, values, output_stage(folder))
 
@@ -189,8 +190,8 @@ def spread(entries):
 def origin(row, entries, stage):
     """schematic, extracted or model, in the README's sense rather than signoff's label."""
     source = results_table.source_of(row, entries)
-    if source == "model":
-        return "model"
+    if source == "model" or source in results_table.LOGIC_SOURCES.values():
+        return source
     kinds = set(source.split(", "))
     if not kinds <= {"schematic", "extracted"}:
         raise DatasheetError(f"row {row['name']}: unknown netlist label {source}")

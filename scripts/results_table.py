@@ -28,9 +28,16 @@ def limit_text(row):
     return " and ".join(parts)
 
 
+# the decoder's figures come from its own logic runs, which signoff labels as configured
+LOGIC_SOURCES = {"logic.": "RTL and mapped netlist", "flow.": "routed decoder"}
+
+
 def source_of(row, values):
     if row["figure"].startswith("model."):
         return "model"
+    for prefix, source in LOGIC_SOURCES.items():
+        if row["figure"].startswith(prefix):
+            return source
     kinds = sorted({KIND.get(entry["netlist"], entry["netlist"]) for entry in values})
     return ", ".join(kinds)
 

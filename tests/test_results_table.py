@@ -154,3 +154,14 @@ def test_another_configuration_writes_between_its_own_markers(tmp_path):
     text = readme.read_text()
     assert "stale table" in text and "old crossing table" not in text
     assert "Figures from `signoff run signoff/titra_crossing.toml`" in text.split(begin, 1)[1]
+
+
+@pytest.mark.parametrize("figure, expected", [
+    ("logic.failures", "RTL and mapped netlist"),
+    ("flow.slack_slow_ns", "routed decoder"),
+    ("model.p1db_error_db", "model"),
+    ("sweep.p1db_dbm", "schematic"),
+])
+def test_source_of_names_the_decoder_runs(figure, expected):
+    row = {"name": "row", "figure": figure}
+    assert results_table.source_of(row, [{"netlist": "configured" if figure[0] in "lf" else "schematic"}]) == expected

@@ -28,7 +28,7 @@ Q = 10 at 2.45 GHz and k = 0.75 (`benches/passives.spice`). They lie outside the
 ## Results
 
 <!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra.toml` on commit 594388f, finished 2026-12-22 02:25 UTC, verdict OPEN. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra.toml` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -36,22 +36,22 @@ Figures from `signoff run signoff/titra.toml` on commit 594388f, finished 2026-1
 | p1db | at least 16 | 18.31 | dBm | ff_hot | schematic | met on the schematic |
 | am_pm | at most 6 | 4.329 | deg | ss_cold | schematic | met on the schematic |
 | drain_efficiency | at least 15 | 25.59 | % | ff_hot | schematic | met on the schematic |
-| pout_evm25 | at least 9 |  | dBm |  |  | pending |
+| pout_evm25 | at least 9 | 13.97 | dBm | ss_hot | model | met on the schematic |
 | detector_error | at most 1.5 | 0.843 | dB | ff_hot temp=-40 vdd=1.98 | schematic | met on the schematic |
 | quiescent_power | at most 200 | 163.6 | mW | tt | schematic | met on the schematic |
 | rated_voltage | at most 1 | 0.9997 |  | ff_hot temp=-40 | schematic | met on the schematic |
 | input_return_loss | at least 8 | 14.06 | dB | ss_hot | schematic | met on the schematic (stretch) |
-| pout_evm28 | at least 9 |  | dBm |  |  | not measured (stretch) |
+| pout_evm28 | at least 9 | 12.95 | dBm | ss_hot | model | met on the schematic (stretch) |
 | test_readout | at most 0 | 0 |  | tt | schematic | met on the schematic |
 | stability | at least 1 | 1.008 |  | tt temp=-40 | schematic | met on the schematic |
 | stability_kick | at most 0.1 | 6.993e-06 |  | ff_hot temp=-40 | schematic | met on the schematic |
-| model_agreement | at most 0.5 |  | dB |  |  | pending |
+| model_agreement | at most 0.5 | 0.09448 | dB | ss_hot | model | met on the schematic |
 | detector_error_mismatch | at most 1.5 | 0.7772 | dB | tt temp=-40 sample 2 | schematic | met on the schematic |
 | am_pm_mismatch | at most 6 | 3.765 | deg | tt sample 1 | schematic | met on the schematic |
-| logic_bench | at most 0 |  |  |  |  | pending |
-| logic_slack_slow | at least 0 |  | ns |  |  | pending |
-| logic_slack_fast | at least 0 |  | ns |  |  | pending |
-| logic_violations | at most 0 |  |  |  |  | pending |
+| logic_bench | at most 0 | 0 |  | tt | RTL and mapped netlist | met |
+| logic_slack_slow | at least 0 | 4.428 | ns | tt | routed decoder | met |
+| logic_slack_fast | at least 0 | 4.245 | ns | tt | routed decoder | met |
+| logic_violations | at most 0 | 0 |  | tt | routed decoder | met |
 <!-- end results -->
 
 `signoff/pending` would list any row, part or planted fault not built or not met yet, with its
@@ -89,7 +89,7 @@ whose row judges the stage's drain efficiency at its own compression on the stag
 and LVS of the drawn stage are checks of that configuration.
 
 <!-- results titra_output_stage: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_output_stage.toml` on commit 594388f with uncommitted changes, finished 2026-12-22 02:28 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_output_stage.toml` on commit d2ac9a2, finished 2026-12-22 05:24 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -102,7 +102,7 @@ The crossing of fast transistors with high resistors and capacitors is kept as a
 `signoff/titra_crossing.toml`.
 
 <!-- results titra_crossing: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_crossing.toml` on commit 594388f with uncommitted changes, finished 2026-12-22 02:27 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_crossing.toml` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -162,7 +162,7 @@ transient at a 10 ps step with the amplifier at compression, 300 ns of start-up 
 followed by six codes of 250 ns each.
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
-A whole `bash .ci/run` in a fresh clone of commit 49e57f6 with an empty HOME took 10.0 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
+A whole `bash .ci/run` in a fresh clone of commit d2ac9a2 with an empty HOME took 16.7 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
 <!-- end ci time -->
 
 ## Sign-off
@@ -173,6 +173,10 @@ specification and judges each figure against the locked limits in `signoff/titra
 Its last line is the verdict, and only SIGNOFF PASS is signed off. A row or part that is not
 met or not built yet stands in `signoff/pending` with its reason, and while one does the
 verdict is at best SIGNOFF OPEN.
+
+With `signoff/pending` empty, `signoff run --release` on commit d2ac9a2 gave SIGNOFF PASS for
+each of the three configurations, `signoff/titra.toml`, `signoff/titra_output_stage.toml` and
+`signoff/titra_crossing.toml`.
 
 The benches need ngspice, Yosys with its built-in `read_slang`, Icarus Verilog, OpenROAD with
 OpenROAD-flow-scripts at `$FLOW_HOME`, Magic and the SKY130 kit at `$PDK_ROOT`, all from the

@@ -12,6 +12,7 @@ BEGIN = "<!-- results: written by scripts/results_table.py from a signoff report
 END = "<!-- end results -->"
 KIND = {"schematic": "schematic", "configured": "extracted", "c": "extracted", "rc": "extracted", "layout": "extracted"}
 WORDS = {"pass": "met", "fail": "missed", "error": "could not be judged"}
+FAULT_WORDS = {"pass": "caught", "fail": "not caught", "error": "could not be run"}
 STRETCH_NOTE = re.compile(r"stretch row (\S+), ([^:]+): ")
 
 
@@ -100,6 +101,27 @@ def worst_of(row, report, values):
     return value, where[0]
 
 
+def fault_lines(report):
+    """signoff's finding on each planted fault, cut at its first semicolon."""
+    check = report.get("checks", {}).get("faults")
+    if not isinstance(check, dict) or not check.get("items"):
+        return []
+    lines = [
+        "",
+        "Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first "
+        "semicolon.",
+        "",
+        "| fault | status | finding |",
+        "| --- | --- | --- |",
+    ]
+    for item in check["items"]:
+        if item.get("status") not in FAULT_WORDS:
+            raise ReportError(f"fault {item.get('name')} has the unknown status '{item.get('status')}'")
+        finding = item.get("text", "").split("; ")[0].replace("|", "/")
+        lines.append(f"| {item['name']} | {FAULT_WORDS[item['status']]} | {finding} |")
+    return lines
+
+
 def markers(config):
     """The README markers of a configuration's table; signoff/titra.toml keeps the plain ones."""
     name = Path(config).stem
@@ -133,7 +155,7 @@ def table(limits, report_path, values_path, config="signoff/titra.toml"):
             cells = ["", row.get("unit", ""), "", ""]
         status = status_of(row, items, stretch, values)
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
-    return lines
+    return lines + fault_lines(report)
 
 
 def main(readme, limits_path, build, config="signoff/titra.toml"):

@@ -165,3 +165,16 @@ def test_another_configuration_writes_between_its_own_markers(tmp_path):
 def test_source_of_names_the_decoder_runs(figure, expected):
     row = {"name": "row", "figure": figure}
     assert results_table.source_of(row, [{"netlist": "configured" if figure[0] in "lf" else "schematic"}]) == expected
+
+
+def test_fault_findings_are_cut_at_the_first_semicolon():
+    report = {"checks": {"faults": {"items": [
+        {"name": "slip", "status": "pass", "text": "caught by lvs:cell: 2 in the layout; more detail"},
+        {"name": "quiet", "status": "fail", "text": "not caught by spec:gain: 20 dB (at least 10) at tt"},
+    ]}}}
+    lines = results_table.fault_lines(report)
+    assert lines[-2] == "| slip | caught | caught by lvs:cell: 2 in the layout |"
+    assert lines[-1] == "| quiet | not caught | not caught by spec:gain: 20 dB (at least 10) at tt |"
+    assert results_table.fault_lines({"checks": {}}) == []
+    with pytest.raises(results_table.ReportError, match="unknown status 'odd'"):
+        results_table.fault_lines({"checks": {"faults": {"items": [{"name": "x", "status": "odd"}]}}})

@@ -52,6 +52,14 @@ Figures from `signoff run signoff/titra.toml` on commit d2ac9a2, finished 2026-1
 | logic_slack_slow | at least 0 | 4.428 | ns | tt | routed decoder | met |
 | logic_slack_fast | at least 0 | 4.245 | ns | tt | routed decoder | met |
 | logic_violations | at most 0 | 0 |  | tt | routed decoder | met |
+
+Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
+
+| fault | status | finding |
+| --- | --- | --- |
+| decoder_codes_swapped | caught | caught by spec:logic_bench: 112 (at most 0) at tt |
+| main_bias_half | caught | caught by spec:quiescent_power: 324.212 mW (at most 200) at tt |
+| aux_diode_whole_device | caught | caught by spec:model_agreement: 2.43994 dB (at most 0.5) at tt |
 <!-- end results -->
 
 `signoff/pending` would list any row, part or planted fault not built or not met yet, with its
@@ -94,6 +102,12 @@ Figures from `signoff run signoff/titra_output_stage.toml` on commit d2ac9a2, fi
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | stage_drain_efficiency | at least 15 | 32.35 | % | ff_hot | extracted | met |
+
+Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
+
+| fault | status | finding |
+| --- | --- | --- |
+| aux_gate_on_main_trunk | caught | caught by lvs:titra_output_stage: nfet_01v8: 2 in the layout, 4 in the schematic (parallel ones as one) |
 <!-- end results titra_output_stage -->
 
 ### Crossing kept as a row
@@ -127,14 +141,14 @@ with OpenSTA at the slow and the fast Liberty corner with a 5% derate, and count
 violations, antenna violations and unrouted nets.
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the
-project. The figures are from the runs of the results tables above.
+project. signoff's finding on each stands under the results table of its configuration.
 
-| fault | slip | caught by | figure under the fault |
-| --- | --- | --- | --- |
-| main_bias_half | main bias diode drawn at half its width | quiescent_power | 324.2 mW at tt (limit 200 mW) |
-| aux_diode_whole_device | auxiliary bias diode drawn as the whole auxiliary device | model_agreement | model P1dB 0.56 to 2.44 dB from the transistors' over the four corners (limit 0.5 dB) |
-| decoder_codes_swapped | decoder codes 001 and 010 exchanged in the RTL | logic_bench | 112 failures (limit 0) |
-| aux_gate_on_main_trunk | auxiliary gate feed drawn onto the main gate trunk (signoff/titra_output_stage.toml) | LVS | LVS mismatch of the nfet_01v8 devices and the gate, cascode-source and supply nets |
+| fault | slip | row or check that catches it |
+| --- | --- | --- |
+| main_bias_half | main bias diode drawn at half its width | quiescent_power |
+| aux_diode_whole_device | auxiliary bias diode drawn as the whole auxiliary device, so that the auxiliary pair carries 1/96 of its current | model_agreement |
+| decoder_codes_swapped | decoder codes 001 and 010 exchanged in the RTL | logic_bench |
+| aux_gate_on_main_trunk | auxiliary gate feed drawn onto the main gate trunk, in `signoff/titra_output_stage.toml` | LVS |
 
 ## Run time
 
@@ -157,7 +171,7 @@ CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 8b2bfbc, one bench 
 | titra_crossing | stress | 2 | 35 | 17 | 40 | 20 |
 <!-- end bench times -->
 
-The readout bench is the only one over its planned CPU time, by 14%. It runs 1.8 us of
+The readout bench is the only one over its planned CPU time. It runs 1.8 us of
 transient at a 10 ps step with the amplifier at compression, 300 ns of start-up and idle pin
 followed by six codes of 250 ns each.
 

@@ -493,3 +493,12 @@ datasheet's EVM curve, and the bench's transient runs at a 10 ps step instead of
 the netlists of that run at tt and ff_hot, the 10 ps step took 110 CPU s and moved P1dB by
 0.03 to 0.04 dB and the output power at -25 dB EVM by 0.03 dB. The whole run on commit 8b2bfbc
 took 828 s, 568 s for the rows and 258 s for the faults.
+
+Threaded BLAS in the EVM measurement
+------------------------------------
+
+An early version of the EVM measurement took its least-squares gain with numpy's ``vdot``,
+which starts the threaded BLAS, and a single run of it spread over most of the machine's cores
+while signoff runs one simulation a core. The measurement now forms its sums with elementwise
+products, which stay on one thread, and ``benches/model.py`` sets ``OPENBLAS_NUM_THREADS`` to 1
+before numpy is loaded, so that the fit's small solves stay on one thread as well.

@@ -500,5 +500,6 @@ Threaded BLAS in the EVM measurement
 An early version of the EVM measurement took its least-squares gain with numpy's ``vdot``,
 which starts the threaded BLAS, and a single run of it spread over most of the machine's cores
 while signoff runs one simulation a core. The measurement now forms its sums with elementwise
-products, which stay on one thread, and ``benches/model.py`` sets ``OPENBLAS_NUM_THREADS`` to 1
-before numpy is loaded, so that the fit's small solves stay on one thread as well.
+products, which stay on one thread, and ``benches/model.py`` sets ``OPENBLAS_NUM_THREADS`` to 1, where
+the environment leaves it unset, before numpy is loaded, so that the fit's small solves stay on
+one thread as well.

@@ -17,6 +17,7 @@ def main(bench):
     if bench == "sweep":
         return sweep.main([raw, "--steps", "16", "--step-ns", "50", "--window-ns", "20",
                            "--vpa", environment("SIGNOFF_VDD_PA"), "--source", "v(s0)",
+                           "--split", "v(drvp)-v(drvn)",
                            "--min", "cs_min_v=v(xdut.xoutput.cs_p)",
                            "--min", "drv_trough_v=v(drvp)"])
     if bench == "stage":

@@ -167,6 +167,57 @@ def test_ampm_sign_and_span():
     assert results["ampm_deg"] == pytest.approx(29.0 * 0.167, abs=0.01)
 
 
+def split_table(driver_gain, driver_phase):
+    """The known curve with a split node whose gain over the source and phase are given."""
+    pav, gain, phase, supply_mw = known_curve()
+    steps = table(pav, gain, phase, supply_mw)
+    steps.split = 10.0 ** (np.asarray(driver_gain, float) / 20.0) * np.exp(1j * np.radians(driver_phase))
+    return steps
+
+
+def test_split_by_stage():
+    # the driver holds 12 dB over the two reference steps and falls 0.1 dB a step from step 8,
+    # 0.4333 dB at P1dB (step 12.333), and its phase falls 0.25 deg a step from step 4, so over
+    # the AM-PM window (steps 6.833 to 12.333) it moves -1.375 deg and the stage the rest
+    k = np.arange(16)
+    driver_gain = 12.0 - 0.1 * np.clip(k - 8.0, 0.0, None)
+    driver_gain[:2] += [0.3, -0.3]
+    driver_phase = -0.25 * np.clip(k - 4.0, 0.0, None)
+    results, _ = sweep.figures(split_table(driver_gain, driver_phase))
+    assert results["driver_drop_db"] == pytest.approx(0.4333, abs=1e-3)
+    assert results["ampm_driver_deg"] == pytest.approx(1.375, abs=1e-3)
+    stage = 0.5 * (k - 8.0) ** 2 + 0.25 * np.clip(k - 4.0, 0.0, None)
+    expected = max(stage[7:13].max(), np.interp(37.0 / 3.0, k, stage), np.interp(6.0 + 5.0 / 6.0, k, stage)) - min(
+        stage[7:13].min(), np.interp(37.0 / 3.0, k, stage), np.interp(6.0 + 5.0 / 6.0, k, stage))
+    assert results["ampm_stage_deg"] == pytest.approx(expected, abs=1e-3)
+    assert results["ampm_deg"] == pytest.approx(9.5, abs=1e-3)
+
+
+def test_driver_drop_sign_follows_gain():
+    k = np.arange(16)
+    rising = 12.0 + 0.1 * np.clip(k - 8.0, 0.0, None)
+    falling = 12.0 - 0.1 * np.clip(k - 8.0, 0.0, None)
+    up, _ = sweep.figures(split_table(rising, np.zeros(16)))
+    down, _ = sweep.figures(split_table(falling, np.zeros(16)))
+    assert up["driver_drop_db"] == pytest.approx(-0.4333, abs=1e-3)
+    assert down["driver_drop_db"] == pytest.approx(0.4333, abs=1e-3)
+    assert up["ampm_driver_deg"] == pytest.approx(0.0)
+
+
+def test_split_without_signal_fails():
+    t, vsrc, vload, ipa = synthesize(*known_curve())
+    with pytest.raises(sweep.SweepError, match="split node"):
+        sweep.measure_steps(t, vsrc, vload, ipa, VPA, 16, STEP_NS, WINDOW_NS, vsplit=np.zeros_like(t))
+
+
+def test_split_from_waveforms():
+    t, vsrc, vload, ipa = synthesize(*known_curve())
+    steps = sweep.measure_steps(t, vsrc, vload, ipa, VPA, 16, STEP_NS, WINDOW_NS, vsplit=0.5 * vload)
+    results, _ = sweep.figures(steps)
+    assert results["ampm_stage_deg"] == pytest.approx(0.0, abs=0.05)
+    assert results["ampm_driver_deg"] == pytest.approx(9.5, abs=0.05)
+
+
 def write_with_node(path):
     t, vsrc, vload, ipa = synthesize(*known_curve())
     step = np.minimum((t / (STEP_NS * 1e-9)).astype(int), 15)

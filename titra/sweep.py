@@ -16,7 +16,12 @@ Usage::
         [--source EXPR] [--load EXPR] [--load-ohms R] [--supply-current EXPR]
 
 ``--min`` and ``--max`` print the extreme of a vector expression over the
-measuring window of the step nearest to P1dB. ``--source``, ``--load`` and
+measuring window of the step nearest to P1dB. ``--split EXPR`` names a node
+between two stages, such as the driver's differential drain voltage, and
+prints each stage's own AM-PM over the AM-PM window (``ampm_driver_deg`` from
+the source to that node, ``ampm_stage_deg`` from it to the load) and the
+first stage's own gain drop from the reference steps to P1dB
+(``driver_drop_db``, positive when its gain falls). ``--source``, ``--load`` and
 ``--supply-current`` name other vectors, or sums and differences of vectors,
 in place of the three above. A differential load is given as its voltage
 difference with its whole resistance, for example ``--load v(outp)-v(outn)
@@ -51,6 +56,7 @@ class Steps:
     phase_deg: np.ndarray
     psupply_mw: np.ndarray
     windows: list
+    split: np.ndarray = None  # split node over source, complex, one a step
 
     @property
     def gain_db(self):
@@ -79,7 +85,8 @@ def require_length(t, steps, step_ns):
         )
 
 
-def measure_steps(t, vsrc, vload, ipa, vpa, steps, step_ns, window_ns, freq_hz=CARRIER_HZ, load_ohms=LOAD_OHMS):
+def measure_steps(t, vsrc, vload, ipa, vpa, steps, step_ns, window_ns, freq_hz=CARRIER_HZ, load_ohms=LOAD_OHMS,
+                  vsplit=None):
     if not vpa > 0:
         raise SweepError(f"supply voltage {vpa} V is not positive")
     if not load_ohms > 0:
@@ -89,19 +96,26 @@ def measure_steps(t, vsrc, vload, ipa, vpa, steps, step_ns, window_ns, freq_hz=C
     source = np.empty(steps, dtype=complex)
     load = np.empty(steps, dtype=complex)
     supply = np.empty(steps)
+    split = None if vsplit is None else np.empty(steps, dtype=complex)
     for k, (start, stop) in enumerate(windows):
         try:
             source[k] = harmonic.phasor(t, vsrc, freq_hz, start, stop)
             load[k] = harmonic.phasor(t, vload, freq_hz, start, stop)
+            if split is not None:
+                split[k] = harmonic.phasor(t, vsplit, freq_hz, start, stop)
             supply[k] = vpa * -harmonic.average(t, ipa, freq_hz, start, stop) * 1e3
         except harmonic.MeasurementError as error:
             raise SweepError(f"step {k + 1}: {error}") from None
     if np.any(np.abs(source) == 0) or np.any(np.abs(load) == 0):
         raise SweepError("a step has no source or load signal at the carrier")
+    if split is not None and np.any(np.abs(split) == 0):
+        raise SweepError("a step has no signal at the carrier on the split node")
     pav = dbm(np.abs(source) ** 2 / (8.0 * SOURCE_OHMS))
     pout = dbm(np.abs(load) ** 2 / (2.0 * load_ohms))
     phase = np.degrees(np.unwrap(np.angle(load) - np.angle(source)))
-    return Steps(pav, pout, phase, supply, windows)
+    if split is not None:
+        split = split / source
+    return Steps(pav, pout, phase, supply, windows, split)
 
 
 def _at(values, position):
@@ -112,7 +126,13 @@ def _at(values, position):
 
 
 def compression_point(pout_dbm, gain_db):
-    """P1dB position, output power and reference gain.
+    """P1dB position, output power and reference gain."""
+    position, p1db, reference, _ = _compression(pout_dbm, gain_db)
+    return position, p1db, reference
+
+
+def _compression(pout_dbm, gain_db):
+    """P1dB position, output power, reference gain and the number of reference steps.
 
     The reference gain is the mean gain of the lowest steps whose output lies
     at least 20 dB below P1dB, which depends on P1dB itself, so the two are
@@ -145,7 +165,7 @@ def compression_point(pout_dbm, gain_db):
             )
         settled = int(np.argmin(below)) if not below.all() else len(below)
         if settled == count:
-            return position, p1db, reference
+            return position, p1db, reference, count
         count = settled
     raise SweepError("reference gain and P1dB do not settle")
 
@@ -161,24 +181,37 @@ def _rise_position(values, level, stop):
     return None
 
 
+def _span(values, start, stop):
+    """Peak-to-peak of values between two fractional step positions, both ends included."""
+    points = [_at(values, start), _at(values, stop)]
+    points += [float(values[k]) for k in range(len(values)) if start < k < stop]
+    return max(points) - min(points)
+
+
 def figures(steps):
     """Figures of merit, and the fractional step position of P1dB."""
-    position, p1db, reference = compression_point(steps.pout_dbm, steps.gain_db)
+    position, p1db, reference, count = _compression(steps.pout_dbm, steps.gain_db)
     start = _rise_position(steps.pout_dbm, p1db - AMPM_SPAN_DB, position)
     if start is None:
         raise SweepError(f"no step lies {AMPM_SPAN_DB:g} dB below P1dB; AM-PM cannot be measured")
-    phases = [_at(steps.phase_deg, start), _at(steps.phase_deg, position)]
-    phases += [float(steps.phase_deg[k]) for k in range(len(steps.phase_deg)) if start < k < position]
     supply_mw = _at(steps.psupply_mw, position)
     if not supply_mw > 0:
         raise SweepError(f"supply power at P1dB is {supply_mw:.4g} mW; check the sign of i(vpa)")
-    return {
+    results = {
         "p1db_dbm": p1db,
-        "ampm_deg": max(phases) - min(phases),
+        "ampm_deg": _span(steps.phase_deg, start, position),
         "drain_eff_pct": 100.0 * 10.0 ** (p1db / 10.0) / supply_mw,
         "psat_dbm": float(np.max(steps.pout_dbm)),
         "gain_db": reference,
-    }, position
+    }
+    if steps.split is not None:
+        driver_phase = np.degrees(np.unwrap(np.angle(steps.split)))
+        stage_phase = steps.phase_deg - driver_phase
+        driver_gain = 20.0 * np.log10(np.abs(steps.split))
+        results["ampm_driver_deg"] = _span(driver_phase, start, position)
+        results["ampm_stage_deg"] = _span(stage_phase, start, position)
+        results["driver_drop_db"] = float(np.mean(driver_gain[:count])) - _at(driver_gain, position)
+    return results, position
 
 
 def nearest_step(steps, position):
@@ -215,6 +248,7 @@ def run(argv):
     parser.add_argument("--load", default="v(load)", metavar="EXPR")
     parser.add_argument("--load-ohms", type=float, default=LOAD_OHMS, metavar="R")
     parser.add_argument("--supply-current", default="i(vpa)", metavar="EXPR")
+    parser.add_argument("--split", metavar="EXPR")
     parser.add_argument("--min", type=_extreme_term, action="append", default=[], dest="minimum")
     parser.add_argument("--max", type=_extreme_term, action="append", default=[], dest="maximum")
     args = parser.parse_args(argv)
@@ -225,6 +259,7 @@ def run(argv):
         time, rawfile.evaluate(plot, args.source), rawfile.evaluate(plot, args.load),
         rawfile.evaluate(plot, args.supply_current), args.vpa,
         args.steps, args.step_ns, args.window_ns, args.freq_ghz * 1e9, args.load_ohms,
+        None if args.split is None else rawfile.evaluate(plot, args.split),
     )
     results, position = figures(steps)
     extra = [name for name, _ in args.minimum + args.maximum]

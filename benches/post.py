@@ -24,7 +24,8 @@ def main(bench):
         return sweep.main([raw, "--steps", "16", "--step-ns", "50", "--window-ns", "20",
                            "--vpa", environment("SIGNOFF_VDD_PA"), "--source", "v(s0)"])
     if bench == "sparam":
-        return sparam.main(["--two-port", raw, "--four-port", raw, "--ports", "3,4,5,6"])
+        return sparam.main(["--two-port", raw, "--four-port", raw, "--ports", "3,4,5,6",
+                            "--band", os.path.join(folder, "band.raw")])
     if bench == "kick":
         return kick.main([raw, "differential=v(outp)-v(outn)@20", "common=v(outp)+v(outn)@150"])
     if bench == "stress":

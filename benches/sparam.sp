@@ -29,5 +29,8 @@ vport6 port4 0 dc 0 ac 0 portnum 6 z0 50
 sp dec 40 100meg 10g
 set filetype=ascii
 write sparam.raw S_1_1 S_1_2 S_2_1 S_2_2 S_3_3 S_3_4 S_3_5 S_3_6 S_4_3 S_4_4 S_4_5 S_4_6 S_5_3 S_5_4 S_5_5 S_5_6 S_6_3 S_6_4 S_6_5 S_6_6
+* 10 MHz steps around the carrier for the gain peak and the in-band ripple
+sp lin 201 1.5g 3.5g
+write band.raw S_2_1
 .endc
 .end

@@ -174,7 +174,7 @@ def test_bad_input_fails(tmp_path, capsys):
     two_port = str(CASES / "sparam_two_port.raw")
     four_port = str(CASES / "sparam_four_port.raw")
     for argv, message in (
-        ([], "give --two-port RAW2, --four-port RAW4 or both"),
+        ([], "give --two-port RAW2, --four-port RAW4, --band RAW or more"),
         (["--four-port", str(missing)], "vector 's_4_3' is not in plot"),
         (["--two-port", str(tmp_path / "absent.raw")], "absent.raw: raw file not found"),
         (["--two-port", str(CASES / "rc_transient.raw")], "is not swept in frequency"),
@@ -203,3 +203,48 @@ def test_port_selection_matches_the_default(capsys):
     default = capsys.readouterr().out
     assert sparam.main(["--four-port", str(CASES / "sparam_four_port.raw"), "--ports", "1,2,3,4"]) == 0
     assert capsys.readouterr().out == default
+
+
+def band_raw(path, frequency, gain_db):
+    s21 = 10 ** (np.asarray(gain_db) / 20) * np.exp(-1j * frequency / 1e9)
+    rawfile.write(path, "SP Analysis", ["frequency", "s_2_1"], [frequency.astype(complex), s21])
+    return str(path)
+
+
+def test_band_peak_and_ripple(tmp_path, capsys):
+    # a parabola in dB peaking at 2.437 GHz, 0.5 dB down 100 MHz away, on a 10 MHz grid: the
+    # highest in-band point is 2.44 GHz (0.00045 dB down) and the upper edge, interpolated
+    # between 2.48 and 2.49 GHz, 0.10925 dB down, where the parabola itself is 0.1081 dB down
+    frequency = np.linspace(1.5e9, 3.5e9, 201)
+    gain = 20.0 - 0.5 * ((frequency - 2.437e9) / 0.1e9) ** 2
+    assert sparam.main(["--band", band_raw(tmp_path / "band.raw", frequency, gain)]) == 0
+    values = parse(capsys.readouterr().out)
+    assert values["gain_peak_ghz"] == pytest.approx(2.437, abs=1e-6)
+    assert values["ripple_db"] == pytest.approx(0.10925 - 0.00045, abs=1e-5)
+
+
+def test_band_ripple_in_both_orders(tmp_path):
+    # a slope across the band gives the same ripple rising or falling, and a dip inside the band counts
+    frequency = np.linspace(1.5e9, 3.5e9, 201)
+    for sign in (1.0, -1.0):
+        gain = 15.0 - 0.01 * ((frequency - 2.0e9) / 1e7) ** 2 + sign * 2.0 * (frequency - 2.44e9) / 1e9
+        figures = sparam.band_figures(frequency, 10 ** (gain / 20))
+        inside = (frequency >= 2.4e9) & (frequency <= 2.4835e9)
+        expected = np.concatenate((gain[inside], np.interp([2.4e9, 2.4835e9], frequency, gain)))
+        assert figures["ripple_db"] == pytest.approx(np.ptp(expected), abs=1e-9)
+    dip = np.full(frequency.size, 10.0)
+    dip[np.argmin(np.abs(frequency - 2.44e9))] = 9.0
+    dip[0] = 9.5
+    dip[100] = 10.5
+    assert sparam.band_figures(frequency, 10 ** (dip / 20))["ripple_db"] == pytest.approx(1.0)
+
+
+def test_band_peak_at_the_edge_fails(tmp_path, capsys):
+    frequency = np.linspace(1.5e9, 3.5e9, 201)
+    rising = 10.0 + frequency / 1e9
+    assert sparam.main(["--band", band_raw(tmp_path / "rising.raw", frequency, rising)]) == 1
+    assert "peaks at the edge of the band sweep (3.5 GHz)" in capsys.readouterr().err
+    narrow = np.linspace(2.41e9, 2.47e9, 7)
+    bump = 10.0 - ((narrow - 2.44e9) / 1e8) ** 2
+    assert sparam.main(["--band", band_raw(tmp_path / "narrow.raw", narrow, bump)]) == 1
+    assert "does not cover 2.4 to 2.4835 GHz" in capsys.readouterr().err

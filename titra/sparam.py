@@ -13,12 +13,19 @@ mu over every frequency of the sweep.
 Every sweep must cover 0.1 to 10 GHz, the band over which stability is
 judged, or no figure is given.
 
+The band raw file is a fine sweep of the same two-port around the carrier.
+It gives the frequency of the gain peak, refined by a parabola through the
+three highest points in dB, and the in-band ripple, the largest less the
+smallest gain from 2.400 to 2.4835 GHz with both band edges interpolated.
+The peak must lie inside the fine sweep, not at its edge.
+
 ngspice names the vectors ``s_i_j`` for the wave leaving port i when port j
 is driven, so ``s_2_1`` is the forward transmission.
 
 Usage::
 
     python3 -m titra.sparam [--two-port RAW2] [--four-port RAW4] [--ports P1,P2,P3,P4] [--freq-ghz F]
+        [--band RAW]
 """
 
 import argparse
@@ -31,6 +38,7 @@ from titra import ArgumentParser, InputError, rawfile, run_main
 CARRIER_HZ = 2.45e9
 PORT_OHMS = 50.0
 BAND_HZ = (0.1e9, 10e9)
+CHANNELS_HZ = (2.400e9, 2.4835e9)
 BAND_TOLERANCE = 1e-6
 
 
@@ -38,7 +46,16 @@ class SParameterError(InputError):
     pass
 
 
-def s_matrix(plot, ports, numbers=None):
+def _frequencies(plot):
+    frequency = np.real(plot.scale).astype(float)
+    if plot.names[0].lower() != "frequency":
+        raise SParameterError(f"{plot.path}: plot '{plot.plotname}' is not swept in frequency")
+    if frequency.size < 1 or np.any(np.diff(frequency) <= 0):
+        raise SParameterError(f"{plot.path}: frequencies do not increase")
+    return frequency
+
+
+def s_matrix(plot, ports, numbers=None, band=BAND_HZ):
     """Frequencies in Hz and the S matrices of an sp plot, shaped (points, ports, ports).
 
     numbers picks the ngspice port numbers to use, in order, when one analysis holds more
@@ -46,12 +63,8 @@ def s_matrix(plot, ports, numbers=None):
     numbers = list(range(1, ports + 1)) if numbers is None else list(numbers)
     if len(numbers) != ports:
         raise SParameterError(f"{ports} ports needed, {len(numbers)} given")
-    frequency = np.real(plot.scale).astype(float)
-    if plot.names[0].lower() != "frequency":
-        raise SParameterError(f"{plot.path}: plot '{plot.plotname}' is not swept in frequency")
-    if frequency.size < 1 or np.any(np.diff(frequency) <= 0):
-        raise SParameterError(f"{plot.path}: frequencies do not increase")
-    low, high = BAND_HZ
+    frequency = _frequencies(plot)
+    low, high = band
     if frequency[0] > low * (1 + BAND_TOLERANCE) or frequency[-1] < high * (1 - BAND_TOLERANCE):
         raise SParameterError(
             f"{plot.path}: the sweep spans {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz "
@@ -81,6 +94,33 @@ def two_port_figures(frequency, matrix, target_hz=CARRIER_HZ):
         "gain_db": magnitude_db_at(frequency, matrix[:, 1, 0], target_hz),
         "input_rl_db": -magnitude_db_at(frequency, matrix[:, 0, 0], target_hz),
     }
+
+
+def band_figures(frequency, s21, channels=CHANNELS_HZ):
+    """Gain-peak frequency in GHz and in-band ripple in dB of a fine two-port sweep."""
+    magnitude = np.abs(s21)
+    if np.any(magnitude == 0):
+        raise SParameterError("S21 is exactly zero; its level in dB is undefined")
+    gain = 20.0 * np.log10(magnitude)
+    top = int(np.argmax(gain))
+    if top == 0 or top == gain.size - 1:
+        raise SParameterError(
+            f"the gain peaks at the edge of the band sweep ({frequency[top] / 1e9:g} GHz); widen the sweep"
+        )
+    x = frequency[top - 1:top + 2]
+    y = gain[top - 1:top + 2]
+    curvature, slope, _ = np.polyfit(x - x[1], y, 2)
+    peak = x[1] - slope / (2.0 * curvature) if curvature < 0 else x[1]
+    low, high = channels
+    if not (frequency[0] <= low and high <= frequency[-1]):
+        raise SParameterError(
+            f"the band sweep spans {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz and does not "
+            f"cover {low / 1e9:g} to {high / 1e9:g} GHz"
+        )
+    inside = gain[(frequency > low) & (frequency < high)]
+    edges = np.interp([low, high], frequency, gain)
+    values = np.concatenate((inside, edges))
+    return {"gain_peak_ghz": float(peak) / 1e9, "ripple_db": float(np.max(values) - np.min(values))}
 
 
 def mu_factor(matrix):
@@ -134,9 +174,10 @@ def run(argv):
     parser.add_argument("--freq-ghz", type=float, default=CARRIER_HZ / 1e9)
     parser.add_argument("--ports", type=_port_numbers, default=None, metavar="P1,P2,P3,P4",
                         help="ngspice port numbers of the four-port, in pin order")
+    parser.add_argument("--band", metavar="RAW", help="fine two-port sweep around the carrier")
     args = parser.parse_args(argv)
-    if not (args.two_port or args.four_port):
-        raise SParameterError("give --two-port RAW2, --four-port RAW4 or both")
+    if not (args.two_port or args.four_port or args.band):
+        raise SParameterError("give --two-port RAW2, --four-port RAW4, --band RAW or more")
     results = {}
     if args.two_port:
         frequency, matrix = s_matrix(rawfile.read(args.two_port), 2)
@@ -144,6 +185,10 @@ def run(argv):
     if args.four_port:
         frequency, matrix = s_matrix(rawfile.read(args.four_port), 4, args.ports)
         results.update(four_port_figures(frequency, matrix))
+    if args.band:
+        plot = rawfile.read(args.band)
+        frequency = _frequencies(plot)
+        results.update(band_figures(frequency, plot["s_2_1"]))
     return [f"{name} = {value:.6g}" for name, value in results.items()]
 
 

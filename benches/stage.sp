@@ -2,6 +2,8 @@ TITRA output stage alone, power sweep from the driver's tank, 16 input steps of 
 .include benches/passives.spice
 * the bias generator is a bench part here, since it has no layout
 .include cells/titra_bias.spice
+* the cascode gate wiring of the level above, with the top level that holds it
+.include cells/titra.spice
 
 * supplies through their bench wiring
 vvdd vdd_source 0 {vdd}
@@ -17,7 +19,10 @@ iref iref 0 50u
 riref iref 0 10meg
 
 xbias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref vdd vpabias 0 titra_bias
-xdut drvp drvn vb_main vb_aux vb_cas outp outn 0 titra_output_stage
+xdut drvp drvn vb_main vb_aux cas_p1 cas_p2 cas_p3 cas_p4 cas_n1 cas_n2 cas_n3 cas_n4 cas_return_p cas_return_n
++ outp outn 0 titra_output_stage
+xcascode vb_cas cas_p1 cas_p2 cas_p3 cas_p4 cas_n1 cas_n2 cas_n3 cas_n4 cas_return_p cas_return_n 0
++ titra_cascode_gate
 
 * the driver's output as the stage's source impedance: its coil and its damping halves
 xcoil drvp drvn coil_tap vdd titra_driver_coil

@@ -12,12 +12,14 @@ set shift_aux_units 2
 set shift_unit_width 30.0
 set shift_unit_length 25.0
 set neutral_size 7.0
-set decap_units 3
 set decap_size 29.0
 set feed_width 1.0
 set feed_length 6.0
 set load_width 4.0
 set load_length 41.6
+set middle_size 25.0
+set snubber_size 10.0
+set snubber_length 8.32
 
 # wire sizing
 # The kit gives no electromigration limits, so the output buses use 1.5 mA/um on met4 and
@@ -199,26 +201,24 @@ foreach row $tap_rows {
     }
 }
 
-# decoupling of vb_cas, mirrored so that each unit's bottom-plate strip faces the right spine
+# cascodes above the positive drains and below the negative ones
 set decap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $decap_size l $decap_size]
 set decap_half [expr {$decap_size / 2.0 + 0.93}]
-set decap_x [expr {$right_spine + $decap_half + 0.5}]
-set decap_pitch [expr {$decap_size + 0.4 + 1.5}]
-set cascode_bias_x [expr {$decap_x + $decap_half + 2.0}]
-set decap_reach 0.0
-for {set i 0} {$i < $decap_units} {incr i} {
-    set y [expr {($i - ($decap_units - 1) / 2.0) * $decap_pitch}]
-    place $decap_cell $decap_x $y h
-    rect m3 [expr {$right_spine - 0.1}] [expr {$y - $decap_size / 2.0}] [expr {$right_spine + 0.6}] \
-        [expr {$y + $decap_size / 2.0}]
-    rect m4 [expr {$decap_x + $decap_size / 2.0 - 4.0}] [expr {$y - 5.0}] \
-        [expr {$cascode_bias_x + 2.0}] [expr {$y + 5.0}]
-    set decap_reach [expr {max($decap_reach, abs($y) + 5.0)}]
-}
-set bias_reach [expr {max($decap_reach, $cascode_edge + 1.16)}]
-stack m1 m4 $cascode_bias_x [expr {-$bias_reach}] [expr {$cascode_bias_x + 2.0}] $bias_reach
-
-# cascodes above the positive drains and below the negative ones
+set gate_bar 2.0
+set rail_width 1.5
+set gate_plate_low [expr {$cell_top + 0.5}]
+set gate_plate_end [expr {$cell_top + 4.0}]
+# metal 5 keeps 1.6 um from the output bus
+set gate_landing [expr {$cell_top + 1.6}]
+set return_low [expr {$gate_plate_end + 0.5}]
+set return_high [expr {$return_low + 2.5}]
+set decap_centre [expr {$return_high + $decap_half}]
+# the turned unit's top plate reaches this far toward the stage
+set decap_plate [expr {$decap_size / 2.0 - 0.93}]
+# link pads between the cascode source strap and the output bus, clear of the neutralization
+set link_width 12.0
+set link_low [expr {$cascode_source_high + 1.7}]
+set link_high [expr {$cascode_centre - 0.1}]
 set base [expr {$cascode_fingers / $cascode_groups}]
 set extra [expr {$cascode_fingers % $cascode_groups}]
 for {set g 0} {$g < $cascode_groups} {incr g} {
@@ -258,12 +258,54 @@ foreach s {1 -1} {
         rect via3 $first [expr {$outer + $s * 0.05}] $last [expr {$outer_end - $s * 0.05}]
     }
 
-    # both gate contact rows run to the vb_cas spine beyond the decoupling
-    set gate_start [expr {$row_width / (2.0 * $cascode_groups) - $cascode_count(0) * $cascode_pitch / 2.0}]
-    foreach edge [list 1 -1] {
-        set y1 [expr {$yc + $edge * ($cascode_half + 0.16)}]
-        set y2 [expr {$yc + $edge * ($cascode_half + 1.16)}]
-        rect m1 $gate_start $y1 [expr {$cascode_bias_x + 2.0}] $y2
+    # gate rails and decoupling of each group
+    # Two narrow straps at the group's ends run under the output bus to a plate beyond it. A
+    # plate under the bus would be drain-gate capacitance, and 230 fF more of it took mu below one.
+    set plates {}
+    for {set g 0} {$g < $cascode_groups} {incr g} {
+        set xc [expr {$row_width * ($g + 0.5) / $cascode_groups}]
+        set span [expr {$cascode_count($g) * $cascode_pitch / 2.0}]
+        set left [expr {$xc - $span - 0.6 - $gate_bar}]
+        set right [expr {$xc + $span + 0.6 + $gate_bar}]
+        lappend plates $left $right
+        set inner_rail [expr {$yc - $s * ($cascode_half + 0.16)}]
+        set outer_rail [expr {$yc + $s * ($cascode_half + 0.16)}]
+        set inner_edge [expr {$inner_rail - $s * $rail_width}]
+        rect m1 $left $inner_rail $right $inner_edge
+        stack m1 m2 $left $outer_rail $right [expr {$outer_rail + $s * $rail_width}]
+        foreach x1 [list $left [expr {$right - $gate_bar}]] {
+            rect m1 $x1 $inner_edge [expr {$x1 + $gate_bar}] $outer_rail
+            stack m1 m2 $x1 $outer_rail [expr {$x1 + $gate_bar}] [expr {$s * $gate_plate_end}]
+        }
+        stack m1 m4 $left [expr {$s * $gate_plate_low}] $right [expr {$s * $gate_plate_end}]
+
+        # unit beyond the return bar, reached on metal 5 over its bottom-plate strip
+        set yd [expr {$s * $decap_centre}]
+        place $decap_cell $xc $yd [expr {$s > 0 ? "90" : "270"}]
+        stack m4 m5 [expr {$left + 1.0}] [expr {$s * $gate_landing}] [expr {$right - 1.0}] \
+            [expr {$s * $gate_plate_end}]
+        stack m4 m5 [expr {$xc - 12.0}] [expr {$yd - $s * ($decap_plate - 0.6)}] [expr {$xc + 12.0}] \
+            [expr {$yd - $s * ($decap_plate - 4.0)}]
+        rect m5 [expr {$xc - 12.0}] [expr {$s * $gate_landing}] [expr {$xc + 12.0}] \
+            [expr {$yd - $s * ($decap_plate - 4.0)}]
+    }
+
+    # decoupling return
+    # Each unit's bottom-plate strip faces the stage and sits on one bar, and links in the gaps
+    # between the gate plates take the bar under the output bus to metal 4 pads just above the
+    # cascode source strap, so that every unit returns toward the main sources within about 40 um.
+    set first_link [expr {$left_spine + $spine_width + 2.5}]
+    set last_link [expr {$row_width - 3.3}]
+    set links [list $first_link [expr {[lindex $plates 0] - 1.0}]]
+    for {set g 1} {$g < $cascode_groups} {incr g} {
+        set middle [expr {([lindex $plates [expr {2 * $g - 1}]] + [lindex $plates [expr {2 * $g}]]) / 2.0}]
+        lappend links [expr {$middle - $link_width / 2.0}] [expr {$middle + $link_width / 2.0}]
+    }
+    lappend links [expr {[lindex $plates end] + 0.5}] $last_link
+    rect m3 $first_link [expr {$s * $return_low}] $last_link [expr {$s * $return_high}]
+    foreach {x1 x2} $links {
+        rect m3 $x1 [expr {$s * $link_low}] $x2 [expr {$s * $return_low}]
+        stack m3 m4 $x1 [expr {$s * $link_low}] $x2 [expr {$s * $link_high}]
     }
 
     # cascode sources and output bus
@@ -271,14 +313,14 @@ foreach s {1 -1} {
     stack m4 m5 0 $outer $row_width [expr {$s * $cell_top}]
 }
 
-# stabilizing load in a column beyond the vb_cas spine
+# stabilizing load in a column beyond the right spine
 # The generator ends each body in a 2.15 um contact head, and the two inner heads meet on the
 # centre line as the floating midpoint.
 set load_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
     w $load_width l $load_length guard 0]
 set load_head 2.15
 set load_gap 1.0
-set load_x [expr {$cascode_bias_x + 4.0 + $load_width / 2.0}]
+set load_x [expr {$right_spine + 4.0 + $load_width / 2.0}]
 set load_left [expr {$load_x - $load_width / 2.0}]
 set load_right [expr {$load_x + $load_width / 2.0}]
 set load_inner [expr {$load_gap / 2.0 + $load_head}]
@@ -292,6 +334,43 @@ foreach s {1 -1} {
 rect m1 $load_left [expr {-$load_inner}] $load_right $load_inner
 box values [um $load_left] [um -1.0] [um $load_right] [um 1.0]
 label stabilize c m1
+
+# common-mode bypass of the load's midpoint, beside the column with its strip facing away
+# The bottom plate returns on a metal 5 tongue of the vss band that crosses over the column.
+set middle_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $middle_size l $middle_size]
+set middle_half [expr {$middle_size / 2.0 + 0.93}]
+set middle_x [expr {$load_right + 1.5 + $middle_half}]
+place $middle_cell $middle_x 0
+stack m1 m4 $load_left -1.5 $load_right 1.5
+rect m4 $load_right -1.5 [expr {$middle_x - $middle_size / 2.0 + 2.27}] 1.5
+stack m4 m5 [expr {$middle_x + $middle_half - 0.5}] -6.0 [expr {$middle_x + $middle_half + 2.5}] 6.0
+rect m5 $right_inner -6.0 [expr {$middle_x + $middle_half + 2.5}] 6.0
+
+# damping halves from each drain to the midpoint, a snubber unit on each side of the bypass
+# Each unit's top plate meets the bypass's top plate on metal 4, its strip faces away, and the
+# resistor above it reaches the output wire.
+set snubber_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $snubber_size l $snubber_size]
+set snubber_half [expr {$snubber_size / 2.0 + 0.93}]
+set snubber_resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
+    w $load_width l $snubber_length guard 0]
+set middle_edge [expr {$middle_size / 2.0 + 0.2}]
+foreach s {1 -1} {
+    set ys [expr {$s * ($middle_edge + 1.5 + $snubber_half)}]
+    place $snubber_cell $middle_x $ys [expr {$s > 0 ? "270" : "90"}]
+    rect m4 [expr {$middle_x - 3.0}] [expr {$s * ($middle_edge - 3.0)}] [expr {$middle_x + 3.0}] \
+        [expr {$ys - $s * ($snubber_size / 2.0 - 3.5)}]
+    set strip [expr {$ys + $s * $snubber_half}]
+    set body_low [expr {$strip + $s * (1.0 + $load_head)}]
+    set body_high [expr {$body_low + $s * $snubber_length}]
+    place $snubber_resistor $middle_x [expr {($body_low + $body_high) / 2.0}]
+    set head_left [expr {$middle_x - $load_width / 2.0}]
+    set head_right [expr {$middle_x + $load_width / 2.0}]
+    stack m1 m3 $head_left [expr {$body_low - $s * $load_head}] $head_right $body_low
+    rect m3 $head_left [expr {$strip - $s * 0.8}] $head_right [expr {$body_low - $s * $load_head}]
+    stack m1 m5 $head_left $body_high $head_right [expr {$body_high + $s * $load_head}]
+    rect m5 $head_left $body_high $head_right [expr {$s * $load_outer}]
+    rect m5 $load_right [expr {$s * ($load_outer - $load_wire)}] $head_right [expr {$s * $load_outer}]
+}
 
 # gate trunks from the level-shift capacitors across the rows
 set shift_half [expr {$shift_unit_width / 2.0 + 0.93}]
@@ -359,10 +438,22 @@ set ports [list \
     g_n m4 [expr {$shift_left + 1.0}] [expr {-$bar - 2.0}] \
     vb_main m2 [expr {$shift_left + 2.0}] -0.4 \
     vb_aux m2 [expr {$shift_left + 2.0}] [expr {$aux_line - 0.4}] \
-    vb_cas m4 $cascode_bias_x [expr {-$bias_reach}] \
     out_p m5 [expr {$row_width / 2.0 - 1.0}] [expr {$cell_top - 2.0}] \
     out_n m5 [expr {$row_width / 2.0 - 1.0}] [expr {-$cell_top}] \
     vss m5 $left_spine -1.0]
+set cascode_ports {}
+foreach {side s} {p 1 n -1} {
+    for {set g 0} {$g < $cascode_groups} {incr g} {
+        set y1 [expr {$s > 0 ? $cell_top + 0.5 : -$cell_top - 2.5}]
+        lappend cascode_ports cas_$side[expr {$g + 1}] m4 \
+            [expr {$row_width * ($g + 0.5) / $cascode_groups - 1.0}] $y1
+    }
+}
+foreach {side s} {p 1 n -1} {
+    lappend cascode_ports cas_return_$side m4 [expr {[lindex $links 2] + 1.0}] \
+        [expr {$s > 0 ? $link_low + 0.5 : -$link_low - 2.5}]
+}
+set ports [linsert $ports 16 {*}$cascode_ports]
 set index 1
 foreach {name layer x1 y1} $ports {
     set height [expr {$layer eq "m2" ? 0.8 : 2.0}]

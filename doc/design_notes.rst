@@ -503,3 +503,115 @@ while signoff runs one simulation a core. The measurement now forms its sums wit
 products, which stay on one thread, and ``benches/model.py`` sets ``OPENBLAS_NUM_THREADS`` to 1, where
 the environment leaves it unset, before numpy is loaded, so that the fit's small solves stay on
 one thread as well.
+
+Cascode gates not an AC ground as drawn
+---------------------------------------
+
+The first drawn stage reached each side's 120 cascode gates through two 1 um metal-1 rails
+about 230 um long, with the vb_cas decoupling beyond the last group. Because the extraction
+is capacitance only, no bench saw the rails. The case before the fix was run on commit
+991101f: ``signoff sim signoff/titra.toml sparam --corner ss_cold``, then the deck of its
+-40 C run copied with its ``.spiceinit``, the cascode gates of each side moved to a node of
+their own behind 7.9 ohm and 0.15 nH from vb_cas, and the copy run with ``ngspice -b``. The
+figures below and in the next tables are computed from each run's ``sparam.raw`` with
+``titra/sparam.py``, the in-band mu being the lowest of the values at 2.400, 2.45 and
+2.4835 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case, ss_cold at -40 C
+     - differential mu
+     - common-mode mu
+     - in-band mu, differential and common mode
+     - gain at 2.45 GHz
+   * - commit 991101f as signed off
+     - 1.009 at 10 GHz
+     - 1.013 at 4.0 GHz
+     - 1.157, 1.075
+     - 23.58 dB
+   * - the same with the rails' estimate
+     - 0.952 at 7.1 GHz
+     - 0.934 at 4.2 GHz
+     - 1.065, 1.045
+     - 24.11 dB
+
+Each group of 30 cascodes now has its gate rails joined on a four-metal plate beyond the
+output bus, and one 29 um decoupling unit beside it. Each group's gate and each side's
+decoupling return are ports of the stage, and ``titra_cascode_gate`` in the top level joins
+them with the R and L of the straps between groups, the p and n joint beyond the load
+column, the bias feed and the returns, each value computed in a comment from the drawn
+geometry. The first layout of this kind placed the units' bottom-plate strips outward on one
+bar that returned to the vss spines, about 0.4 ohm and 0.1 nH a side. On the working tree
+before commit 61a56e7 its sparam at ss_cold (``signoff sim signoff/titra.toml sparam --corner
+ss_cold``) gave a differential mu of 0.935 and a common-mode mu of 0.887, both at 10 GHz.
+ngspice runs of copies of that deck found three causes.
+
+* Any inductance between a decoupling unit and the main sources leaves the gate inductive
+  above the unit's series resonance. A return of 25 pH still gave 0.997 at 10 GHz, and 15 pH
+  gave 1.006.
+* With all 13.5 pF of the new decoupling tied to vss, the common-mode mu fell to 0.97 near
+  4 GHz even with ideal straps, where 5 pF gave 1.02 and none gave 1.16. A hard common-mode
+  ground on the gates strengthens the cascodes' common-mode resonance, and the floating
+  midpoint of the stabilizing load does not damp it.
+* The kit's thick-oxide model uses ``rbodymod = 1``, whose body resistors do not scale with
+  the device. Splitting the cascode into four instances of 30 fingers, as drawn, lowered the
+  differential mu at 10 GHz from 1.005 to 0.983 with ideal straps, because the one large
+  instance had four times the body resistance and its damping.
+
+The fix has three parts. The units are turned so that their strips face the stage and sit
+on one metal-3 bar, and five links in the gaps between the gate plates take the bar under
+the output bus to metal-4 pads just above the cascode source strap, about 0.05 ohm and 20 pH
+a side to the vss band. The gates reach each unit's top plate on metal 5 over the strip. The
+stabilizing load's midpoint is bypassed to vss by 1.3 pF, so that its halves also damp the
+common mode. Two damping halves of 100 ohm and 0.2 pF run from each drain to that midpoint.
+They take about 4% of the load's conductance at 2.45 GHz and about five times that at
+10 GHz. In copies of the deck, gate resistors of 5 to 30 ohm, damping resistance in the
+returns, smaller units, a joint between the p and n gates at every group, and neutralization
+of 0.05 to 0.16 pF each left one mode below one.
+
+The runs on the tree of commit 61a56e7 were ``signoff sim signoff/titra.toml sparam kick``
+at every corner and the copy of its ss_cold deck at -40 C with every R and L of
+``titra_cascode_gate`` doubled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case, ss_cold at -40 C
+     - differential mu
+     - common-mode mu
+     - in-band mu, differential and common mode
+     - gain at 2.45 GHz
+   * - the strap network as estimated
+     - 1.056 at 10 GHz
+     - 1.056 at 10 GHz
+     - 1.153, 1.133
+     - 23.349 dB
+   * - twice the estimate
+     - 1.035 at 10 GHz
+     - 1.030 at 10 GHz
+     - 1.125, 1.131
+     - 23.353 dB
+
+Over every corner at both temperatures the lowest mu was 1.052 (ss_cold at 85 C) and the
+largest kick ratio 4.3e-6. The damping halves cost output power. In ``signoff sim
+signoff/titra.toml sweep --corner ss_cold,ff_hot --samples 0`` and the same at ff_hot with
+vdd 1.62 V and vdd_pa 3.0 V, on the same tree, P1dB was 19.78 dBm at ss_cold, 17.90 dBm at
+ff_hot and 16.23 dBm at the low-supply crossing, against 20.07, 18.31 and 16.53 dBm before,
+and drain efficiency at ff_hot fell from 25.6% to 23.5%. AM-PM at ss_cold went from 4.33 to
+3.98 degrees.
+
+What an ideal chip ground hides
+-------------------------------
+
+Every bench ties the chip's vss pin to the bench ground. The copy of the ss_cold deck at
+-40 C from the runs above was run again with the vss pin of both amplifiers reached through
+bond wires of 1 nH and 0.1 ohm each, eight in parallel and then four, with no coupling between
+wires. The differential mu did not move, since the differential current returns within the
+chip. The common-mode mu fell to 0.38 with eight wires and 0.22 with four, both near
+5.3 GHz, where the common-mode |S22| reached 1.96 and 2.86. The common mode of the drains
+returns through the package ground to the transformer's centre-tap bypass on the board, so
+the ground inductance sits inside the common-mode loop. A packaged part needs its common-mode
+loop closed on the chip, with bypass from the supply taps to the chip's vss and a
+common-mode damping path, before its ground is modelled in the benches. This run does not
+gate CI.

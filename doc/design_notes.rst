@@ -566,9 +566,10 @@ a side to the vss band. The gates reach each unit's top plate on metal 5 over th
 stabilizing load's midpoint is bypassed to vss by 1.3 pF, so that its halves also damp the
 common mode. Two damping halves of 100 ohm and 0.2 pF run from each drain to that midpoint.
 They take about 4% of the load's conductance at 2.45 GHz and about five times that at
-10 GHz. In copies of the deck, gate resistors of 5 to 30 ohm, damping resistance in the
-returns, smaller units, a joint between the p and n gates at every group, and neutralization
-of 0.05 to 0.16 pF each left one mode below one.
+10 GHz. In copies of the deck with the first returns, gate resistors of 5 to 30 ohm,
+damping resistance of 1.5 to 6 ohm in the returns, smaller units, and a joint between the p
+and n gates at every group each left one mode below one, and neutralization of 0.05 to
+0.16 pF in place of 0.1 pF moved the differential mu by less than 0.01.
 
 The runs on the tree of commit 61a56e7 were ``signoff sim signoff/titra.toml sparam kick``
 at every corner and the copy of its ss_cold deck at -40 C with every R and L of

@@ -17,22 +17,28 @@ typical: setup decoder extract
 decoder:
 	$(PYTHON) scripts/decoder_spice.py --output build/decoder/titra_test_decoder.spice
 
-# the drawn output stage; Magic exits cleanly after a script error, so the GDS is checked
+# the drawn blocks; Magic exits cleanly after a script error, so each GDS is checked
+DRAWN := titra_output_stage titra_driver
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/titra_output_stage.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/titra_output_stage.tcl </dev/null >build/layout/magic.log 2>&1
-	test -s build/layout/titra_output_stage.gds || { cat build/layout/magic.log; exit 1; }
+	for block in $(DRAWN); do \
+		rm -f build/layout/$$block.gds; \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+			layout/$$block.tcl </dev/null >build/layout/$$block.log 2>&1; \
+		test -s build/layout/$$block.gds || { cat build/layout/$$block.log; exit 1; }; \
+	done
 
 # Magic extracts one device a finger, which made the stage bench sixteen times slower, so the
 # parallel fingers are merged into the schematic's devices with their extracted junctions and
 # all of the wiring capacitance; merged= makes signoff extract Magic's own netlist
 extract: layout
-	signoff extract signoff/titra_output_stage.toml titra_output_stage -D merged= --out build/extract/log --to build/extract
 	mkdir -p build/extracted
-	$(PYTHON) scripts/merge_fingers.py cells/titra_output_stage.spice \
-		build/extract/titra_output_stage.spice build/extracted/titra_output_stage.merged.spice
+	for block in $(DRAWN); do \
+		signoff extract signoff/$$block.toml $$block -D merged= --out build/extract/log --to build/extract && \
+		$(PYTHON) scripts/merge_fingers.py cells/$$block.spice \
+			build/extract/$$block.spice build/extracted/$$block.merged.spice || exit 1; \
+	done
 
 # the decoder through the stock OpenROAD flow; the flow bench runs the same script in its own folder
 flow:

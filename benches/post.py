@@ -5,7 +5,7 @@ from pathlib import Path
 # signoff starts bench scripts by path, so the repository root is put on the import path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from titra import bench, kick, readout, sparam, stress, sweep
+from titra import bench, driver, kick, readout, sparam, stress, sweep
 
 
 environment = bench.reader("benches/post.py", "this script runs after a signoff bench")
@@ -26,6 +26,8 @@ def main(bench):
     if bench == "sparam":
         return sparam.main(["--two-port", raw, "--four-port", raw, "--ports", "3,4,5,6",
                             "--band", os.path.join(folder, "band.raw")])
+    if bench == "driver":
+        return driver.main([raw])
     if bench == "kick":
         return kick.main([raw, "differential=v(outp)-v(outn)@20", "common=v(outp)+v(outn)@150"])
     if bench == "stress":

@@ -96,21 +96,26 @@ def two_port_figures(frequency, matrix, target_hz=CARRIER_HZ):
     }
 
 
+def peak_hz(frequency, gain_db, sweep="band sweep"):
+    """Frequency of the gain's peak, refined by a parabola through the three highest points."""
+    top = int(np.argmax(gain_db))
+    if top == 0 or top == gain_db.size - 1:
+        raise SParameterError(
+            f"the gain peaks at the edge of the {sweep} ({frequency[top] / 1e9:g} GHz); widen the sweep"
+        )
+    x = frequency[top - 1:top + 2]
+    y = gain_db[top - 1:top + 2]
+    curvature, slope, _ = np.polyfit(x - x[1], y, 2)
+    return float(x[1] - slope / (2.0 * curvature)) if curvature < 0 else float(x[1])
+
+
 def band_figures(frequency, s21, channels=CHANNELS_HZ):
     """Gain-peak frequency in GHz and in-band ripple in dB of a fine two-port sweep."""
     magnitude = np.abs(s21)
     if np.any(magnitude == 0):
         raise SParameterError("S21 is exactly zero; its level in dB is undefined")
     gain = 20.0 * np.log10(magnitude)
-    top = int(np.argmax(gain))
-    if top == 0 or top == gain.size - 1:
-        raise SParameterError(
-            f"the gain peaks at the edge of the band sweep ({frequency[top] / 1e9:g} GHz); widen the sweep"
-        )
-    x = frequency[top - 1:top + 2]
-    y = gain[top - 1:top + 2]
-    curvature, slope, _ = np.polyfit(x - x[1], y, 2)
-    peak = x[1] - slope / (2.0 * curvature) if curvature < 0 else x[1]
+    peak = peak_hz(frequency, gain)
     low, high = channels
     if not (frequency[0] <= low and high <= frequency[-1]):
         raise SParameterError(
@@ -120,7 +125,7 @@ def band_figures(frequency, s21, channels=CHANNELS_HZ):
     inside = gain[(frequency > low) & (frequency < high)]
     edges = np.interp([low, high], frequency, gain)
     values = np.concatenate((inside, edges))
-    return {"gain_peak_ghz": float(peak) / 1e9, "ripple_db": float(np.max(values) - np.min(values))}
+    return {"gain_peak_ghz": peak / 1e9, "ripple_db": float(np.max(values) - np.min(values))}
 
 
 def mu_factor(matrix):

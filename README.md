@@ -110,6 +110,18 @@ Each planted fault, as signoff ran it on a patched copy of the project, with its
 | aux_gate_on_main_trunk | caught | caught by lvs:titra_output_stage: nfet_01v8: 2 in the layout, 4 in the schematic (parallel ones as one) |
 <!-- end results titra_output_stage -->
 
+### Drawn driver
+
+The drawn driver has its own configuration, `signoff/titra_driver.toml`, with DRC and LVS of
+the drawn driver and its bench `benches/driver.sp`. The bench drives the extracted driver
+through the input balun into the extracted output stage, on the bias generator's schematic,
+with the driver coil. Its rows judge the driver's own voltage gain at 2.45 GHz, the
+differential drain voltage over the differential input-pin voltage, and the frequency of that
+gain's peak.
+
+<!-- results titra_driver: written by scripts/results_table.py from a signoff report; do not edit by hand -->
+<!-- end results titra_driver -->
+
 ### Crossing kept as a row
 
 The crossing of fast transistors with high resistors and capacitors is kept as a row of
@@ -149,6 +161,7 @@ project. signoff's finding on each stands under the results table of its configu
 | aux_diode_whole_device | auxiliary bias diode drawn as the whole auxiliary device, so that the auxiliary pair carries 1/96 of its current | model_agreement |
 | decoder_codes_swapped | decoder codes 001 and 010 exchanged in the RTL | logic_bench |
 | aux_gate_on_main_trunk | auxiliary gate feed drawn onto the main gate trunk, in `signoff/titra_output_stage.toml` | LVS |
+| filter_bypassed_to_vb_cas | driver's cascode gate spine strapped to the vb_cas head of its filter resistor, in `signoff/titra_driver.toml` | LVS |
 
 ## Run time
 
@@ -202,8 +215,8 @@ tool is missing.
 | command | what it does |
 | --- | --- |
 | `make` | installs the Python packages, rebuilds the decoder netlist and the extracted output stage, and runs the whole circuit at tt, printing gain, P1dB, AM-PM, drain efficiency and quiescent power |
-| `make layout` | draws the output stage in Magic from `layout/titra_output_stage.tcl` into `build/layout/titra_output_stage.gds` |
-| `make extract` | extracts the drawn stage through `signoff extract` and merges its parallel fingers into `build/extracted/titra_output_stage.merged.spice`, the netlist that every bench simulates |
+| `make layout` | draws the output stage and the driver in Magic from `layout/titra_output_stage.tcl` and `layout/titra_driver.tcl` into `build/layout/` |
+| `make extract` | extracts both drawn blocks through `signoff extract` and merges their parallel fingers into `build/extracted/titra_output_stage.merged.spice`, the netlist that every bench simulates, and `build/extracted/titra_driver.merged.spice`, which the driver bench simulates |
 | `make test` | installs the Python packages, rebuilds the decoder netlist and the extracted output stage, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make offset-gm` | runs the sweep at tt and ff_hot with the auxiliary pair as designed and, in a copy, held off, and prints P1dB, AM-PM and the gain droop of both (outside CI) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges and prints a table (outside CI) |
@@ -217,13 +230,13 @@ tool is missing.
 | folder | content |
 | --- | --- |
 | `cells/` | one SPICE subcircuit a block, and the top level `titra.spice` with its wire loads |
-| `layout/` | the Magic script that draws the output stage |
+| `layout/` | the Magic scripts that draw the output stage and the driver |
 | `rtl/` | the test-mode decoder in SystemVerilog |
 | `flow/` | the decoder's OpenROAD flow configuration, its constraints and the per-corner timing script |
 | `benches/` | ngspice decks, the bench passives, the scripts that measure them, the command benches of the model, the logic and the flow, and the decoder's testbench |
 | `titra/` | measurements in Python (raw files, harmonics, sweep, S-parameters, kick, detector, readout, stress), the AM-AM and AM-PM model, and the OFDM generator and EVM measurement with its 64-QAM constellation file |
 | `scripts/` | the decoder's netlist generator and flow script, the typical-corner summary, the offset-gm comparison, the crossing runs, the layout picture, the README's generated tables and the datasheet's tables and plots |
-| `signoff/` | the three sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, kept out of `signoff/` so that CI does not run it |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots, design review, design notes and the layout picture |

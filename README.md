@@ -120,6 +120,18 @@ differential drain voltage over the differential input-pin voltage, and the freq
 gain's peak.
 
 <!-- results titra_driver: written by scripts/results_table.py from a signoff report; do not edit by hand -->
+Figures from `signoff run signoff/titra_driver.toml` on commit 93b7567, finished 2026-12-22 19:05 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+
+| row | limit | worst | unit | where | from | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| driver_gain | at least 9 | 10.29 | dB | ff_hot | extracted | met |
+| driver_peak | at least 2.4 and at most 2.4835 | 2.465 | GHz | ff_hot | extracted | met |
+
+Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
+
+| fault | status | finding |
+| --- | --- | --- |
+| filter_bypassed_to_vb_cas | caught | caught by lvs:titra_driver: in the layout, port vb_cas also has 1 cap_mim_m3_1 top plate, 2 nfet_g5v0d10v5 gate |
 <!-- end results titra_driver -->
 
 ### Crossing kept as a row

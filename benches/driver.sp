@@ -2,6 +2,8 @@ TITRA driver alone, small-signal gain from the input balun to its drains on the 
 .include benches/passives.spice
 * the bias generator is a bench part here, since it has no layout
 .include cells/titra_bias.spice
+* the cascode gate wiring of the level above, with the top level that holds it
+.include cells/titra.spice
 
 * supplies through their bench wiring
 vvdd vdd_source 0 {vdd}
@@ -24,9 +26,19 @@ vsource s0 0 dc 0 ac 1
 rsource s0 src 50
 xbalun src inp inn titra_balun_in
 
-* load: the output stage as drawn and extracted, into its output transformer and 50 ohm
-* This instance is the only line that names the output stage's ports.
-xload drvp drvn vb_main vb_aux vb_cas outp outn 0 titra_output_stage
+* load: the top level's wire to the level shift, then the output stage as drawn and
+* extracted, into its output transformer and 50 ohm
+rwgp drvp wgp 1.8
+lwgp wgp gp 0.15n
+rwgn drvn wgn 1.8
+lwgn wgn gn 0.15n
+cwgp gp 0 30f
+cwgn gn 0 30f
+* These two instances are the only lines that name the output stage's ports.
+xload gp gn vb_main vb_aux cas_p1 cas_p2 cas_p3 cas_p4 cas_n1 cas_n2 cas_n3 cas_n4 cas_return_p
++ cas_return_n outp outn 0 titra_output_stage
+xcascode vb_cas cas_p1 cas_p2 cas_p3 cas_p4 cas_n1 cas_n2 cas_n3 cas_n4 cas_return_p cas_return_n 0
++ titra_cascode_gate
 xtransformer outp outn transformer_tap vpa load titra_transformer_out
 rload load 0 50
 

@@ -12,15 +12,17 @@ xmux vs_main vs_aux vs_drv det_out det_ref vs_ref en0 en1 en2 en3 en4 en5 en_b0 
 
 * estimated wire loads
 * Wires are parasitics, not drawn devices, so they are plain elements.
-* driver pads to output-stage level shift, about 150 um of 4 um metal 4
-rwgp drv_p g_p 0.1
-rwgn drv_n g_n 0.1
+* driver drains to output-stage level shift, about 150 um of 4 um metal 4, 37.5 sq at 0.047
+rwgp drv_p wgp 1.8
+lwgp wgp g_p 0.15n
+rwgn drv_n wgn 1.8
+lwgn wgn g_n 0.15n
 cwgp g_p vss 30f
 cwgn g_n vss 30f
 * the output drains' bus is drawn and extracted with the output stage
-* detector taps, about 100 um of 1 um metal 3 from the drains
-rwtp pa_out_p tap_p 1
-rwtn pa_out_n tap_n 1
+* detector taps, about 100 um of 1 um metal 3 from the drains, 100 sq at 0.047
+rwtp pa_out_p tap_p 4.7
+rwtn pa_out_n tap_n 4.7
 cwtp tap_p vss 15f
 cwtn tap_n vss 15f
 * bias lines to the gate feeds, about 300 um

@@ -2,8 +2,9 @@ import shutil
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# built views that the configurations name, so that a copy simulates the drawn output stage
-BUILT = ("build/layout/titra_output_stage.gds", "build/extracted/titra_output_stage.merged.spice")
+# built views that the configurations name, so that a copy simulates both drawn blocks
+BUILT = ("build/layout/titra_output_stage.gds", "build/extracted/titra_output_stage.merged.spice",
+         "build/layout/titra_driver.gds", "build/extracted/titra_driver.merged.spice")
 
 
 def copy_project(target, built=True):

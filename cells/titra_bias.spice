@@ -59,9 +59,11 @@ xmcc rcc vdd rc vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9
 xmhc rcc rcc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xmhc1 vb_cas rcc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* cascode bias stack, the thick diode runs at the output cascode peak density (1/375 of 1200 um)
-* and sits on a 2.4 kohm drop so that the cascode source rests near 0.6 V at peak current
-xmcb vb_cas vb_cas cb vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xrcb cb vss vss sky130_fd_pr__res_high_po w=1 l=6.3
+* cascode bias diode, 6 x 2 um for about 1 V of overdrive on the feed current
+* The overdrive falls with the higher mobility at cold, so vb_cas sits lowest at ss and -40 C,
+* where the drains reach within 0.8 V of vss at compression and a higher gate held the cascodes
+* in triode over the troughs, and higher at fast and hot, where the main pair needs the
+* cascode source headroom at low supplies.
+xmcb vb_cas vb_cas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends titra_bias

@@ -15,8 +15,8 @@ written by ``scripts/layout_png.py`` from that GDS.
 
 .. image:: titra_output_stage.png
 
-The cell is 400 x 93 um (37155 um2, the area that ``signoff run`` on commit cd750f6
-reports). The main and auxiliary devices sit in one row of 16 groups of
+The cell is 398 x 167 um (66225 um2, the area that ``signoff run`` reported on the tree of
+commit 61a56e7). The main and auxiliary devices sit in one row of 16 groups of
 5 x 0.15 um fingers, the eight main groups with 18 fingers and the eight auxiliary groups
 with 24. The order is
 Mp An Mn Ap Mn Ap Mp An, then mirrored, so each pair is ABBA, every auxiliary group sits
@@ -24,9 +24,20 @@ between main groups, and all four devices share the row's centroid. The positive
 cascodes, four groups of 30 fingers of 10 x 0.5 um, lie above the row and the negative
 side's below it as a mirror image. The level-shift capacitor units and the gate-feed
 resistors are on the left, where g_p, g_n, vb_main and vb_aux enter. The neutralization
-capacitors, the vb_cas decoupling units and the vb_cas spine are on the right.
-The two halves of the stabilizing load stand in a column beyond the vb_cas spine, joined
-at the cell's centre line, with a 3 um met5 band from each to its drain bus.
+capacitors and a vss spine are on the right.
+
+Each cascode group has its own gate rails, joined by two bars at its ends that pass under the
+output bus to a four-metal gate plate, which is the group's port. A 29 um decoupling unit
+stands beyond each plate, reached on metal 5, and its bottom-plate strip sits on a metal-3
+bar that links in the gaps between the plates take under the output bus to metal-4 pads
+above the cascode source strap. Those pads are each side's decoupling return port. The top
+level joins the group ports, the returns and vb_cas with the R-L network described under
+"Cascode gates not an AC ground as drawn".
+
+The two halves of the stabilizing load stand in a column beyond the right spine, joined at
+the cell's centre line, with a 3 um met5 band from each to its drain bus. Beside the column,
+the midpoint's 25 um bypass unit returns to vss on a metal-5 tongue of the vss band, and a
+10 um damping unit above and below it, each with a 100 ohm resistor, reaches the drain wires.
 
 Each output drain bus is met4 and met5 stacked, 24 um deep over the whole cascode row. The
 kit gives no electromigration limits, so it is sized from estimates of 1.5 mA/um for met4
@@ -36,9 +47,34 @@ with met3 to met5 spines at both ends, and substrate taps run along every row.
 
 Dummy fingers, guard rings around the transistor groups, fill, pads and the seal ring are not
 drawn, antenna rules are not run, and the extraction is capacitance only. In ``make extract``
-on commit 5f6378f, whose layout is the one signed off, the largest extracted wiring
+on commit 5f6378f, whose layout was the first one signed off, the largest extracted wiring
 capacitances were about 300 fF from each cascode source node to vss, 190 fF from it to its
 drain, and 406 fF on vb_cas.
+
+Layout of the driver
+--------------------
+
+``layout/titra_driver.tcl`` draws the driver in Magic from the kit's device generators, and
+``make layout`` writes ``build/layout/titra_driver.gds``. The picture below is written by
+``scripts/layout_png.py`` from that GDS.
+
+.. image:: titra_driver.png
+
+The cell is 183 x 62 um, with the positive side above the centre line and the negative side
+mirrored below it. The common-source pair lies in the middle as one row of four groups of ten
+5 um fingers in the order p n n p, so that both devices share one centroid. Its gate trunks
+run above and below the row, and vss runs on a metal-4 band over the row between two spines.
+The thick-oxide cascodes stand directly above and below the row, each on its own source bus,
+and their drains leave on metal 4 and metal 5. To the left of the row lie the gate feeds,
+whose lower ends meet on the centre line as vb_drv, the two 25 x 20 um coupling units of each
+side, and the termination halves, whose midpoint joins the vss band. To the right lie the two
+30 x 30 um filter units of the cascode gate beside the right spine, the filter resistor on
+the centre line, the damping halves, whose inner ends meet as the damping midpoint, and the
+30 x 30 um damping capacitor, whose bottom plate is the vdd port. Substrate taps run along
+the row and both cascodes, and every port is labelled on metal in the top cell in the
+schematic's order. Its own configuration, ``signoff/titra_driver.toml``, runs DRC, LVS and
+the driver bench, the drawn driver alone from the input balun through the top level's gate
+wire into the extracted output stage with its coil.
 
 What the offset-gm pair buys
 ----------------------------
@@ -616,3 +652,112 @@ the ground inductance sits inside the common-mode loop. A packaged part needs it
 loop closed on the chip, with bypass from the supply taps to the chip's vss and a
 common-mode damping path, before its ground is modelled in the benches. This run does not
 gate CI.
+
+Output stage AM-PM at slow and cold
+-----------------------------------
+
+The sweep splits the AM-PM at the driver drains. On commit 991101f (``signoff sim
+signoff/titra.toml sweep --corner ss_cold``) the output stage moved 6.86 degrees at ss_cold
+and the driver 2.53 degrees the other way, so the whole amplifier's 4.33 degrees rested on a
+cancellation. At that corner's compression the drains swing to within 0.73 V of vss while the
+cascode gate rests at 2.21 V, so the cascodes leave saturation over the drain troughs and pull
+the cascode source node down to 0.22 V.
+
+The budget set before the driver's retune keeps the output stage within 6 degrees alone at
+every corner, aiming at 4.5, and the driver within 1.5 degrees either way. Lifting the
+cascode node through a higher vb_cas was the first lever tried, and it made the stage worse.
+ngspice runs of copies of that sweep deck, each with only the bias block changed, gave these
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vb_cas at ss_cold
+     - stage AM-PM at ss_cold
+     - P1dB at ff, 85 C, vdd 1.62 V and vdd_pa 3.0 V
+   * - 0.25 V higher
+     - 9.54 deg
+     - 17.08 dBm
+   * - 0.13 V higher
+     - 8.47 deg
+     - not run
+   * - as signed off
+     - 6.86 deg
+     - 16.53 dBm
+   * - 0.13 V lower
+     - 5.23 deg
+     - 15.64 dBm
+   * - 0.25 V lower
+     - 3.90 deg
+     - not run
+
+A higher gate pushes the cascodes further into triode and does not lift their source node at
+compression, because the drain troughs set it there. A fixed resistive drop moves vb_cas by
+the same amount at every corner, so lowering it for ss_cold also lowered the low-supply P1dB
+below its row. The cascode bias is now one thick-oxide diode of 6 x 2 um on the feed current
+with no resistor, running at about 1 V of overdrive. That overdrive falls with the higher
+mobility at cold, so vb_cas sits at 1.96 V at ss_cold, 2.16 V at tt, 2.28 V at ss_hot,
+2.42 V at ff_hot and 2.20 V at ff_hot with both supplies low, against 2.22, 2.25, 2.35, 2.36
+and 2.08 V before (operating points of the sweep decks on commit 9e6992f).
+
+With the cascode gate network, the drawn driver and the retuned coil, ``signoff sim
+signoff/titra.toml sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` on the tree of
+commit 363e9ce gave these figures, and the same at ff_hot with vdd 1.62 V and vdd_pa 3.0 V
+gave P1dB of 16.51 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stage AM-PM
+     - driver AM-PM
+     - whole AM-PM
+     - driver gain drop
+     - P1dB
+   * - tt
+     - 3.46 deg
+     - 0.62 deg
+     - 2.88 deg
+     - 0.79 dB
+     - 19.13 dBm
+   * - ss_cold
+     - 3.62 deg
+     - 0.50 deg
+     - 3.13 deg
+     - 0.79 dB
+     - 17.78 dBm
+   * - ss_hot
+     - 2.87 deg
+     - 0.96 deg
+     - 1.91 deg
+     - 0.77 dB
+     - 17.72 dBm
+   * - ff_hot
+     - 2.29 deg
+     - 0.51 deg
+     - 1.77 deg
+     - 0.44 dB
+     - 17.72 dBm
+
+The rows ampm_stage and ampm_driver hold the budget at every corner. The lower vb_cas at
+ss_cold costs P1dB there, 17.78 dBm against 20.07 dBm before. The driver's own gain drop at
+the whole amplifier's P1dB stays at 0.44 to 0.79 dB, short of the 0.3 dB aimed at, since
+centring the coil leaves the driver's current swing for a given drain swing unchanged. A
+larger driver current is the lever left, and it moves the bias ratios that the readout's K
+factors carry.
+
+Driver coil retuned on both drawn blocks
+----------------------------------------
+
+With both blocks drawn and the top level's gate wire carrying its 0.15 nH, the two-port gain
+peaked at 2.39 GHz at tt with 1.7 nH coil halves, and the in-band ripple reached 0.65 dB at
+ss_cold at 85 C (``signoff sim signoff/titra.toml sparam`` on the working tree after commit
+2ea7893). The coil halves are now 1.58 nH. On commit 363e9ce the peak lay at 2.443 GHz at
+tt and the ripple was at most 0.17 dB (ss_hot), in the sparam run of ``signoff sim
+signoff/titra.toml sparam kick`` on that tree. The driver bench runs through the same gate
+wire, so its own peak lies at 2.434 to 2.477 GHz over the corners.
+
+The neutralization was checked again on that tree with copies of its tt sparam deck. Units
+of 5 to 9 um, 0.05 to 0.16 pF against the 0.1 pF drawn, moved the lowest mu by less than
+0.005 and the gain at 2.45 GHz from 22.63 to 22.83 dB, with the in-band differential mu
+rising from 1.087 to 1.114 as the capacitance grows. It stays at 0.1 pF.

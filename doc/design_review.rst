@@ -194,3 +194,60 @@ code and by probing its sweeps. Each row gives the failing case, the fix and wha
      - tests/test_sweep.py, tests/test_sparam.py, tests/test_detector.py,
        tests/test_run_main.py, tests/test_results_table.py, tests/test_cells.py, and the
        rebuilt check of ``signoff run``.
+
+Review of the signed-off amplifier and of the plan's additions
+--------------------------------------------------------------
+
+The signed-off amplifier was reviewed again with runs on copies of its decks, and the plan's
+additions were reviewed by reading. These rows take the findings on the cascode gates, the
+driver's tuning and the AM-PM split. The enable mode and the views are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - D6
+     - Each side's cascode gates reached vb_cas through two 1 um metal-1 rails about 230 um
+       long, with the decoupling beyond the last group. With that strap in a copy of the
+       extracted netlist at ss_cold the differential and common-mode mu fell below one.
+     - One decoupling unit beside each cascode group, returned to the vss band through short
+       links, each group's gate and each side's return as ports joined in the top level by
+       an R-L network computed from the drawn geometry, the stabilizing load's midpoint
+       bypassed to vss, and damping halves from each drain to that midpoint.
+     - sparam and kick at every corner and both temperatures in CI with the network. The
+       design notes record the case before the fix, a run at twice the estimate and a run
+       with bond wires on the ground pin.
+   * - D7
+     - The driver was tuned low, its gain peaking near 2.2 GHz at every corner, and its own
+       gain drop made much of the whole amplifier's compression.
+     - The driver is drawn and extracted, its configuration has its own rows, and the coil
+       is retuned on both drawn blocks so that the gain peaks inside the channels.
+     - The driver configuration's driver_gain and driver_peak rows, gain_ripple at every
+       corner and gain_peak at tt. The sweep prints ``driver_drop_db`` at every corner, and
+       the README gives it, short of its 0.3 dB aim.
+   * - D8
+     - The whole amplifier's AM-PM met its limit only because the driver's phase moved
+       against the output stage's, which alone moved 7 degrees at ss_cold.
+     - The cascode bias is one long thick-oxide diode whose overdrive falls at cold, which
+       lowers vb_cas at ss and -40 C where the cascodes reached triode over the drain
+       troughs, and raises it at fast and hot.
+     - ampm_stage (at most 6 degrees) and ampm_driver (within 1.5 degrees either way) at
+       every corner in CI.
+   * - E3
+     - Retuning the driver moves its phase sensitivity, so a budget set after the retune
+       would not be designed.
+     - The budget by stage was set before the retune and is held by rows, and the coil was
+       run 5% low and high outside CI.
+     - ampm_stage and ampm_driver in CI, and the coil runs in the design notes.
+   * - E5
+     - A strap check with resistance alone, without the decoupling's return or the p-n joint,
+       and written into extraction output that nothing reruns, could not reproduce D6.
+     - Each cascode group's gate and each side's decoupling return are ports of the drawn
+       stage, and ``titra_cascode_gate`` in ``cells/titra.spice`` carries the straps, the
+       joint, the feed and the returns with R and L into every bench.
+     - sparam and kick at every corner in CI, and the run at twice the estimate in the
+       design notes.

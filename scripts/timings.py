@@ -11,11 +11,12 @@ BENCHES = (
     ("signoff/titra.toml", "stress"), ("signoff/titra.toml", "quiescent"), ("signoff/titra.toml", "detector"),
     ("signoff/titra.toml", "readout"), ("signoff/titra.toml", "model"), ("signoff/titra.toml", "logic"),
     ("signoff/titra.toml", "flow"), ("signoff/titra_output_stage.toml", "stage"),
-    ("signoff/titra_crossing.toml", "stress"),
+    ("signoff/titra_driver.toml", "driver"), ("signoff/titra_crossing.toml", "stress"),
 )
-# CPU seconds a run that the plan budgets; the stage is a quarter of the drawn block's 7 minutes
+# CPU seconds a run that the plan budgets; the stage is a quarter of the drawn block's 7 minutes,
+# and the driver's AC run is budgeted like sparam
 PLANNED = {"sparam": 20, "kick": 30, "sweep": 240, "stress": 40, "quiescent": 20, "detector": 60, "readout": 200,
-           "model": 300, "logic": 20, "flow": 300, "stage": 105}
+           "model": 300, "logic": 20, "flow": 300, "stage": 105, "driver": 20}
 BEGIN = {
     "bench": "<!-- bench times: written by scripts/timings.py bench; do not edit by hand -->",
     "ci": "<!-- ci time: written by scripts/timings.py ci; do not edit by hand -->",

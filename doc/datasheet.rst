@@ -102,8 +102,9 @@ Operation
 In normal operation the select lines rest at code 000 and the test pin is open. The bias
 block copies I_ref into diodes of one finger of the main, auxiliary and driver devices and
 into the reference of the detector's sinks, so each bias current is a copy of I_ref. The
-cascode gate line vb_cas comes from a thick-oxide diode on a resistive drop, fed from vdd_pa
-by a branch that does not depend on vb_cas. The level-shift capacitors between the driver
+cascode gate line vb_cas comes from one long thick-oxide diode at about 1 V of overdrive, fed
+from vdd_pa by a branch that does not depend on vb_cas, so it sits lowest at slow and cold.
+The output stage's cascode gates take vb_cas through decoupling beside each cascode group. The level-shift capacitors between the driver
 and the output stage let the main and auxiliary gates sit at their own bias while both take
 the driver's swing. Each bias branch has a replica, one or a few fingers of its device under
 its own cascode, whose current a sense resistor turns into the voltage that the test mode

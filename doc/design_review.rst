@@ -32,8 +32,9 @@ Serious findings
      - A cascode gate at 0.6 vdd_pa drops the cascode source to 0.1 to 0.4 V at ss_cold and
        puts it highest at ff_hot.
      - serious
-     - vb_cas from a thick-oxide diode at the output cascode's peak density on a resistive
-       drop, fed from vdd_pa by a current that does not depend on vb_cas.
+     - vb_cas from a thick-oxide diode, fed from vdd_pa by a current that does not depend on
+       vb_cas. The diode was first at the output cascode's peak density on a resistive drop,
+       and is now one long diode whose overdrive falls at cold (case D8).
      - sweep prints ``cs_min_v`` at compression at every corner, stress at ff_hot.
    * - R3
      - Back-off taken from P1dB leaves pout_evm25 short at both slow corners.

@@ -63,11 +63,17 @@ Each planted fault, as signoff ran it on a patched copy of the project, with its
 <!-- end results -->
 
 `signoff/pending` would list any row, part or planted fault not built or not met yet, with its
-reason, and it is empty. Every bench of the whole amplifier simulates the output stage as drawn and
-extracted (capacitance only, with its fingers merged by `make extract`), and the other blocks
-on their schematics. signoff labels a figure as met on the schematic while any block of the
-run is a schematic, and its report's notes name the driver, bias, detector, test mux and
-decoder as the blocks simulated from their SPICE netlists.
+reason, and it is empty. Every bench of the whole amplifier simulates the output stage and the
+driver as drawn and extracted (capacitance only, with their fingers merged by `make extract`),
+and the other blocks on their schematics. signoff labels a figure as met on the schematic while
+any block of the run is a schematic, and its report's notes name the bias, detector, test mux
+and decoder as the blocks simulated from their SPICE netlists.
+
+The extraction sees no resistance or inductance, so the straps that join the output stage's
+cascode gate groups, their p and n joint, the vb_cas feed and the decoupling returns are a
+hand-written R-L network, `titra_cascode_gate` in `cells/titra.spice`, whose values are
+computed beside each element from the drawn geometry. The stage brings each cascode group's
+gate and each side's decoupling return out as ports for it.
 
 ### Schematic against extracted
 
@@ -133,6 +139,9 @@ Each planted fault, as signoff ran it on a patched copy of the project, with its
 | --- | --- | --- |
 | filter_bypassed_to_vb_cas | caught | caught by lvs:titra_driver: in the layout, port vb_cas also has 1 cap_mim_m3_1 top plate, 2 nfet_g5v0d10v5 gate |
 <!-- end results titra_driver -->
+
+<!-- extraction titra_driver: written by scripts/extraction_table.py from two signoff runs; do not edit by hand -->
+<!-- end extraction titra_driver -->
 
 ### Crossing kept as a row
 
@@ -214,7 +223,7 @@ met or not built yet stands in `signoff/pending` with its reason, and while one 
 verdict is at best SIGNOFF OPEN.
 
 With `signoff/pending` empty, `signoff run --release` on commit d2ac9a2 gave SIGNOFF PASS for
-each of the three configurations, `signoff/titra.toml`, `signoff/titra_output_stage.toml` and
+each of the four configurations, `signoff/titra.toml`, `signoff/titra_output_stage.toml`, `signoff/titra_driver.toml` and
 `signoff/titra_crossing.toml`.
 
 The benches need ngspice, Yosys with its built-in `read_slang`, Icarus Verilog, OpenROAD with

@@ -20,7 +20,7 @@ k3 ln lse 0.70
 .ends titra_balun_in
 
 .subckt titra_driver_coil p n ct supply lcoil=1.58n
-* two 1.7 nH halves, centre tap fed from the supply and bypassed
+* two 1.58 nH halves, centre tap fed from the supply and bypassed
 lp p 1 {lcoil}
 rp 1 ct {lcoil*1.539e9}
 ln ct 2 {lcoil}

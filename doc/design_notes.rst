@@ -761,3 +761,45 @@ The neutralization was checked again on that tree with copies of its tt sparam d
 of 5 to 9 um, 0.05 to 0.16 pF against the 0.1 pF drawn, moved the lowest mu by less than
 0.005 and the gain at 2.45 GHz from 22.63 to 22.83 dB, with the in-band differential mu
 rising from 1.087 to 1.114 as the capacitance grows. It stays at 0.1 pF.
+
+Driver coil 5% off its value
+----------------------------
+
+The budget holds the driver's own AM-PM within 1.5 degrees either way with the coil 5% above
+and below its value. On the tree of commit 363e9ce with only the coil halves changed, ``signoff
+sim signoff/titra.toml sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` and ``signoff sim
+signoff/titra.toml sparam --samples 0`` gave these figures. These runs stay outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coil halves
+     - driver AM-PM over the corners
+     - stage AM-PM over the corners
+     - lowest P1dB
+     - gain peak at tt
+     - largest ripple
+   * - 1.501 nH, 5% low
+     - 0.27 to 0.57 deg
+     - 2.08 to 3.33 deg
+     - 17.65 dBm
+     - 2.487 GHz
+     - 0.33 dB
+   * - 1.58 nH, as built
+     - 0.50 to 0.96 deg
+     - 2.29 to 3.62 deg
+     - 17.72 dBm
+     - 2.443 GHz
+     - 0.17 dB
+   * - 1.659 nH, 5% high
+     - 0.69 to 1.33 deg
+     - 2.50 to 3.94 deg
+     - 17.73 dBm
+     - 2.404 GHz
+     - 0.48 dB
+
+The driver stays within its AM-PM budget over the coil's tolerance. The gain peak does not:
+a coil 5% low puts it at 2.487 GHz, above the channels, and 5% high leaves 0.02 dB of
+ripple margin at ss_hot, so the coil's tolerance must be held to about 4% for the gain_peak
+and gain_ripple rows. The 1.58 nH row comes from the runs under "Output stage AM-PM at slow
+and cold" and "Driver coil retuned on both drawn blocks".

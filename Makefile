@@ -50,8 +50,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run and the pending list is printed whatever the verdicts
+# The configurations run side by side, because the whole amplifier's longest benches leave
+# cores idle for minutes, and each log is printed once all have ended.
 signoff:
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # tables and plots of the datasheet from the last whole runs of both configurations

@@ -159,7 +159,12 @@ def table(limits, report_path, values_path, config="signoff/titra.toml"):
 
 
 def main(readme, limits_path, build, config="signoff/titra.toml"):
-    limits = tomllib.loads(Path(limits_path).read_text())
+    # several files, with commas between them, give the locked rows and then the project's own
+    rows = []
+    for path in str(limits_path).split(","):
+        names = {row["name"] for row in rows}
+        rows += [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row["name"] not in names]
+    limits = {"spec": rows}
     folder = Path(build)
     for needed in (folder / "report.json", folder / "spec" / "values.csv"):
         if not needed.exists():
@@ -179,5 +184,5 @@ def main(readme, limits_path, build, config="signoff/titra.toml"):
 
 if __name__ == "__main__":
     if len(sys.argv) not in (4, 5):
-        sys.exit("usage: python3 scripts/results_table.py README LIMITS BUILD_FOLDER [CONFIG]")
+        sys.exit("usage: python3 scripts/results_table.py README LIMITS[,LIMITS] BUILD_FOLDER [CONFIG]")
     main(*sys.argv[1:])

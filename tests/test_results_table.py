@@ -178,3 +178,16 @@ def test_fault_findings_are_cut_at_the_first_semicolon():
     assert results_table.fault_lines({"checks": {}}) == []
     with pytest.raises(results_table.ReportError, match="unknown status 'odd'"):
         results_table.fault_lines({"checks": {"faults": {"items": [{"name": "x", "status": "odd"}]}}})
+
+
+def test_own_rows_follow_the_locked_ones(tmp_path):
+    readme, limits, folder = build(tmp_path, report())
+    locked, own = tmp_path / "locked.toml", tmp_path / "own.toml"
+    blocks = LIMITS.split("[[spec]]")
+    locked.write_text("[[spec]]".join(blocks[:4]))
+    # the own file repeats one locked row, which the table lists once
+    own.write_text("[[spec]]" + blocks[1] + "[[spec]]".join([""] + blocks[4:]))
+    results_table.main(readme, f"{locked},{own}", folder)
+    names = [line.split("|")[1].strip() for line in readme.read_text().splitlines()
+             if line.startswith("| ") and line.split("|")[1].strip() not in ("row", "---", "fault")]
+    assert names[:5] == ["gain", "error", "evm", "ripple", "match"]

@@ -28,38 +28,43 @@ Q = 10 at 2.45 GHz and k = 0.75 (`benches/passives.spice`). They lie outside the
 ## Results
 
 <!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra.toml` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra.toml` on commit b6cefde, finished 2026-12-22 21:17 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain | at least 10 | 18.97 | dB | ff_hot | schematic | met on the schematic |
-| p1db | at least 16 | 18.31 | dBm | ff_hot | schematic | met on the schematic |
-| am_pm | at most 6 | 4.329 | deg | ss_cold | schematic | met on the schematic |
-| drain_efficiency | at least 15 | 25.59 | % | ff_hot | schematic | met on the schematic |
-| pout_evm25 | at least 9 | 13.97 | dBm | ss_hot | model | met on the schematic |
-| detector_error | at most 1.5 | 0.843 | dB | ff_hot temp=-40 vdd=1.98 | schematic | met on the schematic |
-| quiescent_power | at most 200 | 163.6 | mW | tt | schematic | met on the schematic |
+| gain | at least 10 | 20.33 | dB | ff_hot | schematic | met on the schematic |
+| p1db | at least 16 | 17.72 | dBm | ss_hot | schematic | met on the schematic |
+| am_pm | at most 6 | 3.126 | deg | ss_cold | schematic | met on the schematic |
+| drain_efficiency | at least 15 | 22.65 | % | ff_hot | schematic | met on the schematic |
+| pout_evm25 | at least 9 | 13.46 | dBm | ss_hot | model | met on the schematic |
+| detector_error | at most 1.5 | 0.8608 | dB | ss_cold temp=-40 vdd=1.98 | schematic | met on the schematic |
+| quiescent_power | at most 200 | 158.7 | mW | tt | schematic | met on the schematic |
 | rated_voltage | at most 1 | 0.9997 |  | ff_hot temp=-40 | schematic | met on the schematic |
-| input_return_loss | at least 8 | 14.06 | dB | ss_hot | schematic | met on the schematic (stretch) |
-| pout_evm28 | at least 9 | 12.95 | dBm | ss_hot | model | met on the schematic (stretch) |
+| input_return_loss | at least 8 | 14.93 | dB | ss_hot | schematic | met on the schematic (stretch) |
+| pout_evm28 | at least 9 | 12.38 | dBm | ss_hot | model | met on the schematic (stretch) |
 | test_readout | at most 0 | 0 |  | tt | schematic | met on the schematic |
-| stability | at least 1 | 1.008 |  | tt temp=-40 | schematic | met on the schematic |
-| stability_kick | at most 0.1 | 6.993e-06 |  | ff_hot temp=-40 | schematic | met on the schematic |
-| model_agreement | at most 0.5 | 0.09448 | dB | ss_hot | model | met on the schematic |
-| detector_error_mismatch | at most 1.5 | 0.7772 | dB | tt temp=-40 sample 2 | schematic | met on the schematic |
-| am_pm_mismatch | at most 6 | 3.765 | deg | tt sample 1 | schematic | met on the schematic |
+| stability | at least 1 | 1.053 |  | ss_cold temp=85 | schematic | met on the schematic |
+| stability_kick | at most 0.1 | 4.269e-06 |  | ff_hot temp=-40 | schematic | met on the schematic |
+| model_agreement | at most 0.5 | 0.1975 | dB | ff_hot | model | met on the schematic |
+| detector_error_mismatch | at most 1.5 | 0.7888 | dB | tt temp=-40 sample 4 | schematic | met on the schematic |
+| am_pm_mismatch | at most 6 | 3.259 | deg | tt sample 3 | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | RTL and mapped netlist | met |
 | logic_slack_slow | at least 0 | 4.428 | ns | tt | routed decoder | met |
 | logic_slack_fast | at least 0 | 4.245 | ns | tt | routed decoder | met |
 | logic_violations | at most 0 | 0 |  | tt | routed decoder | met |
+| p1db_low_supplies | at least 16 | 16.51 | dBm | ff_hot vdd=1.62 vdd_pa=3.0 | schematic | met on the schematic |
+| gain_ripple | at most 0.5 | 0.1747 | dB | ss_hot | schematic | met on the schematic |
+| gain_peak | at least 2.4 and at most 2.4835 | 2.443 | GHz | tt | schematic | met on the schematic |
+| ampm_stage | at most 6 | 3.621 | deg | ss_cold | schematic | met on the schematic |
+| ampm_driver | at least -1.5 and at most 1.5 | 0.9632 | deg | ss_hot | schematic | met on the schematic |
 
 Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
 
 | fault | status | finding |
 | --- | --- | --- |
 | decoder_codes_swapped | caught | caught by spec:logic_bench: 112 (at most 0) at tt |
-| main_bias_half | caught | caught by spec:quiescent_power: 324.212 mW (at most 200) at tt |
-| aux_diode_whole_device | caught | caught by spec:model_agreement: 2.43994 dB (at most 0.5) at tt |
+| main_bias_half | caught | caught by spec:quiescent_power: 313.849 mW (at most 200) at tt |
+| aux_diode_whole_device | caught | caught by spec:model_agreement: 2.76677 dB (at most 0.5) at tt |
 <!-- end results -->
 
 `signoff/pending` would list any row, part or planted fault not built or not met yet, with its
@@ -103,11 +108,11 @@ whose row judges the stage's drain efficiency at its own compression on the stag
 and LVS of the drawn stage are checks of that configuration.
 
 <!-- results titra_output_stage: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_output_stage.toml` on commit d2ac9a2, finished 2026-12-22 05:24 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_output_stage.toml` on commit b6cefde, finished 2026-12-22 21:19 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| stage_drain_efficiency | at least 15 | 32.35 | % | ff_hot | extracted | met |
+| stage_drain_efficiency | at least 15 | 25.51 | % | ff_hot | extracted | met |
 
 Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
 
@@ -126,12 +131,12 @@ differential drain voltage over the differential input-pin voltage, and the freq
 gain's peak.
 
 <!-- results titra_driver: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_driver.toml` on commit 93b7567, finished 2026-12-22 19:05 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_driver.toml` on commit b6cefde, finished 2026-12-22 21:18 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| driver_gain | at least 9 | 10.29 | dB | ff_hot | extracted | met |
-| driver_peak | at least 2.4 and at most 2.4835 | 2.465 | GHz | ff_hot | extracted | met |
+| driver_gain | at least 9 | 9.502 | dB | ff_hot | extracted | met |
+| driver_peak | at least 2.4 and at most 2.4835 | 2.474 | GHz | ff_hot | extracted | met |
 
 Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
 
@@ -149,7 +154,7 @@ The crossing of fast transistors with high resistors and capacitors is kept as a
 `signoff/titra_crossing.toml`.
 
 <!-- results titra_crossing: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_crossing.toml` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_crossing.toml` on commit b6cefde, finished 2026-12-22 21:17 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |

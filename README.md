@@ -28,7 +28,7 @@ Q = 10 at 2.45 GHz and k = 0.75 (`benches/passives.spice`). They lie outside the
 ## Results
 
 <!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra.toml` on commit b6cefde, finished 2026-12-22 21:17 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra.toml` on commit ce79aa6, finished 2026-12-22 21:59 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -108,7 +108,7 @@ whose row judges the stage's drain efficiency at its own compression on the stag
 and LVS of the drawn stage are checks of that configuration.
 
 <!-- results titra_output_stage: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_output_stage.toml` on commit b6cefde, finished 2026-12-22 21:19 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_output_stage.toml` on commit ce79aa6, finished 2026-12-22 21:36 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -131,7 +131,7 @@ differential drain voltage over the differential input-pin voltage, and the freq
 gain's peak.
 
 <!-- results titra_driver: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_driver.toml` on commit b6cefde, finished 2026-12-22 21:18 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_driver.toml` on commit ce79aa6, finished 2026-12-22 21:36 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -154,7 +154,7 @@ The crossing of fast transistors with high resistors and capacitors is kept as a
 `signoff/titra_crossing.toml`.
 
 <!-- results titra_crossing: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_crossing.toml` on commit b6cefde, finished 2026-12-22 21:17 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_crossing.toml` on commit ce79aa6, finished 2026-12-22 21:36 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -210,12 +210,17 @@ CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 8b2bfbc, one bench 
 | titra_crossing | stress | 2 | 35 | 17 | 40 | 20 |
 <!-- end bench times -->
 
-The readout bench is the only one over its planned CPU time. It runs 1.8 us of
-transient at a 10 ps step with the amplifier at compression, 300 ns of start-up and idle pin
-followed by six codes of 250 ns each.
+The table above was measured before the cascode gate network, the damping halves and the
+drawn driver came into every bench, and it has no line for the driver bench yet. Those
+additions slowed the transient benches. In the clean-clone run of commit b6cefde, from its run
+folders' file times, a sweep run took about 270 to 290 s, a model run 220 to 320 s and the
+readout run 562 s of wall time, each on one thread, against 188, 151 and 228 CPU s in the
+table. The readout runs 1.8 us of transient at a 10 ps step with the amplifier at
+compression, 300 ns of start-up and idle pin followed by six codes of 250 ns each, and it is
+the longest single run of CI.
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
-A whole `bash .ci/run` in a fresh clone of commit d2ac9a2 with an empty HOME took 16.7 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
+A whole `bash .ci/run` in a fresh clone of commit ce79aa6 with an empty HOME took 24.6 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
 <!-- end ci time -->
 
 ## Sign-off
@@ -228,8 +233,9 @@ met or not built yet stands in `signoff/pending` with its reason, and while one 
 verdict is at best SIGNOFF OPEN.
 
 With `signoff/pending` empty, `signoff run --release` on commit d2ac9a2 gave SIGNOFF PASS for
-each of the four configurations, `signoff/titra.toml`, `signoff/titra_output_stage.toml`, `signoff/titra_driver.toml` and
-`signoff/titra_crossing.toml`.
+`signoff/titra.toml`, `signoff/titra_output_stage.toml` and `signoff/titra_crossing.toml`. It
+has not been run since the driver was drawn, nor on `signoff/titra_driver.toml`. The plain
+`signoff run` of every configuration passes in CI.
 
 The benches need ngspice, Yosys with its built-in `read_slang`, Icarus Verilog, OpenROAD with
 OpenROAD-flow-scripts at `$FLOW_HOME`, Magic and the SKY130 kit at `$PDK_ROOT`, all from the

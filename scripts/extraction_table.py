@@ -15,8 +15,8 @@ BLOCKS = {
     ),
     "titra_driver": (
         (("driver_gain", "driver gain", "dB"), ("driver_peak", "driver gain peak", "GHz")),
-        "The extracted netlist is the driver as drawn, with its wiring capacitance, on the extracted "
-        "output stage in both runs.",
+        "The schematic run takes the driver and its output-stage load from their schematics, and the "
+        "extracted run takes both as drawn, with their wiring capacitance.",
     ),
 }
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")

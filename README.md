@@ -83,22 +83,26 @@ gate and each side's decoupling return out as ports for it.
 ### Schematic against extracted
 
 <!-- extraction: written by scripts/extraction_table.py from two signoff runs; do not edit by hand -->
-Schematic figures from `signoff sim signoff/titra.toml sweep sparam --schematic --samples 0` on commit cd750f6, extracted figures from `signoff run signoff/titra.toml` on commit cd750f6. The extracted netlist is the output stage as drawn, with its wiring capacitance, inside the whole amplifier.
+Schematic figures from `signoff sim signoff/titra.toml sweep sparam --schematic --samples 0` on commit ce79aa6, extracted figures from `signoff run signoff/titra.toml` on commit ce79aa6. The extracted netlists are the output stage and the driver as drawn, each with its wiring capacitance, inside the whole amplifier.
 
 | figure | corner | schematic | extracted | change | unit |
 | --- | --- | --- | --- | --- | --- |
-| gain | tt | 24.56 | 21.65 | -2.92 | dB |
-| gain | ss_cold | 26.86 | 23.58 | -3.28 | dB |
-| gain | ss_hot | 25.00 | 21.34 | -3.66 | dB |
-| gain | ff_hot | 21.49 | 18.97 | -2.52 | dB |
-| P1dB | tt | 20.24 | 19.99 | -0.25 | dBm |
-| P1dB | ss_cold | 20.19 | 20.07 | -0.12 | dBm |
-| P1dB | ss_hot | 18.87 | 18.41 | -0.46 | dBm |
-| P1dB | ff_hot | 18.71 | 18.31 | -0.40 | dBm |
-| drain efficiency | tt | 37.41 | 36.55 | -0.86 | % |
-| drain efficiency | ss_cold | 41.54 | 41.10 | -0.44 | % |
-| drain efficiency | ss_hot | 34.31 | 32.11 | -2.20 | % |
-| drain efficiency | ff_hot | 26.96 | 25.59 | -1.36 | % |
+| gain | tt | 21.56 | 22.71 | +1.15 | dB |
+| gain | ss_cold | 22.97 | 24.31 | +1.34 | dB |
+| gain | ss_hot | 21.84 | 22.99 | +1.14 | dB |
+| gain | ff_hot | 19.36 | 20.33 | +0.97 | dB |
+| P1dB | tt | 19.35 | 19.13 | -0.22 | dBm |
+| P1dB | ss_cold | 18.02 | 17.78 | -0.24 | dBm |
+| P1dB | ss_hot | 17.91 | 17.72 | -0.18 | dBm |
+| P1dB | ff_hot | 17.75 | 17.72 | -0.02 | dBm |
+| AM-PM | tt | 1.23 | 2.88 | +1.65 | deg |
+| AM-PM | ss_cold | 1.43 | 3.13 | +1.70 | deg |
+| AM-PM | ss_hot | 1.66 | 1.91 | +0.25 | deg |
+| AM-PM | ff_hot | 0.96 | 1.77 | +0.81 | deg |
+| drain efficiency | tt | 32.58 | 31.32 | -1.26 | % |
+| drain efficiency | ss_cold | 30.47 | 29.20 | -1.27 | % |
+| drain efficiency | ss_hot | 29.09 | 27.92 | -1.18 | % |
+| drain efficiency | ff_hot | 22.83 | 22.65 | -0.18 | % |
 <!-- end extraction -->
 
 ### Drawn output stage

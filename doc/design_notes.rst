@@ -803,3 +803,22 @@ a coil 5% low puts it at 2.487 GHz, above the channels, and 5% high leaves 0.02 
 ripple margin at ss_hot, so the coil's tolerance must be held to about 4% for the gain_peak
 and gain_ripple rows. The 1.58 nH row comes from the runs under "Output stage AM-PM at slow
 and cold" and "Driver coil retuned on both drawn blocks".
+
+CI over its time with the drawn driver
+--------------------------------------
+
+The clean-clone ``.ci/run`` of commit b6cefde took 29.2 minutes of wall time on 8 cores,
+against 25. The cascode gate network, the damping halves and the drawn driver's extraction
+made every transient bench slower, and its readout run alone took 562 s, so the four
+configurations run one after another left cores idle through the whole amplifier's last
+benches and its fault runs. ``make test`` now starts the four configurations side by side and
+prints each log once all have ended. The clean-clone run of commit ce79aa6 took 24.6 minutes.
+
+Fault patch left behind by a bias change
+----------------------------------------
+
+After the cascode bias diode changed, ``tests/faults/main_bias_half.patch`` applied to
+``cells/titra_bias.spice`` only with fuzz, because its context held the lines that changed, and
+``git apply --check`` refused it. The patch is now written against the present file, as are the
+two layout patches, whose hunks had moved by about 40 lines when the drawing procedures went to
+``layout/drawing.tcl``. Each planted fault was caught in the clean-clone run of ce79aa6.

@@ -36,14 +36,10 @@ set pair_row {p n n p}
 if {$pair_fingers % $pair_groups} {error "$pair_fingers fingers do not split into $pair_groups groups"}
 set group_fingers [expr {$pair_fingers / $pair_groups}]
 
-# finger pitch of the kit generator, gate plus one contacted diffusion
-# The offsets of 0.145, 0.16 and 0.39 um below are where that generator puts the diffusion
-# edge and the gate contacts, so the straps and gate bars land on its metal.
-set thin_pitch [expr {max($finger_length, 0.185) + 0.295}]
-set cascode_pitch [expr {$cascode_length + 0.29}]
-
 # drawing procedures shared with the other drawn block
 source [file join [file dirname [info script]] drawing.tcl]
+set thin_pitch [thin_pitch $finger_length]
+set cascode_pitch [cascode_pitch $cascode_length]
 
 cellname create titra_driver
 load titra_driver
@@ -81,22 +77,7 @@ foreach side $pair_row {
         [expr {$s * ($trunk_top - 0.15)}]
 
     # drains to the cascode source of this side, sources to vss
-    set inner 0.3
-    set outer [expr {$half - 0.2}]
-    rect m2 [expr {$first - 0.13}] [expr {$s * $inner}] [expr {$last + 0.13}] [expr {$s * $outer}]
-    rect m2 [expr {$first - 0.13}] [expr {-$s * $inner}] [expr {$last + 0.13}] [expr {-$s * $outer}]
-    for {set k 0} {$k <= $n} {incr k} {
-        set xs [expr {$first + $k * $thin_pitch}]
-        set y [expr {$k % 2 ? $s : -$s}]
-        rect m2c [expr {$xs - 0.13}] [expr {$y * $inner}] [expr {$xs + 0.13}] [expr {$y * $outer}]
-    }
-    set left [expr {$first - 0.145}]
-    set right [expr {$last + 0.145}]
-    rect m3 $left [expr {$s * $inner}] $right [expr {$s * ($cascode_source_low + 0.5)}]
-    rect m3 $left [expr {-$s * $inner}] $right [expr {-$s * $outer}]
-    rect m3c $first [expr {$s * ($inner + 0.05)}] $last [expr {$s * ($outer - 0.05)}]
-    rect m3c $first [expr {-$s * ($inner + 0.05)}] $last [expr {-$s * ($outer - 0.05)}]
-    rect via3 $first [expr {-$s * ($inner + 0.05)}] $last [expr {-$s * ($outer - 0.05)}]
+    thin_strips $first $n $s $thin_pitch $half $cascode_source_low
     set x [expr {$last + 0.3}]
 }
 set row_width $x
@@ -117,16 +98,7 @@ rect m4 $left_spine [expr {-$trunk_top}] $right_spine $trunk_top
 # substrate taps along the row and both cascodes, tied to the spines
 set tap_rows [list [list lv $thin_tap] [list mv [expr {$cascode_edge + 1.5}]] \
     [list mv [expr {$cascode_centre - $cascode_half - 2.0}]]]
-foreach row $tap_rows {
-    lassign $row kind y
-    foreach s {1 -1} {
-        set y1 [expr {$s > 0 ? $y : -$y - 0.5}]
-        tap_strip $kind $left_spine $right_spine $y1
-        foreach x1 [list $left_spine $right_inner] {
-            stack li m3 [expr {$x1 + 0.5}] $y1 [expr {$x1 + $spine_width - 0.5}] [expr {$y1 + 0.5}]
-        }
-    }
-}
+substrate_taps $tap_rows $left_spine $right_inner $spine_width
 
 # cascode gate filter capacitors beyond the right spine, bottom-plate strips facing it
 set filter_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $filter_size l $filter_size]
@@ -155,29 +127,7 @@ foreach s {1 -1} {
     set n $cascode_fingers
     set xc [expr {$row_width / 2.0}]
     place $cascode_cell $xc $yc
-    set first [expr {$xc - $n * $cascode_pitch / 2.0}]
-    set last [expr {$xc + $n * $cascode_pitch / 2.0}]
-    set inner [expr {$yc - $s * 0.4}]
-    set inner_end [expr {$yc - $s * ($cascode_half - 0.2)}]
-    set outer [expr {$yc + $s * 0.4}]
-    set outer_end [expr {$yc + $s * ($cascode_half - 0.2)}]
-    rect m2 [expr {$first - 0.13}] $inner [expr {$last + 0.13}] $inner_end
-    rect m2 [expr {$first - 0.13}] $outer [expr {$last + 0.13}] $outer_end
-    for {set k 0} {$k <= $n} {incr k} {
-        set xs [expr {$first + $k * $cascode_pitch}]
-        if {$k % 2} {
-            rect m2c [expr {$xs - 0.13}] $inner [expr {$xs + 0.13}] $inner_end
-        } else {
-            rect m2c [expr {$xs - 0.13}] $outer [expr {$xs + 0.13}] $outer_end
-        }
-    }
-    set left [expr {$first - 0.145}]
-    set right [expr {$last + 0.145}]
-    rect m3 $left $inner $right [expr {$s * ($cascode_source_high - 0.5)}]
-    rect m3 $left $outer $right $outer_end
-    rect m3c $first [expr {$inner - $s * 0.05}] $last [expr {$inner_end + $s * 0.05}]
-    rect m3c $first [expr {$outer + $s * 0.05}] $last [expr {$outer_end - $s * 0.05}]
-    rect via3 $first [expr {$outer + $s * 0.05}] $last [expr {$outer_end - $s * 0.05}]
+    lassign [cascode_strips $xc $yc $s $n $cascode_pitch $cascode_half $cascode_source_high] first last
 
     # both gate contact rows run to the cascode gate spine beyond the filter capacitors
     foreach edge [list 1 -1] {
@@ -188,7 +138,7 @@ foreach s {1 -1} {
 
     # cascode source and drain bus
     stack m2 m3 0 [expr {$s * $cascode_source_low}] $row_width [expr {$s * $cascode_source_high}]
-    stack m4 m5 0 $outer $row_width [expr {$s * $cell_top}]
+    stack m4 m5 0 [expr {$yc + $s * 0.4}] $row_width [expr {$s * $cell_top}]
 }
 
 # cascode gate filter resistor on the centre line, cas above and vb_cas below

@@ -822,3 +822,69 @@ After the cascode bias diode changed, ``tests/faults/main_bias_half.patch`` appl
 ``git apply --check`` refused it. The patch is now written against the present file, as are the
 two layout patches, whose hunks had moved by about 40 lines when the drawing procedures went to
 ``layout/drawing.tcl``. Each planted fault was caught in the clean-clone run of ce79aa6.
+
+Driver gain drop at the whole amplifier's compression
+-----------------------------------------------------
+
+The plan aims for the driver's own gain to fall by no more than 0.3 dB from the reference steps
+to the whole amplifier's P1dB, so that the offset-gm stage sets the compression. On commit
+1b3b4a3, ``signoff sim signoff/titra.toml sweep --corner tt,ss_cold,ss_hot,ff_hot --samples 0``
+gave 0.79, 0.79, 0.77 and 0.44 dB at tt, ss_cold, ss_hot and ff_hot.
+
+Copies of those sweep decks that also saved the driver's gates and its common-source drain node
+split the drop by section. From the source to the driver gates the gain moves by less than
+0.02 dB, so the input network takes no part, and the whole drop lies between the gates and
+the drains. At ss_cold the cascode source sits at 0.42 V with no signal,
+because the thick-oxide cascode needs 1.54 V of gate-source voltage on vb_cas at 1.96 V, and it
+swings down to about 0.27 V at P1dB, which puts the common-source pair in triode over its gate peaks.
+The driver drains swing down to 1.2 V from the 1.8 V centre tap, so the cascode and the pair
+share about 1.2 V at the trough. At ff_hot the cascode source rests at 0.84 V and the drop of
+0.44 dB comes from the pair's own transconductance.
+
+Each attempt below changed only the copies of the sweep decks, at the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - driver gain drop
+     - lowest P1dB
+     - largest driver AM-PM
+   * - as built
+     - 0.44 to 0.79 dB
+     - 17.72 dBm
+     - 0.96 deg
+   * - driver cascode gates on vdd
+     - 0.52 to 1.29 dB (ss_hot did not compress)
+     - 16.19 dBm, and 12.51 dBm at ff_hot with both supplies low
+     - 0.83 deg
+   * - driver current 40% higher (xmpd 392 um), tt and slow corners
+     - 0.83 to 0.97 dB
+     - 17.27 dBm
+     - 0.72 deg
+   * - driver cascode gates on an ideal 2.3 V
+     - 0.45 to 0.75 dB
+     - 17.65 dBm
+     - 0.95 deg
+   * - driver cascode gates on an ideal 2.6 V
+     - 0.42 to 0.68 dB
+     - 17.83 dBm
+     - 0.66 deg
+   * - driver cascodes twice as wide (240 um)
+     - 0.41 to 0.68 dB
+     - 17.85 dBm
+     - 1.04 deg
+   * - cascodes twice as wide and 40% more current
+     - 0.34 to 0.58 dB
+     - 18.19 dBm
+     - 1.09 deg
+
+No attempt reaches 0.3 dB at every corner. A lower cascode gate takes the pair further into
+triode, and a higher one moves the squeeze to the cascode at the drain trough. More current
+without a wider cascode lowers the cascode source further at the slow corners. The best case
+adds 1.3 to 1.6 dB of small-signal gain and about 10 mW of quiescent power for 0.1 to 0.25 dB
+less drop, and it leaves the driver's AM-PM within 0.4 deg of its budget before the coil
+tolerance is added. The drop is bounded by the 1.2 V that the drain trough leaves two stacked
+devices, so the next step would be a higher drain supply or less drain swing for the output
+stage's drive, which the plan does not hold. The driver stays as built, and the README gives
+the drop at every corner from each whole run.

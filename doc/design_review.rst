@@ -229,7 +229,8 @@ driver's tuning and the AM-PM split. The enable mode and the views are not built
        is retuned on both drawn blocks so that the gain peaks inside the channels.
      - The driver configuration's driver_gain and driver_peak rows, gain_ripple at every
        corner and gain_peak at tt. The sweep prints ``driver_drop_db`` at every corner, and
-       the README gives it, short of its 0.3 dB aim.
+       the README gives it, short of its 0.3 dB aim. The design notes record six attempts
+       on copies of the sweep decks and why the drain trough bounds the drop.
    * - D8
      - The whole amplifier's AM-PM met its limit only because the driver's phase moved
        against the output stage's, which alone moved 7 degrees at ss_cold.

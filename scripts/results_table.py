@@ -122,6 +122,52 @@ def fault_lines(report):
     return lines
 
 
+# figures that the benches print beside the rows, given by corner under a configuration's table
+PRINTED = {
+    "titra": [("sweep", "driver_drop_db", "driver gain drop at the whole amplifier's P1dB", "dB")],
+}
+PRINTED_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+PRINTED_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def printed(folder, bench, name, corner):
+    """A figure as the bench's script printed it in the run folder of one corner."""
+    path = folder / "spec" / bench / corner / "post.log"
+    if not path.exists():
+        raise ReportError(f"{path} is missing")
+    found = []
+    for line in path.read_text().splitlines():
+        match = PRINTED_LINE.match(line.strip())
+        if match and match.group(1) == name:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise ReportError(f"{path}: {name} reads '{match.group(2)}', not a number")
+            found.append(value)
+    if len(found) != 1:
+        raise ReportError(f"{path}: {name} is printed {len(found)} times, not once")
+    return found[0]
+
+
+def printed_lines(folder, config):
+    figures = PRINTED.get(Path(config).stem, [])
+    if not figures:
+        return []
+    lines = [
+        "",
+        "Figures that the benches of the same run print beside the rows, at each corner.",
+        "",
+        "| figure | unit | " + " | ".join(PRINTED_CORNERS) + " |",
+        "| --- | --- | " + " | ".join("---" for _ in PRINTED_CORNERS) + " |",
+    ]
+    for bench, name, words, unit in figures:
+        values = [f"{printed(folder, bench, name, corner):.2f}" for corner in PRINTED_CORNERS]
+        lines.append(f"| {words} | {unit} | " + " | ".join(values) + " |")
+    return lines
+
+
 def markers(config):
     """The README markers of a configuration's table; signoff/titra.toml keeps the plain ones."""
     name = Path(config).stem
@@ -139,7 +185,7 @@ def table(limits, report_path, values_path, config="signoff/titra.toml"):
             found.setdefault(entry["row"], []).append(entry)
     when = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
     lines = [
-        f"Figures from `signoff run {config}` on {commit(report_path.parents[3])}, finished {when:%Y-%m-%d %H:%M} UTC, "
+        f"Figures from `signoff run{' --release' if report.get('release') else ''} {config}` on {commit(report_path.parents[3])}, finished {when:%Y-%m-%d %H:%M} UTC, "
         f"verdict {report['verdict']}. Each worst value is signoff's, taken over every corner, condition and sample "
         "that the row names, and each status is the one that signoff's report gives the row.",
         "",
@@ -155,7 +201,7 @@ def table(limits, report_path, values_path, config="signoff/titra.toml"):
             cells = ["", row.get("unit", ""), "", ""]
         status = status_of(row, items, stretch, values)
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
-    return lines + fault_lines(report)
+    return lines + printed_lines(report_path.parent, config) + fault_lines(report)
 
 
 def main(readme, limits_path, build, config="signoff/titra.toml"):

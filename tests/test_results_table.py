@@ -54,6 +54,9 @@ VALUES = [
 ]
 
 
+DROPS = {"tt": "0.794819", "ss_cold": "0.78906", "ss_hot": "0.76664", "ff_hot": "0.43893"}
+
+
 def report(**changes):
     items = [
         {"name": "gain", "status": "pass", "text": "21 dB (at least 10) at ff_hot"},
@@ -81,6 +84,9 @@ def build(tmp_path, data, values=VALUES):
     (folder / "report.json").write_text(json.dumps(data))
     lines = ["row,where,value,unit,netlist"] + [",".join(entry) for entry in values]
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    for corner, drop in DROPS.items():
+        (folder / "spec" / "sweep" / corner).mkdir(parents=True)
+        (folder / "spec" / "sweep" / corner / "post.log").write_text(f"p1db_dbm = 18.1\ndriver_drop_db = {drop}\n")
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS)
     readme = tmp_path / "README.md"
@@ -191,3 +197,46 @@ def test_own_rows_follow_the_locked_ones(tmp_path):
     names = [line.split("|")[1].strip() for line in readme.read_text().splitlines()
              if line.startswith("| ") and line.split("|")[1].strip() not in ("row", "---", "fault")]
     assert names[:5] == ["gain", "error", "evm", "ripple", "match"]
+
+
+def test_printed_figures_stand_by_corner_and_a_release_run_is_named(tmp_path):
+    readme, limits, folder = build(tmp_path, report(release=True, verdict="PASS"))
+    results_table.main(readme, limits, folder)
+    text, found = rows(readme)
+    assert "Figures from `signoff run --release signoff/titra.toml`" in text
+    assert found["figure"] == ["figure", "unit", "tt", "ss_cold", "ss_hot", "ff_hot"]
+    assert found["driver gain drop at the whole amplifier's P1dB"][1:] == ["dB", "0.79", "0.79", "0.77", "0.44"]
+
+
+def test_a_plain_run_is_not_called_a_release(tmp_path):
+    readme, limits, folder = build(tmp_path, report(release=False))
+    results_table.main(readme, limits, folder)
+    assert "Figures from `signoff run signoff/titra.toml`" in readme.read_text()
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "post.log is missing"),
+    ("p1db_dbm = 18.1\n", "driver_drop_db is printed 0 times, not once"),
+    ("driver_drop_db = 0.5\ndriver_drop_db = 0.6\n", "driver_drop_db is printed 2 times, not once"),
+    ("driver_drop_db = nan-ish\n", "reads 'nan-ish', not a number"),
+    ("driver_drop_db = nan\n", "reads 'nan', not a number"),
+])
+def test_a_printed_figure_that_cannot_be_read_fails(tmp_path, log, message):
+    readme, limits, folder = build(tmp_path, report())
+    path = folder / "spec" / "sweep" / "ss_hot" / "post.log"
+    if log is None:
+        path.unlink()
+    else:
+        path.write_text(log)
+    before = readme.read_text()
+    with pytest.raises(SystemExit, match=message):
+        results_table.main(readme, limits, folder)
+    assert readme.read_text() == before
+
+
+def test_a_configuration_without_printed_figures_adds_no_table(tmp_path):
+    readme, limits, folder = build(tmp_path, report())
+    begin, end = results_table.markers("signoff/titra_crossing.toml")
+    readme.write_text(readme.read_text() + f"\n{begin}\nold\n{end}\n")
+    results_table.main(readme, limits, folder, "signoff/titra_crossing.toml")
+    assert "driver gain drop" not in readme.read_text().split(begin, 1)[1]

@@ -159,7 +159,8 @@ def load_run(folder, config):
         raise DatasheetError(f"{report_path} has no verdict")
     values = read_values(folder / "spec" / "values.csv")
     # the run names the commit of the tree that made it, as the README does
-    name = (f"``signoff run {config}`` on {results_table.commit(report_path.resolve().parents[3])}, finished "
+    command = f"signoff run{' --release' if report.get('release') else ''} {config}"
+    name = (f"``{command}`` on {results_table.commit(report_path.resolve().parents[3])}, finished "
             f"{finished(report_path):%Y-%m-%d %H:%M} UTC, verdict {report['verdict']}")
     return Run(folder, name, report, values, output_stage(folder))
 

@@ -143,3 +143,12 @@ def test_a_missing_or_misplaced_marker_fails(text):
     begin, end = datasheet.markers("model")
     with pytest.raises(datasheet.DatasheetError, match="page.rst has no single model marker pair"):
         datasheet.replace_sections(text.format(begin=begin, end=end), {"model": ["new table"]}, "page.rst")
+
+
+@pytest.mark.parametrize("release, command", [(True, "signoff run --release"), (False, "signoff run")])
+def test_a_run_is_named_by_its_command(tmp_path, release, command):
+    run = run_folder(tmp_path / "run")
+    report = json.loads((run / "report.json").read_text())
+    report["release"] = release
+    (run / "report.json").write_text(json.dumps(report))
+    assert datasheet.load_run(run, "signoff/titra.toml").name.startswith(f"``{command} signoff/titra.toml`` on ")

@@ -104,9 +104,10 @@ block copies I_ref into diodes of one finger of the main, auxiliary and driver d
 into the reference of the detector's sinks, so each bias current is a copy of I_ref. The
 cascode gate line vb_cas comes from one long thick-oxide diode at about 1 V of overdrive, fed
 from vdd_pa by a branch that does not depend on vb_cas, so it sits lowest at slow and cold.
-The output stage's cascode gates take vb_cas through decoupling beside each cascode group. The level-shift capacitors between the driver
-and the output stage let the main and auxiliary gates sit at their own bias while both take
-the driver's swing. Each bias branch has a replica, one or a few fingers of its device under
+The output stage's cascode gates take vb_cas through decoupling beside each cascode group,
+and the driver's through its own 1 kohm and 3.6 pF filter. The level-shift capacitors between
+the driver and the output stage let the main and auxiliary gates sit at their own bias while
+both take the driver's swing. Each bias branch has a replica, one or a few fingers of its device under
 its own cascode, whose current a sense resistor turns into the voltage that the test mode
 reads.
 
@@ -232,9 +233,9 @@ Electrical characteristics
 
 Every figure comes from a simulation of the whole amplifier with its bench passives, except
 the last row, which simulates the output stage alone. The from column says what was
-simulated. Extracted means the output stage as drawn and extracted, with its wiring
-capacitance and its parallel fingers merged, inside the other blocks' schematics, which is
-what every bench of a whole sign-off run simulates. signoff's own label for such a figure
+simulated. Extracted means the output stage and the driver as drawn and extracted, each with
+its wiring capacitance and its parallel fingers merged, inside the other blocks' schematics,
+which is what every bench of a whole sign-off run simulates. signoff's own label for such a figure
 reads "on the schematic" while any block is a schematic, as the status column shows.
 Schematic means every block on its schematic, and model means the fitted model of the section
 Behavioural model.
@@ -863,3 +864,12 @@ The output stage is drawn in Magic from the kit's device generators. The picture
 cell, and the design notes describe its floor plan under Layout of the output stage.
 
 .. image:: titra_output_stage.png
+
+Layout of the driver
+--------------------
+
+The driver is drawn the same way, with its common-source pair in one interdigitated row, the
+thick-oxide cascodes beside it and its capacitors as kit units. The design notes describe it
+under Layout of the driver.
+
+.. image:: titra_driver.png

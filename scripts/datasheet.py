@@ -230,6 +230,13 @@ def status(row, run, entries):
     return results_table.status_of(row, items, stretch, entries)
 
 
+def nearest_limit(row, least, greatest):
+    """Of the least and greatest (value, where), the one nearer its limit."""
+    if "min" in row and "max" in row:
+        return least if least[0] - row["min"] <= row["max"] - greatest[0] else greatest
+    return least if "min" in row else greatest
+
+
 def characteristic(row, run, corners):
     entries = run.values.get(row["name"], [])
     cells = [PARAMETERS.get(row["name"], row.get("about", row["name"])), conditions(row, entries, corners),
@@ -239,7 +246,7 @@ def characteristic(row, run, corners):
             least, typical, greatest = spread(entries)
         except DatasheetError as error:
             raise DatasheetError(f"row {row['name']}: {error}") from None
-        worst = least if "min" in row else greatest
+        worst = nearest_limit(row, least, greatest)
         cells += [number(least[0]), number(typical), number(greatest[0]), row.get("unit", ""), worst[1],
                   origin(row, entries, run.stage)]
     else:

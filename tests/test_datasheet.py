@@ -152,3 +152,14 @@ def test_a_run_is_named_by_its_command(tmp_path, release, command):
     report["release"] = release
     (run / "report.json").write_text(json.dumps(report))
     assert datasheet.load_run(run, "signoff/titra.toml").name.startswith(f"``{command} signoff/titra.toml`` on ")
+
+
+@pytest.mark.parametrize("row, expected", [
+    ({"min": -1.5, "max": 1.5}, "ss_hot"),
+    ({"min": 0.4, "max": 1.5}, "ss_cold"),
+    ({"min": 0}, "ss_cold"),
+    ({"max": 6}, "ss_hot"),
+])
+def test_worst_at_is_the_end_nearer_its_limit(row, expected):
+    least, greatest = (0.5034, "ss_cold"), (0.9632, "ss_hot")
+    assert datasheet.nearest_limit(row, least, greatest)[1] == expected

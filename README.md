@@ -28,7 +28,7 @@ Q = 10 at 2.45 GHz and k = 0.75 (`benches/passives.spice`). They lie outside the
 ## Results
 
 <!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra.toml` on commit ce79aa6, finished 2026-12-22 21:59 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run --release signoff/titra.toml` on commit 86e1153, finished 2026-12-22 23:56 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -57,6 +57,12 @@ Figures from `signoff run signoff/titra.toml` on commit ce79aa6, finished 2026-1
 | gain_peak | at least 2.4 and at most 2.4835 | 2.443 | GHz | tt | schematic | met on the schematic |
 | ampm_stage | at most 6 | 3.621 | deg | ss_cold | schematic | met on the schematic |
 | ampm_driver | at least -1.5 and at most 1.5 | 0.9632 | deg | ss_hot | schematic | met on the schematic |
+
+Figures that the benches of the same run print beside the rows, at each corner.
+
+| figure | unit | tt | ss_cold | ss_hot | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| driver gain drop at the whole amplifier's P1dB | dB | 0.79 | 0.79 | 0.77 | 0.44 |
 
 Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
 
@@ -112,7 +118,7 @@ whose row judges the stage's drain efficiency at its own compression on the stag
 and LVS of the drawn stage are checks of that configuration.
 
 <!-- results titra_output_stage: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_output_stage.toml` on commit ce79aa6, finished 2026-12-22 21:36 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run --release signoff/titra_output_stage.toml` on commit 86e1153, finished 2026-12-23 00:03 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -135,7 +141,7 @@ differential drain voltage over the differential input-pin voltage, and the freq
 gain's peak.
 
 <!-- results titra_driver: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_driver.toml` on commit ce79aa6, finished 2026-12-22 21:36 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run --release signoff/titra_driver.toml` on commit fde92f2, finished 2026-12-22 23:35 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -170,7 +176,7 @@ The crossing of fast transistors with high resistors and capacitors is kept as a
 `signoff/titra_crossing.toml`.
 
 <!-- results titra_crossing: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_crossing.toml` on commit ce79aa6, finished 2026-12-22 21:36 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run --release signoff/titra_crossing.toml` on commit fde92f2, finished 2026-12-22 23:35 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -248,10 +254,11 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. A row or part
 met or not built yet stands in `signoff/pending` with its reason, and while one does the
 verdict is at best SIGNOFF OPEN.
 
-With `signoff/pending` empty, `signoff run --release` on commit d2ac9a2 gave SIGNOFF PASS for
-`signoff/titra.toml`, `signoff/titra_output_stage.toml` and `signoff/titra_crossing.toml`. It
-has not been run since the driver was drawn, nor on `signoff/titra_driver.toml`. The plain
-`signoff run` of every configuration passes in CI.
+With `signoff/pending` empty, `signoff run --release` gave SIGNOFF PASS for all four
+configurations, `signoff/titra.toml` and `signoff/titra_output_stage.toml` on commit 86e1153,
+`signoff/titra_driver.toml` and `signoff/titra_crossing.toml` on commit fde92f2, whose
+circuits, benches and configurations are the same. The results tables above come from those
+runs. The plain `signoff run` of every configuration passes in CI.
 
 The benches need ngspice, Yosys with its built-in `read_slang`, Icarus Verilog, OpenROAD with
 OpenROAD-flow-scripts at `$FLOW_HOME`, Magic and the SKY130 kit at `$PDK_ROOT`, all from the

@@ -214,32 +214,30 @@ project. signoff's finding on each stands under the results table of its configu
 ## Run time
 
 <!-- bench times: written by scripts/timings.py bench; do not edit by hand -->
-CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 8b2bfbc, one bench at a time on 8 cores. The runs are every tt run of the bench's rows, mismatch samples included, and for titra_crossing the runs at its one corner.
+CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 59af85b, one bench at a time on 8 cores. The runs are every tt run of the bench's rows, mismatch samples included, and for titra_crossing the runs at its one corner.
 
 | configuration | bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |
 | --- | --- | --- | --- | --- | --- | --- |
-| titra | sparam | 3 | 13 | 4 | 20 | 8 |
-| titra | kick | 2 | 52 | 26 | 30 | 29 |
-| titra | sweep | 6 | 1126 | 188 | 240 | 195 |
-| titra | stress | 2 | 35 | 17 | 40 | 20 |
-| titra | quiescent | 1 | 10 | 10 | 20 | 9 |
-| titra | detector | 20 | 623 | 31 | 60 | 100 |
-| titra | readout | 1 | 228 | 228 | 200 | 227 |
-| titra | model | 1 | 151 | 151 | 300 | 150 |
+| titra | sparam | 3 | 17 | 6 | 20 | 11 |
+| titra | kick | 2 | 62 | 31 | 30 | 36 |
+| titra | sweep | 6 | 1363 | 227 | 240 | 243 |
+| titra | stress | 2 | 45 | 23 | 40 | 26 |
+| titra | quiescent | 1 | 12 | 12 | 20 | 11 |
+| titra | detector | 20 | 1111 | 56 | 60 | 168 |
+| titra | readout | 1 | 447 | 447 | 200 | 446 |
+| titra | model | 1 | 247 | 247 | 300 | 246 |
 | titra | logic | 1 | 3 | 3 | 20 | 2 |
-| titra | flow | 1 | 58 | 58 | 300 | 55 |
-| titra_output_stage | stage | 1 | 40 | 40 | 105 | 39 |
-| titra_crossing | stress | 2 | 35 | 17 | 40 | 20 |
+| titra | flow | 1 | 61 | 61 | 300 | 57 |
+| titra_output_stage | stage | 1 | 49 | 49 | 105 | 48 |
+| titra_driver | driver | 1 | 10 | 10 | 20 | 9 |
+| titra_crossing | stress | 2 | 45 | 22 | 40 | 26 |
 <!-- end bench times -->
 
-The table above was measured before the cascode gate network, the damping halves and the
-drawn driver came into every bench, and it has no line for the driver bench yet. Those
-additions slowed the transient benches. In the clean-clone run of commit b6cefde, from its run
-folders' file times, a sweep run took about 270 to 290 s, a model run 220 to 320 s and the
-readout run 562 s of wall time, each on one thread, against 188, 151 and 228 CPU s in the
-table. The readout runs 1.8 us of transient at a 10 ps step with the amplifier at
-compression, 300 ns of start-up and idle pin followed by six codes of 250 ns each, and it is
-the longest single run of CI.
+Two benches run over their planned time. The readout takes more than twice its plan, because
+it runs 1.8 us of transient at a 10 ps step with the amplifier at compression, 300 ns of start-up
+and idle pin followed by six codes of 250 ns each, on both drawn blocks and the cascode gate
+network. It is the longest single run of CI and sets when the whole amplifier's rows end. The
+kick runs just over its plan.
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
 A whole `bash .ci/run` in a fresh clone of commit ce79aa6 with an empty HOME took 24.6 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.

@@ -242,7 +242,7 @@ Behavioural model.
 
 .. characteristics: written by scripts/datasheet.py; do not edit by hand
 
-Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS and the output stage's row from ``signoff run signoff/titra_output_stage.toml`` on commit d2ac9a2, finished 2026-12-22 05:24 UTC, verdict PASS. Min and max are taken over every corner, condition and sample that the row names, and typ is the figure at tt with nominal supplies and 27 C, which a row measured only at other conditions or samples does not have. Worst at names where the run gave the figure nearest the limit. The status is the one that signoff's report gives the row.
+Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 00:53 UTC, verdict PASS and the output stage's row from ``signoff run signoff/titra_output_stage.toml`` on commit 22611fe, finished 2026-12-23 00:33 UTC, verdict PASS. Min and max are taken over every corner, condition and sample that the row names, and typ is the figure at tt with nominal supplies and 27 C, which a row measured only at other conditions or samples does not have. Worst at names where the run gave the figure nearest the limit. The status is the one that signoff's report gives the row.
 
 .. list-table::
    :header-rows: 1
@@ -260,9 +260,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026
    * - small-signal gain at 2.45 GHz
      - every corner
      - at least 10
-     - 18.97
-     - 21.65
-     - 23.58
+     - 20.33
+     - 22.71
+     - 24.31
      - dB
      - ff_hot
      - extracted
@@ -270,19 +270,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026
    * - output 1 dB compression point
      - every corner
      - at least 16
-     - 18.31
-     - 19.99
-     - 20.07
+     - 17.72
+     - 19.13
+     - 19.13
      - dBm
-     - ff_hot
+     - ss_hot
      - extracted
      - met on the schematic
    * - AM-PM, 10 dB below P1dB up to P1dB
      - every corner
      - at most 6
-     - 1.887
-     - 3.308
-     - 4.329
+     - 1.772
+     - 2.875
+     - 3.126
      - deg
      - ss_cold
      - extracted
@@ -290,9 +290,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026
    * - drain efficiency at P1dB
      - every corner
      - at least 15
-     - 25.59
-     - 36.55
-     - 41.10
+     - 22.65
+     - 31.32
+     - 31.32
      - %
      - ff_hot
      - extracted
@@ -300,9 +300,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026
    * - average OFDM output power at -25 dB EVM
      - every corner
      - at least 9
-     - 13.97
-     - 15.40
-     - 15.40
+     - 13.46
+     - 14.83
+     - 14.83
      - dBm
      - ss_hot
      - model
@@ -310,19 +310,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026
    * - detector error after calibration, 5 to 16 dBm
      - every corner, vdd 1.62 V and 1.98 V, -40 C and 85 C
      - at most 1.5
-     - 0.5127
+     - 0.4757
      -
-     - 0.8430
+     - 0.8608
      - dB
-     - ff_hot temp=-40 vdd=1.98
+     - ss_cold temp=-40 vdd=1.98
      - extracted
      - met on the schematic
    * - quiescent supply power, both domains
      - tt
      - at most 200
-     - 163.6
-     - 163.6
-     - 163.6
+     - 158.7
+     - 158.7
+     - 158.7
      - mW
      - tt
      - extracted
@@ -330,7 +330,7 @@ Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026
    * - largest terminal voltage over its rating
      - every corner, -40 C and 85 C
      - at most 1
-     - 0.8396
+     - 0.9055
      -
      - 0.9997
      -
@@ -340,9 +340,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026
    * - input return loss at 2.45 GHz
      - every corner
      - at least 8
-     - 14.06
-     - 15.62
-     - 15.72
+     - 14.93
+     - 16.70
+     - 16.74
      - dB
      - ss_hot
      - extracted
@@ -350,9 +350,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026
    * - average OFDM output power at -28 dB EVM
      - every corner
      - at least 9
-     - 12.95
-     - 14.40
-     - 14.40
+     - 12.38
+     - 13.76
+     - 13.76
      - dBm
      - ss_hot
      - model
@@ -370,19 +370,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026
    * - lowest stability factor mu, 0.1 to 10 GHz
      - every corner, -40 C and 85 C
      - at least 1
-     - 1.008
+     - 1.053
      -
-     - 1.014
+     - 1.063
      -
-     - tt temp=-40
+     - ss_cold temp=85
      - extracted
      - met on the schematic
    * - ring ratio after a current kick
      - every corner, -40 C and 85 C
      - at most 0.1
-     - 2.459e-06
+     - 1.869e-06
      -
-     - 6.993e-06
+     - 4.269e-06
      -
      - ff_hot temp=-40
      - extracted
@@ -390,31 +390,31 @@ Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026
    * - model P1dB against the transistor sweep
      - every corner
      - at most 0.5
-     - 0.02230
-     - 0.07943
-     - 0.09448
+     - 0.04967
+     - 0.04967
+     - 0.1975
      - dB
-     - ss_hot
+     - ff_hot
      - model
      - met on the schematic
    * - detector error with local mismatch
      - tt, -40 C and 85 C, 8 mismatch samples
      - at most 1.5
-     - 0.6300
+     - 0.6059
      -
-     - 0.7772
+     - 0.7888
      - dB
-     - tt temp=-40 sample 2
+     - tt temp=-40 sample 4
      - extracted
      - met on the schematic
    * - AM-PM with local mismatch
      - tt, 4 mismatch samples
      - at most 6
-     - 3.056
+     - 2.825
      -
-     - 3.765
+     - 3.259
      - deg
-     - tt sample 1
+     - tt sample 3
      - extracted
      - met on the schematic
    * - decoder bench mismatches and unknown outputs
@@ -460,19 +460,59 @@ Figures from ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026
    * - P1dB at ff, 85 C, 1.62 V and vdd_pa 3.0 V
      - ff_hot, vdd 1.62 V, vdd_pa 3 V
      - at least 16
-     - 16.53
+     - 16.51
      -
-     - 16.53
+     - 16.51
      - dBm
      - ff_hot vdd=1.62 vdd_pa=3.0
+     - extracted
+     - met on the schematic
+   * - largest minus smallest two-port gain from 2.400 to 2.4835 GHz, 10 MHz steps
+     - every corner
+     - at most 0.5
+     - 0.08473
+     - 0.08473
+     - 0.1747
+     - dB
+     - ss_hot
+     - extracted
+     - met on the schematic
+   * - frequency of the two-port gain's peak
+     - tt
+     - at least 2.4 and at most 2.4835
+     - 2.443
+     - 2.443
+     - 2.443
+     - GHz
+     - tt
+     - extracted
+     - met on the schematic
+   * - phase change from the driver drains to the load over the am_pm row's window
+     - every corner
+     - at most 6
+     - 2.286
+     - 3.465
+     - 3.621
+     - deg
+     - ss_cold
+     - extracted
+     - met on the schematic
+   * - phase change from the source to the driver drains over the am_pm row's window
+     - every corner
+     - at least -1.5 and at most 1.5
+     - 0.5034
+     - 0.6241
+     - 0.9632
+     - deg
+     - ss_hot
      - extracted
      - met on the schematic
    * - drain efficiency of the output stage alone
      - every corner
      - at least 15
-     - 32.35
-     - 39.72
-     - 42.91
+     - 25.51
+     - 34.56
+     - 34.56
      - %
      - ff_hot
      - extracted
@@ -487,7 +527,7 @@ Each plot draws each corner of the specification in its own colour.
 
 .. curves: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS.
+From ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 00:53 UTC, verdict PASS.
 
 .. figure:: datasheet_sweep.png
 
@@ -541,7 +581,7 @@ degrees.
 
 .. model: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS.
+From ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 00:53 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -557,45 +597,45 @@ From ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 0
      - c5 (deg)
      - r_top (dBm)
    * - tt
-     - 21.66
-     - 21.51
-     - 2.290
-     - 0.0360
-     - -129.85
-     - 413.18
-     - -460.08
-     - 174.30
-     - 8.98
+     - 22.92
+     - 21.39
+     - 1.895
+     - 0.0209
+     - -144.66
+     - 580.03
+     - -756.26
+     - 321.02
+     - 8.99
    * - ss_cold
-     - 23.60
-     - 21.17
-     - 2.727
-     - 0.0537
-     - -199.98
-     - 705.83
-     - -850.21
-     - 342.35
+     - 24.54
+     - 20.10
+     - 1.833
+     - 0.0445
+     - -92.04
+     - 403.95
+     - -559.77
+     - 248.10
      - 8.99
    * - ss_hot
-     - 21.34
-     - 20.32
-     - 2.055
-     - 0.0265
-     - -117.60
-     - 407.53
-     - -479.95
-     - 189.30
-     - 8.98
+     - 23.22
+     - 20.20
+     - 1.770
+     - 0.0250
+     - -81.43
+     - 367.66
+     - -511.63
+     - 226.49
+     - 8.99
    * - ff_hot
-     - 19.00
-     - 24.05
-     - 1.227
-     - -0.1369
-     - -34.25
-     - 61.94
-     - -38.90
-     - 7.70
-     - 8.98
+     - 20.51
+     - 24.01
+     - 1.124
+     - -0.1137
+     - -62.52
+     - 174.86
+     - -169.60
+     - 55.87
+     - 8.99
 
 The compression points of the fit and of the transistor sweep it was fitted to, and the average powers of the OFDM frame where the model's EVM reaches -25 and -28 dB.
 
@@ -611,37 +651,37 @@ The compression points of the fit and of the transistor sweep it was fitted to, 
      - input at -28 dB (dBm)
      - output at -28 dB (dBm)
    * - tt
-     - 19.95
-     - 19.87
-     - -0.08
-     - -5.78
-     - 15.40
-     - -6.96
-     - 14.40
+     - 19.01
+     - 18.96
+     - -0.05
+     - -7.52
+     - 14.83
+     - -8.79
+     - 13.76
    * - ss_cold
-     - 19.95
-     - 19.93
-     - -0.02
-     - -7.85
-     - 15.34
-     - -8.96
-     - 14.39
+     - 17.64
+     - 17.47
+     - -0.17
+     - -10.48
+     - 13.47
+     - -11.74
+     - 12.41
    * - ss_hot
-     - 18.39
-     - 18.30
-     - -0.09
-     - -6.84
-     - 13.97
-     - -8.06
-     - 12.95
+     - 17.49
+     - 17.41
+     - -0.07
+     - -9.14
+     - 13.46
+     - -10.43
+     - 12.38
    * - ff_hot
-     - 18.31
-     - 18.34
-     - +0.03
-     - -3.25
-     - 14.94
-     - -4.88
-     - 13.57
+     - 17.68
+     - 17.88
+     - +0.20
+     - -4.84
+     - 14.79
+     - -6.61
+     - 13.30
 
 .. end model
 
@@ -682,7 +722,7 @@ conditions set, so their rows match.
 
 .. detector: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS.
+From ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 00:53 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -693,25 +733,25 @@ From ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 0
      - a (mV)
      - b (mV per sqrt(mW))
    * - tt
-     - 32.04
-     - 124.65
-     - -29.20
-     - 27.359
+     - 31.79
+     - 124.94
+     - -29.82
+     - 27.521
    * - ss_cold
-     - 31.71
-     - 124.50
-     - -29.67
-     - 27.416
+     - 31.82
+     - 125.08
+     - -29.87
+     - 27.553
    * - ss_hot
-     - 31.71
-     - 124.50
-     - -29.67
-     - 27.416
+     - 31.82
+     - 125.08
+     - -29.87
+     - 27.553
    * - ff_hot
-     - 32.65
-     - 126.42
-     - -29.37
-     - 27.703
+     - 32.93
+     - 126.97
+     - -29.26
+     - 27.783
 
 Largest error from 5 to 16 dBm after each corner's calibration, in dB.
 
@@ -724,25 +764,25 @@ Largest error from 5 to 16 dBm after each corner's calibration, in dB.
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 0.696
-     - 0.820
-     - 0.721
-     - 0.572
+     - 0.716
+     - 0.845
+     - 0.672
+     - 0.560
    * - ss_cold
-     - 0.748
-     - 0.822
-     - 0.677
-     - 0.593
+     - 0.729
+     - 0.861
+     - 0.710
+     - 0.633
    * - ss_hot
-     - 0.748
-     - 0.822
-     - 0.677
-     - 0.593
+     - 0.729
+     - 0.861
+     - 0.710
+     - 0.633
    * - ff_hot
-     - 0.546
-     - 0.843
-     - 0.741
-     - 0.513
+     - 0.476
+     - 0.801
+     - 0.751
+     - 0.574
 
 .. end detector
 
@@ -778,7 +818,7 @@ read with the formula against the simulated drain currents.
 
 .. readout: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 05:23 UTC, verdict PASS. The bench reads each level as the mean of the last 5 ns of its dwell and judges the pin against the unloaded source within 1 %.
+From ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 00:53 UTC, verdict PASS. The bench reads each level as the mean of the last 5 ns of its dwell and judges the pin against the unloaded source within 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -797,22 +837,22 @@ From ``signoff run signoff/titra.toml`` on commit d2ac9a2, finished 2026-12-22 0
      - vs_main, the main replica's sense voltage
      - 720
      - 300 to 550
-     - 0.187
+     - 0.182
    * - 010
      - vs_aux, the auxiliary replica's sense voltage
      - 48
      - 550 to 800
-     - 0.046
+     - 0.281
    * - 011
      - vs_drv, the driver replica's sense voltage
      - 200
      - 800 to 1050
-     - 0.181
+     - 0.179
    * - 100
      - det_out, the detector output
      -
      - 1050 to 1300
-     - 0.033
+     - 0.024
    * - 101
      - det_ref, the detector replica's output
      -
@@ -841,19 +881,19 @@ The bench reads the currents with I_ref = 50 uA from the sources' levels from 60
      - error (%)
    * - main pair, both sides
      - 720
-     - 37.498
-     - 37.201
-     - 0.80
+     - 36.467
+     - 36.109
+     - 0.99
    * - auxiliary pair, both sides
      - 48
-     - 2.765
-     - 2.685
-     - 2.96
+     - 2.633
+     - 2.540
+     - 3.66
    * - driver pair, both sides
      - 200
-     - 12.445
-     - 12.518
-     - 0.58
+     - 12.125
+     - 12.170
+     - 0.37
 
 .. end readout
 

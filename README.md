@@ -240,7 +240,7 @@ network. It is the longest single run of CI and sets when the whole amplifier's 
 kick runs just over its plan.
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
-A whole `bash .ci/run` in a fresh clone of commit ce79aa6 with an empty HOME took 24.6 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
+A whole `bash .ci/run` in a fresh clone of commit 22611fe with an empty HOME took 22.5 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
 <!-- end ci time -->
 
 ## Sign-off

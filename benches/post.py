@@ -5,7 +5,7 @@ from pathlib import Path
 # signoff starts bench scripts by path, so the repository root is put on the import path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from titra import bench, driver, kick, readout, sparam, stress, sweep
+from titra import bench, driver, kick, pushing, readout, sparam, stress, sweep
 
 
 environment = bench.reader("benches/post.py", "this script runs after a signoff bench")
@@ -37,6 +37,9 @@ def main(bench):
         return stress.main(["benches/amplifier.inc", "--cells", *cells, kit_cells, "--raw", raw])
     if bench == "readout":
         return readout.main([raw, "benches/readout.json"])
+    # the tone rides on vdd from 100 ns, and its first period is left out as the onset
+    if bench == "pushing":
+        return pushing.main([raw, "--tone-mhz", "10", "--window-ns", "200", "400", "--carrier-ghz", "2.45"])
     sys.exit(f"benches/post.py: no measurement for bench '{bench}'")
 
 

@@ -11,9 +11,8 @@ rpabias vpabias_source vpabias 0.05
 vpa vpa_source 0 {vdd_pa}
 rpa vpa_source vpa 0.05
 
-* reference current, sunk from the iref pin by the bench
-iref iref 0 50u
-riref iref 0 10meg
+* reference current, sunk from the iref pin by the system's kit nMOS mirror
+xsink iref titra_reference_sink
 
 * test-mode select lines through the tester's 50 ohm drivers
 rsel0 sel0_drive sel0 50

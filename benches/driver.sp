@@ -13,9 +13,8 @@ rpabias vpabias_source vpabias 0.05
 vpa vpa_source 0 {vdd_pa}
 rpa vpa_source vpa 0.05
 
-* reference current, sunk from the iref pin by the bench
-iref iref 0 50u
-riref iref 0 10meg
+* reference current, sunk from the iref pin by the system's kit nMOS mirror
+xsink iref titra_reference_sink
 
 xbias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref vdd vpabias 0 titra_bias
 xdut inp inn drvp drvn vb_drv vb_cas vdd 0 titra_driver

@@ -19,7 +19,7 @@ k2 lp lse 0.70
 k3 ln lse 0.70
 .ends titra_balun_in
 
-.subckt titra_driver_coil p n ct supply lcoil=1.58n
+.subckt titra_driver_coil p n ct supply lcoil=1.60n
 * two 1.58 nH halves, centre tap fed from the supply and bypassed
 lp p 1 {lcoil}
 rp 1 ct {lcoil*1.539e9}
@@ -51,3 +51,13 @@ cbyp ct 0 200p
 rbyp ct 4 0.05
 cbyp2 4 0 1n
 .ends titra_transformer_out
+
+.subckt titra_reference_sink pin
+* The system's reference, a kit nMOS mirror on its own supply whose diode the bench feeds with
+* 50 uA. It sinks from the iref pin through a 0 V meter, so i(v.xNAME.vmeter) is the delivered current.
+vsupply supply 0 1.8
+ifeed supply diode 50u
+xdiode diode diode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink drain diode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmeter pin drain 0
+.ends titra_reference_sink

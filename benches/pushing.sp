@@ -1,8 +1,9 @@
 TITRA supply pushing, a 10 MHz tone on vdd at 10 dB below the typical input compression point
 .include benches/amplifier.inc
 
-* fixed drive of -10.7 dBm available at every corner, 10 dB below the typical input compression point
-bsource s0 0 v = sqrt(0.4*pow(10, -10.7/10)) * sin(2*pi*2.45e9*time)
+* fixed drive of -12.7 dBm available at every corner, 10 dB below the typical input compression point,
+* which the tt sweep puts at about -2.7 dBm available
+bsource s0 0 v = sqrt(0.4*pow(10, -12.7/10)) * sin(2*pi*2.45e9*time)
 rsource s0 src 50
 rload load 0 50
 vsel0 sel0_drive 0 0

@@ -17,6 +17,8 @@ vsel2 sel2_drive 0 pwl(0 0 1050n 0 1051n 1.8)
 .save @m.xdut.xoutput.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xoutput.xmmn.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xoutput.xmap.msky130_fd_pr__nfet_01v8[id] @m.xdut.xoutput.xman.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xdriver.xmdp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdriver.xmdn.msky130_fd_pr__nfet_01v8[id]
+* the tester reads the currents with the reference current that it sinks
+.save i(v.xsink.vmeter)
 .control
 tran 10p 1800n 0 10p
 set filetype=ascii

@@ -11,7 +11,7 @@ vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 * a second amplifier with its own supplies, measured as a four-port at its chip pins
 vvdd2 vdd2 0 {vdd}
 vpa2 vpa2 0 {vdd_pa}
-iref2 iref2 0 50u
+xsink2 iref2 titra_reference_sink
 xdut2 pin_p pin_n drv2_p drv2_n pout_p pout_n iref2 0 0 0 test2 vdd2 vpa2 0 titra
 xcoil2 drv2_p drv2_n coil2_tap vdd2 titra_driver_coil
 ctester2 test2 0 10p

@@ -14,9 +14,8 @@ rpabias vpabias_source vpabias 0.05
 vpa vpa_source 0 {vdd_pa}
 rpa vpa_source vpa 0.05
 
-* reference current, sunk from the iref pin by the bench
-iref iref 0 50u
-riref iref 0 10meg
+* reference current, sunk from the iref pin by the system's kit nMOS mirror
+xsink iref titra_reference_sink
 
 xbias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref vdd vpabias 0 titra_bias
 xdut drvp drvn vb_main vb_aux cas_p1 cas_p2 cas_p3 cas_p4 cas_n1 cas_n2 cas_n3 cas_n4 cas_return_p cas_return_n

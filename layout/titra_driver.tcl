@@ -15,7 +15,7 @@ set damp_size 30.0
 set termination_width 5.0
 set termination_length 5.19
 set damping_width 2.0
-set damping_length 9.4
+set damping_length 14.4
 set feed_width 1.0
 set feed_length 8.0
 set filter_resistor_length 2.1

@@ -14,7 +14,7 @@ set shift_unit_length 25.0
 set neutral_size 7.0
 set decap_size 29.0
 set feed_width 1.0
-set feed_length 6.0
+set feed_length 1.4
 set load_width 4.0
 set load_length 41.6
 set middle_size 25.0
@@ -293,7 +293,9 @@ set feed_first [expr {$left_spine - 2.5}]
 set shift_right [expr {$feed_first - 3 * $feed_pitch - 2.5}]
 set units [concat [lrepeat $shift_aux_units aux] [lrepeat $shift_main_units main]]
 set shift_left [expr {$shift_right - [llength $units] * ($shift_half * 2 + 1.5) + 1.5}]
-set aux_line [expr {abs($aux_trunk_low + $gate_trunk / 2.0 - 2 * $feed_pad)}]
+# The vb_aux line stays 8 um below the trunk centre, where the first 6 um feeds ended, and the
+# shorter feeds reach it on metal 1.
+set aux_line [expr {abs($aux_trunk_low + $gate_trunk / 2.0 - 7.995)}]
 
 foreach s {1 -1} {
     set reach(main) $row_width
@@ -330,7 +332,8 @@ foreach s {1 -1} {
             [expr {$s * ($trunk + $gate_trunk - 0.3)}]
         set free [expr {$centre - $s * $feed_pad}]
         set line [expr {$kind eq "main" ? 0.0 : -$s * $aux_line}]
-        rect m1 [expr {$xr - 0.45}] $free [expr {$xr + 0.45}] $line
+        set line_end [expr {$line + ($line < $free ? -0.45 : 0.45)}]
+        rect m1 [expr {$xr - 0.45}] $free [expr {$xr + 0.45}] $line_end
         rect m2c [expr {$xr - 0.3}] [expr {$line - 0.3}] [expr {$xr + 0.3}] [expr {$line + 0.3}]
         rect m2 $shift_left [expr {$line - 0.4}] [expr {$xr + 0.45}] [expr {$line + 0.4}]
     }

@@ -488,7 +488,10 @@ def readout_section(run, description):
             rows.append([code, READOUT_PIN[name], ratio, f"{start:g} to {stop:g}", f"{figures[f'error_pct_{name}']:.3f}"])
         average = description["average_ns"]
         quiet = currents["quiescent_ns"]
-        reference = currents["i_ref_ua"]
+        if "i_ref" in currents:
+            reference = f"the reference current that its sink delivers, {currents['i_ref']},"
+        else:
+            reference = f"I_ref = {currents['i_ref_ua']:g} uA"
     except (KeyError, TypeError, ValueError) as error:
         raise DatasheetError(f"{READOUT}: cannot read the readout description ({error})") from None
     lines = [
@@ -497,7 +500,7 @@ def readout_section(run, description):
         "",
     ]
     lines += list_table(["code", "the test pin carries", "K", "dwell in the bench (ns)", "pin against source (%)"], rows)
-    lines += ["", f"The bench reads the currents with I_ref = {reference:g} uA from the sources' levels from "
+    lines += ["", f"The bench reads the currents with {reference} from the sources' levels from "
               f"{quiet[0]:g} to {quiet[1]:g} ns, before the RF starts, and judges each against the simulated "
               f"drain current within {readout.CURRENT_TOLERANCE_PCT:g} %. It counts {figures['errors']:g} codes "
               "or currents beyond their tolerance.", ""]

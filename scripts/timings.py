@@ -10,11 +10,13 @@ BENCHES = (
     ("signoff/titra.toml", "sparam"), ("signoff/titra.toml", "kick"), ("signoff/titra.toml", "sweep"),
     ("signoff/titra.toml", "stress"), ("signoff/titra.toml", "quiescent"), ("signoff/titra.toml", "detector"),
     ("signoff/titra.toml", "readout"), ("signoff/titra.toml", "model"), ("signoff/titra.toml", "logic"),
-    ("signoff/titra.toml", "flow"), ("signoff/titra_output_stage.toml", "stage"),
+    ("signoff/titra.toml", "flow"), ("signoff/titra.toml", "pushing"), ("signoff/titra_output_stage.toml", "stage"),
     ("signoff/titra_driver.toml", "driver"), ("signoff/titra_crossing.toml", "stress"),
+    ("signoff/titra_crossing.toml", "readout"),
 )
 # CPU seconds a run that the plan budgets; the stage is a quarter of the drawn block's 7 minutes,
-# and the driver's AC run is budgeted like sparam
+# and the driver's AC run is budgeted like sparam. The plan calls the pushing bench short and
+# gives it no figure.
 PLANNED = {"sparam": 20, "kick": 30, "sweep": 240, "stress": 40, "quiescent": 20, "detector": 60, "readout": 200,
            "model": 300, "logic": 20, "flow": 300, "stage": 105, "driver": 20}
 BEGIN = {
@@ -38,7 +40,7 @@ def bench_rows():
     rows = []
     for config, bench in BENCHES:
         before, start = child_cpu(), time.monotonic()
-        # a configuration without a tt corner runs at its own single corner
+        # a configuration without a tt corner runs at its own corners
         corner = ["--corner", "tt"] if "crossing" not in config else []
         result = subprocess.run(["signoff", "sim", config, bench, *corner], capture_output=True, text=True)
         if result.returncode != 0:
@@ -48,11 +50,12 @@ def bench_rows():
         runs = len([entry for entry in folder.iterdir() if entry.is_dir()])
         if runs == 0:
             raise SystemExit(f"scripts/timings.py: no runs found in {folder}")
-        rows.append(f"| {Path(config).stem} | {bench} | {runs} | {cpu:.0f} | {cpu / runs:.0f} | {PLANNED[bench]} | {wall:.0f} |")
+        planned = PLANNED.get(bench, "none")
+        rows.append(f"| {Path(config).stem} | {bench} | {runs} | {cpu:.0f} | {cpu / runs:.0f} | {planned} | {wall:.0f} |")
     return [
         f"CPU time of `signoff sim CONFIG BENCH --corner tt` on commit {commit()}, "
         f"one bench at a time on {os.cpu_count()} cores. The runs are every tt run of the bench's "
-        "rows, mismatch samples included, and for titra_crossing the runs at its one corner.",
+        "rows, mismatch samples included, and for titra_crossing the runs at its corners.",
         "",
         "| configuration | bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |",
         "| --- | --- | --- | --- | --- | --- | --- |",

@@ -139,3 +139,20 @@ def test_half_ratio_replica_is_an_error(tmp_path, capsys):
     values = parse(capsys.readouterr().out)
     assert values["current_error_pct_aux"] == pytest.approx(50.0)
     assert values["errors"] == 1
+
+
+def test_reference_current_read_from_a_vector(tmp_path, capsys):
+    def sunk(description):
+        description["currents"].pop("i_ref_ua")
+        description["currents"]["i_ref"] = "i(vsense_main)"
+    assert readout.main([str(RAW), str(edit(tmp_path, sunk))]) == 0
+    values = parse(capsys.readouterr().out)
+    # the main sense current is 1.2 mA, 120 times the description's 10 uA
+    assert values["current_ma_main"] == pytest.approx(1.2 * 120)
+    assert values["current_ma_drv"] == pytest.approx(0.12 * 120)
+
+    def missing(description):
+        description["currents"].pop("i_ref_ua")
+        description["currents"]["i_ref"] = "i(vnowhere)"
+    assert readout.main([str(RAW), str(edit(tmp_path, missing))]) == 1
+    assert "i(vnowhere)" in capsys.readouterr().err

@@ -28,7 +28,7 @@ the transient.
 | ``idle_ns`` | start and end of the code 000 dwell, at whose end the sources are read |
 | ``average_ns`` | optional; read every level as the mean over this span before the end of its dwell, 0 (the default) reads the value at the end |
 | ``codes`` | for each of main, aux, drv, det, det_ref and ref, an object with ``source`` (vector expression) and ``dwell_ns`` (start and end) |
-| ``currents`` | ``i_ref_ua`` (reference current in uA) and, for each of main, aux and drv, an object with ``ratio`` (K_x) and either ``simulated_ma`` (a number) or ``simulated`` (a vector expression in amperes, read at the end of the code 000 dwell) |
+| ``currents`` | either ``i_ref_ua`` (reference current in uA) or ``i_ref`` (a vector expression in amperes, read where the simulated currents are, for a tester that knows the current it sinks) and, for each of main, aux and drv, an object with ``ratio`` (K_x) and either ``simulated_ma`` (a number) or ``simulated`` (a vector expression in amperes, read at the end of the code 000 dwell) |
 | ``currents.quiescent_ns`` | optional span with the amplifier idle; when given, the currents are read there from the source levels of main, aux, drv and ref, which the pin check shows equal to the pin within 1 %, and the simulated currents are read at its end too |
 
 ``tests/cases/readout.json`` is a complete example.
@@ -172,7 +172,10 @@ def measure(plot, description):
         for code in CURRENTS + (REFERENCE_CODE,):
             readback[code] = level_at_end(plot, codes[code]["source"], current_span, average_s)
 
-    i_ref = _number(_field(currents, "i_ref_ua", "currents"), "i_ref_ua") * 1e-6
+    if "i_ref" in currents:
+        i_ref = level_at_end(plot, currents["i_ref"], current_span, average_s)
+    else:
+        i_ref = _number(_field(currents, "i_ref_ua", "currents"), "i_ref_ua") * 1e-6
     ratios, simulated = {}, {}
     for name in CURRENTS:
         entry = _field(currents, name, "currents")

@@ -67,8 +67,10 @@ The top cell is ``titra`` in ``cells/titra.spice``.
    * - iref
      - input
      - vdd
-     - Reference current. The system sinks I_ref from this pin, the gate and drain of a pMOS
-       diode to vdd, and every bias branch copies it.
+     - Reference current. The system sinks I_ref from this pin through an nMOS mirror. A
+       small amplifier holds the pin near 0.9 V, the level of the system's own w = 4, l = 1
+       sink diode at 50 uA, so that the sink delivers its current within 1%, and every bias
+       branch copies the pin current.
    * - tm_sel0, tm_sel1, tm_sel2
      - input
      - vdd, digital
@@ -100,16 +102,16 @@ Operation
 ---------
 
 In normal operation the select lines rest at code 000 and the test pin is open. The bias
-block copies I_ref into diodes of one finger of the main, auxiliary and driver devices and
-into the reference of the detector's sinks, so each bias current is a copy of I_ref. The
+block copies I_ref into diodes of ten fingers each of the main, auxiliary and driver devices
+and into the reference of the detector's sinks, so each bias current is a copy of I_ref. The
 cascode gate line vb_cas comes from one long thick-oxide diode at about 1 V of overdrive, fed
 from vdd_pa by a branch that does not depend on vb_cas, so it sits lowest at slow and cold.
 The output stage's cascode gates take vb_cas through decoupling beside each cascode group,
 and the driver's through its own 1 kohm and 3.6 pF filter. The level-shift capacitors between
 the driver and the output stage let the main and auxiliary gates sit at their own bias while
-both take the driver's swing. Each bias branch has a replica, one or a few fingers of its device under
-its own cascode, whose current a sense resistor turns into the voltage that the test mode
-reads.
+both take the driver's swing. Each bias branch has a replica, ten fingers of its device under
+its own cascode, whose current a cascoded thick-oxide mirror folds onto a sense resistor, and
+the test mode reads that resistor's voltage.
 
 Operating conditions and ratings
 --------------------------------

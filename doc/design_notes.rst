@@ -888,3 +888,118 @@ tolerance is added. The drop is bounded by the 1.2 V that the drain trough leave
 devices, so the next step would be a higher drain supply or less drain swing for the output
 stage's drive, which the plan does not hold. The driver stays as built, and the README gives
 the drop at every corner from each whole run.
+
+Reference pin without headroom
+------------------------------
+
+The reference entered through a pMOS diode of w = 40 and l = 4 from vdd, whose drain was the
+iref pin. At ss, 1.62 V and -40 C that diode needs 1.49 V, which leaves the pin near 0.13 V,
+and the benches sank the 50 uA with an ideal source that hid it. The design review ("Review
+of the bias generator and test path", B1) found that a kit nMOS sink left the pin at 0.165 V
+and delivered 39.8 uA, so the main pair ran 24% low.
+
+A system sink is a kit nfet_01v8 mirror of w = 4 and l = 1 whose diode its owner feeds with
+50 uA. Swept alone at ss_cold outside CI, it delivers 49.5 uA with its output at 0.77 V and
+50.5 uA at 1.1 V, so the 1% row asks for more than the 0.4 V floor: the pin must sit near the
+sink diode's own 0.88 to 0.92 V. Any pMOS diode at the pin follows vdd and moves the other way
+from its threshold, so the pin would move by 0.6 V over the corners. The pin is now the drain
+of a bank copy, xmpref, and a small amplifier (a 3 uA nMOS pair with lvt loads) drives the
+bank gate so that the pin rests on a copy of the sink diode fed from vdd through a resistor.
+All of the pin current flows through xmpref, and the amplifier and its level need no bank
+current to start. A 7 pF Miller capacitor across xmpref keeps the loop below the pole that
+the bank's gates make with xmpref, which with a 3.6 pF capacitor and a 12 uA tail peaked the
+bank gate's response to vdd by 22% near 3 MHz (AC runs of copies of the pushing deck at
+ss_cold). The bank is lvt at l = 1 and 5 uA/um, so the gate keeps 0.5 to 1.0 V below vdd
+and the bank holds 11 pF of gate where the l = 4 bank held about 20 pF.
+
+In ``signoff sim`` runs of the quiescent bench on the repaired circuit, the pin rests at
+0.92 V at ss_cold, 0.96 V at tt and 1.01 V at ff_hot, and the sink delivers 50.0, 50.2 and
+50.4 uA. The copies' drains sit about 0.4 V below the pin, which lifts every copy by 3.8% over
+xmpref at tt, so the reference sense copy xmpr is narrowed by that much.
+
+One-finger bias diodes and replicas
+-----------------------------------
+
+Each bias diode and each replica was one finger of 5 x 0.15 um. The review (B2) found the
+auxiliary current spread from -14% to +34% over four mismatch draws at ss_cold, and the main
+pair read 9% low through its replica in one draw. Each diode and replica now has ten fingers
+at the density of the device it copies, twenty for the auxiliary replica, which below
+threshold moves 3% for each millivolt of offset. The mirror ratios to the sense resistors are
+kept, so the K factors stay at 720, 48 and 200.
+
+Ten fingers at the main and driver densities carry 2.5 and 3.5 mA, in the diodes from vdd
+and again in the replicas from vdd_pa, so the quiescent power at tt rose from 158.7 mW to
+about 189 mW against the 200 mW limit. In ``signoff sim signoff/titra.toml quiescent --corner
+ss_cold --samples 4`` the main current of one side spread from 15.68 to 16.93 mA against
+16.71 mA without mismatch, the auxiliary from 0.885 to 1.053 mA against 0.979 mA, and the
+driver from 5.53 to 5.85 mA against 5.84 mA. The bench's own sink, itself a pair of kit
+devices with mismatch, delivered 47.8 to 49.4 uA in those draws, which is most of the low
+side of each spread.
+
+Readout mirrors
+---------------
+
+The thick pMOS mirrors that fold the replica currents onto the sense resistors were W/L of 20,
+and at ff, 85 C, vdd 1.98 V and vdd_pa 3.0 V the replica cascodes fell into triode under them
+(review, B4). At W/L of 80 for each 250 to 350 uA, with the main and driver diodes ten times
+that for their 10:1 ratio, they need about 1.3 V, but at l = 1 their outputs, whose drains sit
+near 0.5 V, read 6 to 8% high against diodes at 1.3 to 1.5 V. Each output now has a pMOS
+cascode gated two diode drops below vdd_pa, so the output sees its diode's drain voltage.
+With the cascodes' bodies on vdd_pa that stack needs more than 3.0 V at ss_cold, and the main
+mirror read 2.2% low there, so each cascode and the lower diode of the stack sit in their own
+wells. The auxiliary and main replica cascodes were also set to the density of the stage's
+cascodes, because the auxiliary replica's drain sat 64 mV above the stage's and read 4.9%
+high.
+
+The readout at tt then gave current errors of 0.5 to 0.9%, and at ff_hot with vdd 1.98 V and
+vdd_pa 3.0 V no error and at most 2.7%.
+
+The readout under four mismatch draws at ss_cold was run three times. With the mirrors
+uncascoded at l = 1, one draw read the main current 5.35% off. With the cascoded mirrors, two
+draws failed: one read the main and driver currents 6.9% and 6.4% off together, which points
+at the reference branch that both share, and one read the auxiliary current 6.5% off. With
+the sense resistors taken from 1 x 5.2 um to 4 x 20.8 um and the auxiliary replica to twenty
+fingers, the first of those draws fell to 3.4% and 4.9%, but the second still read 6.5%. An
+operating point of that draw showed the auxiliary replica 3.0% over its devices, its mirror
+1% high, and the bench's own sink delivering 2.7% less than 50 uA, which the bench had
+divided by as if it were exact. A tester knows the current that it sinks, so the readout
+bench now reads I_ref from the sink's meter. The fourth run gave no error in any draw, with
+at most 4.6% on the auxiliary current.
+
+Supply pushing through the level shift
+--------------------------------------
+
+The pushing bench puts a 10 mV tone at 10 MHz on vdd through the bench supply's wiring with
+the amplifier 10 dB below the typical input compression point. Before the repair it read
+-38.0 dBc at ss_cold. The review (B3) traced the path to the level shift: the driver drains
+rest on vdd through the coil's centre tap, and each 3 pF level-shift capacitor carries their
+ripple onto the main and auxiliary gates above the corner that it makes with its gate feed.
+
+AC runs from vdd on a copy of the pushing deck at ss_cold, with the reference amplifier in
+place and the old 2.3 kohm feeds, gave 0.54 V/V on the main gates at 10 MHz, rising to 0.76
+V/V above 30 MHz, 0.10 V/V on vb_main, 0.16 V/V on vb_aux and 0.08 V/V on vb_cas, which had
+moved 0.44 V/V while its feed copy sat at l = 0.15 under a cascode gated from vdd. The
+envelope of the driver's output moved by 0.23% in the transient against 2.5% at the load, so
+the modulation is made in the output stage by its gate bias, not by the driver.
+
+The gate feeds are now 0.8 kohm, which moves the coupling corner from about 23 MHz to about
+66 MHz, and the auxiliary diode is ten fingers at 100 uA, about 300 ohm. With feeds 3 and 5
+times wider in copies of the stage netlist, at the bench's first drive of -10.7 dBm, the
+bench read -43.7 and -45.6 dBc at ss_cold against -38.9 dBc with the old feeds, but
+the carrier fell 1.3 and 2.4 dB because the feeds load the driver's tank, and the driver's
+gain at ff_hot fell to 8.2 dB against its 9 dB row. The driver's damping halves therefore
+went from 450 to 690 ohm differential, which loads the tank with the new feeds as before,
+and the coil from 1.58 to 1.60 nH a half, which brought the driver's gain peak at ff_hot back
+from 2.492 GHz into the channels.
+
+The bench then read -43.3 dBc at ss_cold. The same deck copied with the tone at 20 MHz read
+-39.1 dBc, and at 1 MHz, over the last two of three tone periods, -62.6 dBc, both outside CI
+and without a row. The README's results
+table gives the figure at every corner, and the aim of -45 dBc is not reached at ss_cold.
+
+The bias time constants that the power-down mode starts from are these. The gate feeds with
+the 3 pF level shift give about 2.5 ns. The auxiliary diode with its 1 pF and the feeds' share
+of the level shift give a few ns. vb_cas sits on a diode of about 4 kohm with about 14 pF of
+decoupling at the cascode groups, about 55 ns. The reference loop is under 1 MHz wide, and its
+3 uA tail slews the 11 pF bank gate and the 7 pF Miller capacitor at about 0.17 V/us by hand
+estimate, so coming out of power-down the bank gate needs a turn-on path of its own.

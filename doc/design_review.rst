@@ -253,3 +253,48 @@ driver's tuning and the AM-PM split. The enable mode and the views are not built
        joint, the feed and the returns with R and L into every bench.
      - sparam and kick at every corner in CI, and the run at twice the estimate in the
        design notes.
+
+Review of the bias generator and test path
+------------------------------------------
+
+The bias generator, the detector and the test path were reviewed with runs on copies of the
+decks, mismatch draws at ss_cold and the readout at a supply pairing that CI did not run.
+These rows take its four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - The iref pin was the drain of a pMOS diode to vdd and rested near 0.13 V at ss_cold,
+       so a kit nMOS sink could not deliver its 50 uA. The benches hid it with an ideal
+       source.
+     - An amplifier holds the pin on a copy of the system's sink diode and drives the bank
+       gate, and every bench sinks the reference through a kit nMOS mirror on its own
+       supply (``titra_reference_sink`` in ``benches/passives.spice``).
+     - reference_pin_headroom and reference_current at every corner in CI.
+   * - B2
+     - Each bias diode and replica was one finger, and four mismatch draws at ss_cold
+       spread the auxiliary current from -14% to +34%.
+     - Ten fingers at the density of the copied device for every diode and replica, twenty
+       for the auxiliary replica, and larger sense resistors.
+     - main_current_mismatch, aux_current_mismatch, driver_current_mismatch and
+       test_readout_mismatch at ss_cold with four draws in CI, and the planted fault
+       aux_diode_whole_device on the auxiliary row.
+   * - B3
+     - A 10 mV tone at 10 MHz on vdd reached the output stage's gates through the level
+       shift and its 2.3 kohm feeds, and vb_cas followed vdd through its feed copy.
+     - Gate feeds of 0.8 kohm, a ten-finger auxiliary diode at 100 uA, a cascode bias feed
+       of l = 1 from its own diode, the driver's damping raised to 690 ohm to keep its load,
+       and the coil retuned to 1.60 nH.
+     - supply_pushing at every corner in CI with the pushing bench. The design notes give
+       the path analysis and the tone at 1 and 20 MHz.
+   * - B4
+     - The thick pMOS mirrors at W/L of 20 put the replica cascodes in triode at ff, 85 C,
+       vdd 1.98 V and vdd_pa 3.0 V, and the readout gave two errors.
+     - W/L of 80 for each 250 to 350 uA, with cascoded outputs in their own wells.
+     - test_readout_low_pa in ``signoff/titra_crossing.toml``.

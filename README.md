@@ -23,7 +23,9 @@ bias currents and the output power through one analog pin.
 ```
 
 The input balun, the driver coil and the output transformer are lumped bench models with
-Q = 10 at 2.45 GHz and k = 0.75 (`benches/passives.spice`). They lie outside the core.
+Q = 10 at 2.45 GHz and k = 0.75 (`benches/passives.spice`). They lie outside the core. Every
+bench sinks the 50 uA reference from the iref pin through a kit nMOS mirror on its own supply,
+as the system does, never through an ideal source.
 
 ## Results
 
@@ -172,8 +174,9 @@ Schematic figures from `signoff sim signoff/titra_driver.toml driver --schematic
 
 ### Crossing kept as a row
 
-The crossing of fast transistors with high resistors and capacitors is kept as a row of
-`signoff/titra_crossing.toml`.
+Two crossings are kept as rows of `signoff/titra_crossing.toml`: the stress bench at fast
+transistors with high resistors and capacitors, and the readout at ff and 85 C with vdd at
+1.98 V and vdd_pa at 3.0 V, where the thick pMOS mirrors have least headroom.
 
 <!-- results titra_crossing: written by scripts/results_table.py from a signoff report; do not edit by hand -->
 Figures from `signoff run --release signoff/titra_crossing.toml` on commit fde92f2, finished 2026-12-22 23:35 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
@@ -206,7 +209,7 @@ project. signoff's finding on each stands under the results table of its configu
 | fault | slip | row or check that catches it |
 | --- | --- | --- |
 | main_bias_half | main bias diode drawn at half its width | quiescent_power |
-| aux_diode_whole_device | auxiliary bias diode drawn as the whole auxiliary device, so that the auxiliary pair carries 1/96 of its current | model_agreement |
+| aux_diode_whole_device | auxiliary bias diode drawn as the whole auxiliary device, so that the auxiliary pair carries a tenth of its current | aux_current_mismatch |
 | decoder_codes_swapped | decoder codes 001 and 010 exchanged in the RTL | logic_bench |
 | aux_gate_on_main_trunk | auxiliary gate feed drawn onto the main gate trunk, in `signoff/titra_output_stage.toml` | LVS |
 | filter_bypassed_to_vb_cas | driver's cascode gate spine strapped to the vb_cas head of its filter resistor, in `signoff/titra_driver.toml` | LVS |

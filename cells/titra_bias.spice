@@ -15,7 +15,8 @@ xmsense amplifier_load iref amplifier_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 n
 xmlevel mirror_gate input_level amplifier_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmload amplifier_load amplifier_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdrive mirror_gate amplifier_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Miller capacitor across xmpref, 7 pF, keeps the loop under 1 MHz, below the pole of the bank gate
+* Miller capacitor across xmpref, 7 pF, keeps the loop near 1 MHz by hand estimate, below the pole
+* that the bank gate makes with xmpref
 xcc mirror_gate iref sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * pMOS bank, lvt at l = 1 and 5 uA/um so that the gate holds 0.5 to 1.0 V of headroom below vdd

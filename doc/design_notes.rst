@@ -910,7 +910,7 @@ current to start. A 7 pF Miller capacitor across xmpref keeps the loop below the
 the bank's gates make with xmpref, which with a 3.6 pF capacitor and a 12 uA tail peaked the
 bank gate's response to vdd by 22% near 3 MHz (AC runs of copies of the pushing deck at
 ss_cold). The bank is lvt at l = 1 and 5 uA/um, so the gate keeps 0.5 to 1.0 V below vdd
-and the bank holds 11 pF of gate where the l = 4 bank held about 20 pF.
+and the bank holds about 12 pF of gate where the l = 4 bank held about 20 pF.
 
 In ``signoff sim`` runs of the quiescent bench on the repaired circuit, the pin rests at
 0.92 V at ss_cold, 0.96 V at tt and 1.01 V at ff_hot, and the sink delivers 50.0, 50.2 and
@@ -994,12 +994,12 @@ from 2.492 GHz into the channels.
 
 The bench then read -43.3 dBc at ss_cold. The same deck copied with the tone at 20 MHz read
 -39.1 dBc, and at 1 MHz, over the last two of three tone periods, -62.6 dBc, both outside CI
-and without a row. The README's results
-table gives the figure at every corner, and the aim of -45 dBc is not reached at ss_cold.
+and without a row. The README's results table gives the figure at every corner, and the aim
+of -45 dBc is not reached at ss_cold.
 
 The bias time constants that the power-down mode starts from are these. The gate feeds with
 the 3 pF level shift give about 2.5 ns. The auxiliary diode with its 1 pF and the feeds' share
 of the level shift give a few ns. vb_cas sits on a diode of about 4 kohm with about 14 pF of
-decoupling at the cascode groups, about 55 ns. The reference loop is under 1 MHz wide, and its
-3 uA tail slews the 11 pF bank gate and the 7 pF Miller capacitor at about 0.17 V/us by hand
-estimate, so coming out of power-down the bank gate needs a turn-on path of its own.
+decoupling at the cascode groups, about 55 ns. By hand estimate the reference loop is about
+1 MHz wide, and its 3 uA tail slews the 12 pF bank gate and the 7 pF Miller capacitor at
+about 0.16 V/us, so coming out of power-down the bank gate needs a turn-on path of its own.

@@ -109,9 +109,9 @@ from vdd_pa by a branch that does not depend on vb_cas, so it sits lowest at slo
 The output stage's cascode gates take vb_cas through decoupling beside each cascode group,
 and the driver's through its own 1 kohm and 3.6 pF filter. The level-shift capacitors between
 the driver and the output stage let the main and auxiliary gates sit at their own bias while
-both take the driver's swing. Each bias branch has a replica, ten fingers of its device under
-its own cascode, whose current a cascoded thick-oxide mirror folds onto a sense resistor, and
-the test mode reads that resistor's voltage.
+both take the driver's swing. Each bias branch has a replica under its own cascode, ten
+fingers of its device and twenty for the auxiliary pair, whose current a cascoded thick-oxide
+mirror folds onto a sense resistor, and the test mode reads that resistor's voltage.
 
 Operating conditions and ratings
 --------------------------------
@@ -244,7 +244,7 @@ Behavioural model.
 
 .. characteristics: written by scripts/datasheet.py; do not edit by hand
 
-Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 00:53 UTC, verdict PASS and the output stage's row from ``signoff run signoff/titra_output_stage.toml`` on commit 22611fe, finished 2026-12-23 00:33 UTC, verdict PASS. Min and max are taken over every corner, condition and sample that the row names, and typ is the figure at tt with nominal supplies and 27 C, which a row measured only at other conditions or samples does not have. Worst at names where the run gave the figure nearest the limit. The status is the one that signoff's report gives the row.
+Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 04:44 UTC, verdict PASS and the output stage's row from ``signoff run signoff/titra_output_stage.toml`` on commit bb0ec55, finished 2026-12-23 04:26 UTC, verdict PASS. Min and max are taken over every corner, condition and sample that the row names, and typ is the figure at tt with nominal supplies and 27 C, which a row measured only at other conditions or samples does not have. Worst at names where the run gave the figure nearest the limit. The status is the one that signoff's report gives the row.
 
 .. list-table::
    :header-rows: 1
@@ -262,9 +262,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - small-signal gain at 2.45 GHz
      - every corner
      - at least 10
-     - 20.33
-     - 22.71
-     - 24.31
+     - 20.48
+     - 23.35
+     - 24.93
      - dB
      - ff_hot
      - extracted
@@ -272,19 +272,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - output 1 dB compression point
      - every corner
      - at least 16
-     - 17.72
-     - 19.13
-     - 19.13
+     - 17.79
+     - 19.39
+     - 19.39
      - dBm
-     - ss_hot
+     - ff_hot
      - extracted
      - met on the schematic
    * - AM-PM, 10 dB below P1dB up to P1dB
      - every corner
      - at most 6
-     - 1.772
-     - 2.875
-     - 3.126
+     - 1.713
+     - 3.060
+     - 3.293
      - deg
      - ss_cold
      - extracted
@@ -292,9 +292,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - drain efficiency at P1dB
      - every corner
      - at least 15
-     - 22.65
-     - 31.32
-     - 31.32
+     - 22.97
+     - 32.31
+     - 32.31
      - %
      - ff_hot
      - extracted
@@ -302,9 +302,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - average OFDM output power at -25 dB EVM
      - every corner
      - at least 9
-     - 13.46
-     - 14.83
-     - 14.83
+     - 13.70
+     - 15.06
+     - 15.06
      - dBm
      - ss_hot
      - model
@@ -312,19 +312,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - detector error after calibration, 5 to 16 dBm
      - every corner, vdd 1.62 V and 1.98 V, -40 C and 85 C
      - at most 1.5
-     - 0.4757
+     - 0.5196
      -
-     - 0.8608
+     - 0.8689
      - dB
-     - ss_cold temp=-40 vdd=1.98
+     - tt temp=-40 vdd=1.98
      - extracted
      - met on the schematic
    * - quiescent supply power, both domains
      - tt
      - at most 200
-     - 158.7
-     - 158.7
-     - 158.7
+     - 189.8
+     - 189.8
+     - 189.8
      - mW
      - tt
      - extracted
@@ -332,9 +332,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - largest terminal voltage over its rating
      - every corner, -40 C and 85 C
      - at most 1
-     - 0.9055
+     - 0.9086
      -
-     - 0.9997
+     - 0.9996
      -
      - ff_hot temp=-40
      - extracted
@@ -342,9 +342,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - input return loss at 2.45 GHz
      - every corner
      - at least 8
-     - 14.93
-     - 16.70
-     - 16.74
+     - 14.95
+     - 16.71
+     - 16.72
      - dB
      - ss_hot
      - extracted
@@ -352,9 +352,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - average OFDM output power at -28 dB EVM
      - every corner
      - at least 9
-     - 12.38
-     - 13.76
-     - 13.76
+     - 12.63
+     - 13.99
+     - 13.99
      - dBm
      - ss_hot
      - model
@@ -382,9 +382,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - ring ratio after a current kick
      - every corner, -40 C and 85 C
      - at most 0.1
-     - 1.869e-06
+     - 7.758e-07
      -
-     - 4.269e-06
+     - 3.905e-06
      -
      - ff_hot temp=-40
      - extracted
@@ -392,9 +392,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - model P1dB against the transistor sweep
      - every corner
      - at most 0.5
-     - 0.04967
-     - 0.04967
-     - 0.1975
+     - 0.06272
+     - 0.06272
+     - 0.2182
      - dB
      - ff_hot
      - model
@@ -402,21 +402,21 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - detector error with local mismatch
      - tt, -40 C and 85 C, 8 mismatch samples
      - at most 1.5
-     - 0.6059
+     - 0.6141
      -
-     - 0.7888
+     - 0.7926
      - dB
-     - tt temp=-40 sample 4
+     - tt temp=-40 sample 5
      - extracted
      - met on the schematic
    * - AM-PM with local mismatch
      - tt, 4 mismatch samples
      - at most 6
-     - 2.825
+     - 2.860
      -
-     - 3.259
+     - 3.096
      - deg
-     - tt sample 3
+     - tt sample 4
      - extracted
      - met on the schematic
    * - decoder bench mismatches and unknown outputs
@@ -462,9 +462,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - P1dB at ff, 85 C, 1.62 V and vdd_pa 3.0 V
      - ff_hot, vdd 1.62 V, vdd_pa 3 V
      - at least 16
-     - 16.51
+     - 16.76
      -
-     - 16.51
+     - 16.76
      - dBm
      - ff_hot vdd=1.62 vdd_pa=3.0
      - extracted
@@ -472,9 +472,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - largest minus smallest two-port gain from 2.400 to 2.4835 GHz, 10 MHz steps
      - every corner
      - at most 0.5
-     - 0.08473
-     - 0.08473
-     - 0.1747
+     - 0.09032
+     - 0.09032
+     - 0.1870
      - dB
      - ss_hot
      - extracted
@@ -492,9 +492,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - phase change from the driver drains to the load over the am_pm row's window
      - every corner
      - at most 6
-     - 2.286
-     - 3.465
-     - 3.621
+     - 2.255
+     - 3.590
+     - 3.925
      - deg
      - ss_cold
      - extracted
@@ -502,19 +502,89 @@ Figures from ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026
    * - phase change from the source to the driver drains over the am_pm row's window
      - every corner
      - at least -1.5 and at most 1.5
-     - 0.5034
-     - 0.6241
-     - 0.9632
+     - 0.5418
+     - 0.6167
+     - 0.9031
      - deg
      - ss_hot
+     - extracted
+     - met on the schematic
+   * - level of one amplitude-modulation sideband relative to the carrier at the load, with a 10 mV peak 10 MHz tone on vdd and -12.7 dBm available input, 10 dB below the typical input compression point
+     - every corner
+     - at most -42
+     - -47.84
+     - -44.82
+     - -43.30
+     - dBc
+     - ss_cold
+     - extracted
+     - met on the schematic
+   * - iref pin voltage with 50 uA sunk by the bench's kit nMOS mirror on its own supply
+     - every corner
+     - at least 0.4
+     - 0.9131
+     - 0.9563
+     - 1.006
+     - V
+     - ss_hot
+     - extracted
+     - met on the schematic
+   * - current that the bench's kit nMOS mirror, fed with 50 uA, delivers from the iref pin
+     - every corner
+     - at least 49.5 and at most 50.5
+     - 49.97
+     - 50.15
+     - 50.35
+     - uA
+     - ff_hot
+     - extracted
+     - met on the schematic
+   * - main device current of one side, within 10% of its 16.7 mA without mismatch
+     - ss_cold, 4 mismatch samples
+     - at least 15 and at most 18.4
+     - 15.68
+     -
+     - 16.93
+     - mA
+     - ss_cold sample 2
+     - extracted
+     - met on the schematic
+   * - auxiliary device current of one side, within 15% of its 0.98 mA without mismatch
+     - ss_cold, 4 mismatch samples
+     - at least 0.83 and at most 1.13
+     - 0.8849
+     -
+     - 1.053
+     - mA
+     - ss_cold sample 2
+     - extracted
+     - met on the schematic
+   * - driver device current of one side, within 10% of its 5.85 mA without mismatch
+     - ss_cold, 4 mismatch samples
+     - at least 5.26 and at most 6.43
+     - 5.530
+     -
+     - 5.848
+     - mA
+     - ss_cold sample 2
+     - extracted
+     - met on the schematic
+   * - readout errors with local mismatch of the bias diodes, replicas and the devices they copy
+     - ss_cold, 4 mismatch samples
+     - at most 0
+     - 0
+     -
+     - 0
+     -
+     - ss_cold sample 1
      - extracted
      - met on the schematic
    * - drain efficiency of the output stage alone
      - every corner
      - at least 15
-     - 25.51
-     - 34.56
-     - 34.56
+     - 26.34
+     - 35.54
+     - 35.54
      - %
      - ff_hot
      - extracted
@@ -529,7 +599,7 @@ Each plot draws each corner of the specification in its own colour.
 
 .. curves: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 00:53 UTC, verdict PASS.
+From ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 04:44 UTC, verdict PASS.
 
 .. figure:: datasheet_sweep.png
 
@@ -583,7 +653,7 @@ degrees.
 
 .. model: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 00:53 UTC, verdict PASS.
+From ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 04:44 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -599,44 +669,44 @@ From ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 0
      - c5 (deg)
      - r_top (dBm)
    * - tt
-     - 22.92
-     - 21.39
-     - 1.895
-     - 0.0209
-     - -144.66
-     - 580.03
-     - -756.26
-     - 321.02
+     - 23.57
+     - 21.59
+     - 1.922
+     - 0.0222
+     - -162.12
+     - 651.34
+     - -849.62
+     - 360.54
      - 8.99
    * - ss_cold
-     - 24.54
-     - 20.10
-     - 1.833
-     - 0.0445
-     - -92.04
-     - 403.95
-     - -559.77
-     - 248.10
+     - 25.18
+     - 20.56
+     - 1.957
+     - 0.0426
+     - -109.71
+     - 485.08
+     - -672.58
+     - 297.89
      - 8.99
    * - ss_hot
-     - 23.22
-     - 20.20
-     - 1.770
-     - 0.0250
-     - -81.43
-     - 367.66
-     - -511.63
-     - 226.49
+     - 23.58
+     - 20.37
+     - 1.809
+     - 0.0256
+     - -98.10
+     - 428.00
+     - -585.02
+     - 256.14
      - 8.99
    * - ff_hot
-     - 20.51
-     - 24.01
-     - 1.124
-     - -0.1137
-     - -62.52
-     - 174.86
-     - -169.60
-     - 55.87
+     - 20.68
+     - 23.56
+     - 1.188
+     - -0.1012
+     - -68.09
+     - 209.02
+     - -222.70
+     - 80.49
      - 8.99
 
 The compression points of the fit and of the transistor sweep it was fitted to, and the average powers of the OFDM frame where the model's EVM reaches -25 and -28 dB.
@@ -653,37 +723,37 @@ The compression points of the fit and of the transistor sweep it was fitted to, 
      - input at -28 dB (dBm)
      - output at -28 dB (dBm)
    * - tt
-     - 19.01
-     - 18.96
-     - -0.05
-     - -7.52
-     - 14.83
-     - -8.79
-     - 13.76
+     - 19.32
+     - 19.26
+     - -0.06
+     - -7.94
+     - 15.06
+     - -9.21
+     - 13.99
    * - ss_cold
-     - 17.64
-     - 17.47
-     - -0.17
-     - -10.48
-     - 13.47
-     - -11.74
-     - 12.41
+     - 18.36
+     - 18.22
+     - -0.14
+     - -10.51
+     - 14.11
+     - -11.72
+     - 13.09
    * - ss_hot
-     - 17.49
-     - 17.41
-     - -0.07
-     - -9.14
-     - 13.46
-     - -10.43
-     - 12.38
+     - 17.77
+     - 17.70
+     - -0.08
+     - -9.28
+     - 13.70
+     - -10.55
+     - 12.63
    * - ff_hot
-     - 17.68
-     - 17.88
-     - +0.20
-     - -4.84
-     - 14.79
-     - -6.61
-     - 13.30
+     - 17.77
+     - 17.99
+     - +0.22
+     - -5.08
+     - 14.75
+     - -6.79
+     - 13.32
 
 .. end model
 
@@ -724,7 +794,7 @@ conditions set, so their rows match.
 
 .. detector: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 00:53 UTC, verdict PASS.
+From ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 04:44 UTC, verdict PASS.
 
 .. list-table::
    :header-rows: 1
@@ -735,25 +805,25 @@ From ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 0
      - a (mV)
      - b (mV per sqrt(mW))
    * - tt
-     - 31.79
-     - 124.94
-     - -29.82
-     - 27.521
+     - 31.85
+     - 124.92
+     - -29.71
+     - 27.497
    * - ss_cold
-     - 31.82
-     - 125.08
-     - -29.87
-     - 27.553
+     - 31.85
+     - 125.00
+     - -29.77
+     - 27.522
    * - ss_hot
-     - 31.82
-     - 125.08
-     - -29.87
-     - 27.553
+     - 31.85
+     - 125.00
+     - -29.77
+     - 27.522
    * - ff_hot
-     - 32.93
-     - 126.97
-     - -29.26
-     - 27.783
+     - 32.76
+     - 126.41
+     - -29.19
+     - 27.669
 
 Largest error from 5 to 16 dBm after each corner's calibration, in dB.
 
@@ -766,25 +836,25 @@ Largest error from 5 to 16 dBm after each corner's calibration, in dB.
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 0.716
-     - 0.845
-     - 0.672
-     - 0.560
+     - 0.693
+     - 0.869
+     - 0.695
+     - 0.576
    * - ss_cold
-     - 0.729
-     - 0.861
-     - 0.710
-     - 0.633
+     - 0.752
+     - 0.856
+     - 0.709
+     - 0.624
    * - ss_hot
-     - 0.729
-     - 0.861
-     - 0.710
-     - 0.633
+     - 0.752
+     - 0.856
+     - 0.709
+     - 0.624
    * - ff_hot
-     - 0.476
-     - 0.801
-     - 0.751
-     - 0.574
+     - 0.520
+     - 0.800
+     - 0.754
+     - 0.557
 
 .. end detector
 
@@ -820,7 +890,7 @@ read with the formula against the simulated drain currents.
 
 .. readout: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 00:53 UTC, verdict PASS. The bench reads each level as the mean of the last 5 ns of its dwell and judges the pin against the unloaded source within 1 %.
+From ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 04:44 UTC, verdict PASS. The bench reads each level as the mean of the last 5 ns of its dwell and judges the pin against the unloaded source within 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -838,40 +908,40 @@ From ``signoff run signoff/titra.toml`` on commit 22611fe, finished 2026-12-23 0
    * - 001
      - vs_main, the main replica's sense voltage
      - 720
-     - 300 to 550
-     - 0.182
+     - 300 to 450
+     - 0.290
    * - 010
      - vs_aux, the auxiliary replica's sense voltage
      - 48
-     - 550 to 800
-     - 0.281
+     - 450 to 600
+     - 0.152
    * - 011
      - vs_drv, the driver replica's sense voltage
      - 200
-     - 800 to 1050
-     - 0.179
+     - 600 to 750
+     - 0.183
    * - 100
      - det_out, the detector output
      -
-     - 1050 to 1300
-     - 0.024
+     - 750 to 900
+     - 0.049
    * - 101
      - det_ref, the detector replica's output
      -
-     - 1300 to 1550
-     - 0.055
+     - 900 to 1050
+     - 0.054
    * - 110
      - vs_ref, the reference copy's sense voltage
      -
-     - 1550 to 1800
-     - 0.214
+     - 1050 to 1200
+     - 0.195
    * - 111
      - nothing, every gate open
      -
      - not run
      -
 
-The bench reads the currents with I_ref = 50 uA from the sources' levels from 60 to 100 ns, before the RF starts, and judges each against the simulated drain current within 5 %. It counts 0 codes or currents beyond their tolerance.
+The bench reads the currents with the reference current that its sink delivers, i(v.xsink.vmeter), from the sources' levels from 60 to 100 ns, before the RF starts, and judges each against the simulated drain current within 5 %. It counts 0 codes or currents beyond their tolerance.
 
 .. list-table::
    :header-rows: 1
@@ -883,19 +953,19 @@ The bench reads the currents with I_ref = 50 uA from the sources' levels from 60
      - error (%)
    * - main pair, both sides
      - 720
-     - 36.467
-     - 36.109
-     - 0.99
+     - 36.608
+     - 36.862
+     - 0.69
    * - auxiliary pair, both sides
      - 48
-     - 2.633
-     - 2.540
-     - 3.66
+     - 2.528
+     - 2.509
+     - 0.77
    * - driver pair, both sides
      - 200
-     - 12.125
-     - 12.170
-     - 0.37
+     - 12.287
+     - 12.369
+     - 0.66
 
 .. end readout
 

@@ -994,8 +994,9 @@ from 2.492 GHz into the channels.
 
 The bench then read -43.3 dBc at ss_cold. The same deck copied with the tone at 20 MHz read
 -39.1 dBc, and at 1 MHz, over the last two of three tone periods, -62.6 dBc, both outside CI
-and without a row. The README's results table gives the figure at every corner, and the aim
-of -45 dBc is not reached at ss_cold.
+and without a row. In the clean-clone CI run of commit bb0ec55 the bench read -44.8, -43.3,
+-44.0 and -47.8 dBc at tt, ss_cold, ss_hot and ff_hot, so the aim of -45 dBc is reached only
+at ff_hot.
 
 The bias time constants that the power-down mode starts from are these. The gate feeds with
 the 3 pF level shift give about 2.5 ns. The auxiliary diode with its 1 pF and the feeds' share

@@ -14,6 +14,7 @@ BENCHES = (
     ("signoff/titra_driver.toml", "driver"), ("signoff/titra_crossing.toml", "stress"),
     ("signoff/titra_crossing.toml", "readout"),
 )
+AT_SS_COLD = {("signoff/titra.toml", "quiescent"), ("signoff/titra.toml", "readout")}
 # CPU seconds a run that the plan budgets; the stage is a quarter of the drawn block's 7 minutes,
 # and the driver's AC run is budgeted like sparam. The plan calls the pushing bench short and
 # gives it no figure.
@@ -40,8 +41,15 @@ def bench_rows():
     rows = []
     for config, bench in BENCHES:
         before, start = child_cpu(), time.monotonic()
-        # a configuration without a tt corner runs at its own corners
-        corner = ["--corner", "tt"] if "crossing" not in config else []
+        # a configuration without a tt corner runs at its own corners, and a bench whose mismatch
+        # rows sit at ss_cold runs there, since at tt signoff judges those rows against limits
+        # that are set for ss_cold
+        if "crossing" in config:
+            corner = []
+        elif (config, bench) in AT_SS_COLD:
+            corner = ["--corner", "ss_cold"]
+        else:
+            corner = ["--corner", "tt"]
         result = subprocess.run(["signoff", "sim", config, bench, *corner], capture_output=True, text=True)
         if result.returncode != 0:
             raise SystemExit(f"scripts/timings.py: signoff sim {bench} failed:\n{result.stdout}{result.stderr}")
@@ -55,7 +63,8 @@ def bench_rows():
     return [
         f"CPU time of `signoff sim CONFIG BENCH --corner tt` on commit {commit()}, "
         f"one bench at a time on {os.cpu_count()} cores. The runs are every tt run of the bench's "
-        "rows, mismatch samples included, and for titra_crossing the runs at its corners.",
+        "rows, mismatch samples included, for quiescent and readout every ss_cold run, where their "
+        "mismatch rows sit, and for titra_crossing the runs at its corners.",
         "",
         "| configuration | bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |",
         "| --- | --- | --- | --- | --- | --- | --- |",

@@ -225,33 +225,35 @@ project. signoff's finding on each stands under the results table of its configu
 ## Run time
 
 <!-- bench times: written by scripts/timings.py bench; do not edit by hand -->
-CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 59af85b, one bench at a time on 8 cores. The runs are every tt run of the bench's rows, mismatch samples included, and for titra_crossing the runs at its one corner.
+CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 5f4c2b1, one bench at a time on 8 cores. The runs are every tt run of the bench's rows, mismatch samples included, for quiescent and readout every ss_cold run, where their mismatch rows sit, and for titra_crossing the runs at its corners.
 
 | configuration | bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |
 | --- | --- | --- | --- | --- | --- | --- |
-| titra | sparam | 3 | 17 | 6 | 20 | 11 |
-| titra | kick | 2 | 62 | 31 | 30 | 36 |
-| titra | sweep | 6 | 1363 | 227 | 240 | 243 |
-| titra | stress | 2 | 45 | 23 | 40 | 26 |
-| titra | quiescent | 1 | 12 | 12 | 20 | 11 |
-| titra | detector | 20 | 1111 | 56 | 60 | 168 |
-| titra | readout | 1 | 447 | 447 | 200 | 446 |
-| titra | model | 1 | 247 | 247 | 300 | 246 |
+| titra | sparam | 3 | 24 | 8 | 20 | 15 |
+| titra | kick | 2 | 75 | 38 | 30 | 43 |
+| titra | sweep | 6 | 1435 | 239 | 240 | 254 |
+| titra | stress | 2 | 42 | 21 | 40 | 25 |
+| titra | quiescent | 5 | 29 | 6 | 20 | 11 |
+| titra | detector | 20 | 1221 | 61 | 60 | 191 |
+| titra | readout | 5 | 1549 | 310 | 200 | 321 |
+| titra | model | 1 | 232 | 232 | 300 | 231 |
 | titra | logic | 1 | 3 | 3 | 20 | 2 |
-| titra | flow | 1 | 61 | 61 | 300 | 57 |
-| titra_output_stage | stage | 1 | 49 | 49 | 105 | 48 |
-| titra_driver | driver | 1 | 10 | 10 | 20 | 9 |
-| titra_crossing | stress | 2 | 45 | 22 | 40 | 26 |
+| titra | flow | 1 | 73 | 73 | 300 | 69 |
+| titra | pushing | 1 | 138 | 138 | none | 137 |
+| titra_output_stage | stage | 1 | 69 | 69 | 105 | 68 |
+| titra_driver | driver | 1 | 12 | 12 | 20 | 12 |
+| titra_crossing | stress | 2 | 51 | 26 | 40 | 31 |
+| titra_crossing | readout | 1 | 194 | 194 | 200 | 193 |
 <!-- end bench times -->
 
-Two benches run over their planned time. The readout takes more than twice its plan, because
-it runs 1.8 us of transient at a 10 ps step with the amplifier at compression, 300 ns of start-up
-and idle pin followed by six codes of 250 ns each, on both drawn blocks and the cascode gate
-network. It is the longest single run of CI and sets when the whole amplifier's rows end. The
-kick runs just over its plan.
+The readout runs at about one and a half times its plan. It holds 1.2 us of transient at a
+10 ps step with the amplifier at compression, 300 ns of start-up and idle pin followed by six
+codes of 150 ns each, on both drawn blocks and the cascode gate network, and its mismatch row
+adds four such runs at ss_cold, which set when the whole amplifier's rows end. The kick and
+the detector run just over their plans, and the plan gives the pushing bench no figure.
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
-A whole `bash .ci/run` in a fresh clone of commit bb0ec55 with an empty HOME took 20.8 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
+A whole `bash .ci/run` in a fresh clone of commit 5f4c2b1 with an empty HOME took 20.8 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
 <!-- end ci time -->
 
 ## Sign-off

@@ -912,10 +912,10 @@ bank gate's response to vdd by 22% near 3 MHz (AC runs of copies of the pushing 
 ss_cold). The bank is lvt at l = 1 and 5 uA/um, so the gate keeps 0.5 to 1.0 V below vdd
 and the bank holds about 12 pF of gate where the l = 4 bank held about 20 pF.
 
-In ``signoff sim`` runs of the quiescent bench on the repaired circuit, the pin rests at
-0.92 V at ss_cold, 0.96 V at tt and 1.01 V at ff_hot, and the sink delivers 50.0, 50.2 and
-50.4 uA. The copies' drains sit about 0.4 V below the pin, which lifts every copy by 3.8% over
-xmpref at tt, so the reference sense copy xmpr is narrowed by that much.
+In the clean-clone CI run of commit bb0ec55 the pin rests at 0.92 V at ss_cold, 0.91 V at
+ss_hot, 0.96 V at tt and 1.01 V at ff_hot, and the sink delivers 50.00, 49.97, 50.15 and
+50.35 uA. The copies' drains sit about 0.4 V below the pin, which lifts every copy by 3.8% over
+xmpref at tt (an operating point of a copy of the quiescent deck), so the reference sense copy xmpr is narrowed by that much.
 
 One-finger bias diodes and replicas
 -----------------------------------
@@ -928,13 +928,13 @@ threshold moves 3% for each millivolt of offset. The mirror ratios to the sense 
 kept, so the K factors stay at 720, 48 and 200.
 
 Ten fingers at the main and driver densities carry 2.5 and 3.5 mA, in the diodes from vdd
-and again in the replicas from vdd_pa, so the quiescent power at tt rose from 158.7 mW to
-about 189 mW against the 200 mW limit. In ``signoff sim signoff/titra.toml quiescent --corner
-ss_cold --samples 4`` the main current of one side spread from 15.68 to 16.93 mA against
-16.71 mA without mismatch, the auxiliary from 0.885 to 1.053 mA against 0.979 mA, and the
-driver from 5.53 to 5.85 mA against 5.84 mA. The bench's own sink, itself a pair of kit
-devices with mismatch, delivered 47.8 to 49.4 uA in those draws, which is most of the low
-side of each spread.
+and again in the replicas from vdd_pa, so the quiescent power at tt rose from 158.7 mW in the
+release run of commit 86e1153 to 189.8 mW in the clean-clone CI run of commit bb0ec55, against
+the 200 mW limit. In that run's four draws at ss_cold the main current of one side spread
+from 15.68 to 16.93 mA against 16.71 mA without mismatch, the auxiliary from 0.885 to
+1.053 mA against 0.979 mA, and the driver from 5.53 to 5.85 mA against 5.84 mA. The bench's
+own sink, itself a pair of kit devices with mismatch, delivered 47.8 to 49.4 uA in those
+draws, which is most of the low side of each spread.
 
 Readout mirrors
 ---------------
@@ -943,16 +943,17 @@ The thick pMOS mirrors that fold the replica currents onto the sense resistors w
 and at ff, 85 C, vdd 1.98 V and vdd_pa 3.0 V the replica cascodes fell into triode under them
 (review, B4). At W/L of 80 for each 250 to 350 uA, with the main and driver diodes ten times
 that for their 10:1 ratio, they need about 1.3 V, but at l = 1 their outputs, whose drains sit
-near 0.5 V, read 6 to 8% high against diodes at 1.3 to 1.5 V. Each output now has a pMOS
+near 0.5 V, read 6 to 8% high against diodes at 1.3 to 1.5 V (operating points of copies of
+the quiescent deck at tt). Each output now has a pMOS
 cascode gated two diode drops below vdd_pa, so the output sees its diode's drain voltage.
 With the cascodes' bodies on vdd_pa that stack needs more than 3.0 V at ss_cold, and the main
-mirror read 2.2% low there, so each cascode and the lower diode of the stack sit in their own
+mirror read 2.2% low there in the same kind of operating point, so each cascode and the lower diode of the stack sit in their own
 wells. The auxiliary and main replica cascodes were also set to the density of the stage's
 cascodes, because the auxiliary replica's drain sat 64 mV above the stage's and read 4.9%
 high.
 
-The readout at tt then gave current errors of 0.5 to 0.9%, and at ff_hot with vdd 1.98 V and
-vdd_pa 3.0 V no error and at most 2.7%.
+In the CI run of commit bb0ec55 the readout at tt gave current errors of 0.66 to 0.77%, and
+at ff_hot with vdd 1.98 V and vdd_pa 3.0 V no error and at most 2.0%.
 
 The readout under four mismatch draws at ss_cold was run three times. With the mirrors
 uncascoded at l = 1, one draw read the main current 5.35% off. With the cascoded mirrors, two
@@ -963,8 +964,8 @@ fingers, the first of those draws fell to 3.4% and 4.9%, but the second still re
 operating point of that draw showed the auxiliary replica 3.0% over its devices, its mirror
 1% high, and the bench's own sink delivering 2.7% less than 50 uA, which the bench had
 divided by as if it were exact. A tester knows the current that it sinks, so the readout
-bench now reads I_ref from the sink's meter. The fourth run gave no error in any draw, with
-at most 4.6% on the auxiliary current.
+bench now reads I_ref from the sink's meter. The fourth run, repeated in the CI run of
+commit bb0ec55, gave no error in any draw, with at most 4.6% on the auxiliary current.
 
 Supply pushing through the level shift
 --------------------------------------
@@ -992,7 +993,10 @@ went from 450 to 690 ohm differential, which loads the tank with the new feeds a
 and the coil from 1.58 to 1.60 nH a half, which brought the driver's gain peak at ff_hot back
 from 2.492 GHz into the channels.
 
-The bench then read -43.3 dBc at ss_cold. The same deck copied with the tone at 20 MHz read
+The first layout with the shorter feeds failed DRC, because the metal-1 runs from the feeds
+to the vb_main and vb_aux lines ended at the edge of their vias. They now run 0.45 um past
+each via, and DRC and LVS pass. The bench then read -43.3 dBc at ss_cold. The same deck
+copied with the tone at 20 MHz read
 -39.1 dBc, and at 1 MHz, over the last two of three tone periods, -62.6 dBc, both outside CI
 and without a row. In the clean-clone CI run of commit bb0ec55 the bench read -44.8, -43.3,
 -44.0 and -47.8 dBc at tt, ss_cold, ss_hot and ff_hot, so the aim of -45 dBc is reached only

@@ -3,7 +3,12 @@
 .include passives.spice
 
 * supplies through their bench wiring
-vvdd vdd_source 0 {vdd}
+vvdd vdd_source ripple1 {vdd}
+* four tones in series with vdd, zero except on the pushing bench, which sets them
+vtone1 ripple1 ripple2 0
+vtone2 ripple2 ripple3 0
+vtone3 ripple3 ripple4 0
+vtone4 ripple4 0 0
 rvdd vdd_source vdd 0.05
 vpabias vpabias_source 0 {vdd_pa}
 rpabias vpabias_source vpabias 0.05

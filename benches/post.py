@@ -39,7 +39,8 @@ def main(bench):
         return readout.main([raw, "benches/readout.json"])
     # the tone rides on vdd from 100 ns, and its first period is left out as the onset
     if bench == "pushing":
-        return pushing.main([raw, "--tone-mhz", "10", "--window-ns", "200", "400", "--carrier-ghz", "2.45"])
+        return pushing.main([raw, "--tone-mhz", "11", "20", "42.5", "--recorded-mhz", "82",
+                             "--window-ns", "200", "400", "--carrier-ghz", "2.45"])
     sys.exit(f"benches/post.py: no measurement for bench '{bench}'")
 
 

@@ -1,4 +1,4 @@
-TITRA supply pushing, a 10 MHz tone on vdd at 10 dB below the typical input compression point
+TITRA supply pushing, four tones from 11 to 82 MHz on vdd at 10 dB below the typical input compression point
 .include benches/amplifier.inc
 
 * fixed drive of -12.7 dBm available at every corner, 10 dB below the typical input compression point,
@@ -12,10 +12,13 @@ vsel2 sel2_drive 0 0
 
 .save v(load) v(vdd)
 .control
-* The tone is put on vvdd here rather than in amplifier.inc, so that no other deck changes.
-* It is 10 mV peak at 10 MHz from 100 ns, once the bias networks have settled, on the corner's own vdd.
-let supply = @vvdd[dc]
-alter @vvdd[sin] = [ $&supply 10m 10meg 100n ]
+* Each tone is 10 mV peak from 100 ns, once the bias networks have settled. The tones stand
+* near 10, 20, 40 and 80 MHz but off the round values, so that no tone's harmonic or its sum or
+* difference with another falls within 2 MHz of a tone. benches/post.py names the same four.
+alter @vtone1[sin] = [ 0 10m 11meg 100n ]
+alter @vtone2[sin] = [ 0 10m 20meg 100n ]
+alter @vtone3[sin] = [ 0 10m 42.5meg 100n ]
+alter @vtone4[sin] = [ 0 10m 82meg 100n ]
 tran 5p 400n 0 5p
 linearize v(load) v(vdd)
 set filetype=ascii

@@ -36,7 +36,11 @@ xmdm vb_main vb_main vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 a
 xmdd vb_drv vb_drv vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 * auxiliary: 1/9.6 of an auxiliary device, 10 uA a finger, about 300 ohm
 xmda vb_aux vb_aux vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xcva vb_aux vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 100 pF on vb_aux and on vb_main, 40 ohm at 40 MHz, take the common-mode current that the
+* level shift carries from the driver drains through the gate feeds, which on the 300 ohm
+* auxiliary diode alone moved vb_aux by 0.33 V/V of the vdd tone
+xcva vb_aux vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
+xcvm vb_main vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 * detector sinks, 25 uA a 2 um finger at l = 1
 xmdt vb_det vb_det vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 * cascode bias feed, l = 1 so that its current hardly follows its drain

@@ -27,12 +27,8 @@ xmcn out_n cas cd_n vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 a
 xrcas vb_cas cas vss sky130_fd_pr__res_high_po w=1 l=2.1
 xccas cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 
-* damping across the tank in two halves, 690 ohm differential, which with the output stage's
-* 0.8 kohm gate feeds loads the tank as 450 ohm did with their first 2.3 kohm
-* The midpoint is bypassed to vdd by a MIM capacitor, so the halves also damp the coil's
-* common-mode resonance near 6.5 GHz while carrying no DC.
-xrdp out_p damp sky130_fd_pr__res_generic_po w=2 l=14.4
-xrdn damp out_n sky130_fd_pr__res_generic_po w=2 l=14.4
-xcdamp damp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The output stage's gate feeds load the tank and damp the coil's common-mode resonance near
+* 6.5 GHz through the level shift, so the driver has no damping of its own. vdd stays a port,
+* with nothing on it, for the level above.
 
 .ends titra_driver

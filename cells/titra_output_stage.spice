@@ -6,17 +6,18 @@ xcmp g_p gm_p sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=2
 * 3 pF in two units against about 0.4 pF of auxiliary gate, so the auxiliary gate swings
 * slightly more than the main one and its rising gm arrives before the main pair compresses
 xcap g_p ga_p sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=2
-* about 0.8 kohm gate feeds put the level shift's corner near 66 MHz, so vdd ripple that the
-* driver drains carry reaches the gates at about 0.15 V/V at 10 MHz, and set the bias time
-* constants near 2.5 ns
-xrmp vb_main gm_p vss sky130_fd_pr__res_high_po w=1 l=1.4
-xrap vb_aux ga_p vss sky130_fd_pr__res_high_po w=1 l=1.4
+* about 270 ohm gate feeds into the decoupled vb_main and vb_aux hold the common mode that the
+* driver drains carry from vdd to about 0.27 V/V on the gates at 40 MHz, where 0.8 kohm let
+* through 0.6 to 0.7 V/V, and set the bias time constants near 1 ns
+* They load the driver's tank as its damping halves did, which they replace.
+xrmp vb_main gm_p vss sky130_fd_pr__res_high_po w=3 l=1.4
+xrap vb_aux ga_p vss sky130_fd_pr__res_high_po w=3 l=1.4
 
 * level shift, negative side
 xcmn g_n gm_n sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=2
 xcan g_n ga_n sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=2
-xrmn vb_main gm_n vss sky130_fd_pr__res_high_po w=1 l=1.4
-xran vb_aux ga_n vss sky130_fd_pr__res_high_po w=1 l=1.4
+xrmn vb_main gm_n vss sky130_fd_pr__res_high_po w=3 l=1.4
+xran vb_aux ga_n vss sky130_fd_pr__res_high_po w=3 l=1.4
 
 * main pair, 18 mA each at about 50 uA/um, 94 mA peaks at 1.4 V gate
 xmmp cs_p gm_p vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46

@@ -11,11 +11,8 @@ set coupling_width 25.0
 set coupling_length 20.0
 set filter_units 2
 set filter_size 30.0
-set damp_size 30.0
 set termination_width 5.0
 set termination_length 5.19
-set damping_width 2.0
-set damping_length 14.4
 set feed_width 1.0
 set feed_length 8.0
 set filter_resistor_length 2.1
@@ -83,7 +80,6 @@ foreach side $pair_row {
 set row_width $x
 
 # vss spines at both ends of the row, with the band over it
-# The spines stop at metal 4, so the damping straps cross them on metal 5.
 set spine_width 5.0
 set spine_gap 2.0
 set left_spine [expr {-$spine_gap - $spine_width}]
@@ -152,34 +148,8 @@ rect m1 [expr {$cascode_gate_x + 1.0}] 1.0 [expr {$filter_resistor_x + 0.45}] \
 stack m1 m2 [expr {$filter_resistor_x - 0.45}] [expr {-$filter_resistor_pad - 1.05}] \
     [expr {$filter_resistor_x + 0.45}] -1.0
 
-# damping halves in a column beyond the filter resistor
-# The generator ends each body in a 2.15 um contact head, and the two inner heads meet on the
-# centre line as the damping midpoint.
-set damping_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
-    w $damping_width l $damping_length guard 0]
-set damping_head 2.15
-set damping_gap 1.0
-set damping_x [expr {$filter_resistor_x + 1.275 + 1.5 + $damping_width / 2.0}]
-set damping_left [expr {$damping_x - $damping_width / 2.0}]
-set damping_right [expr {$damping_x + $damping_width / 2.0}]
-set damping_inner [expr {$damping_gap / 2.0 + $damping_head}]
-set damping_outer [expr {$damping_inner + $damping_length + $damping_head}]
-foreach s {1 -1} {
-    place $damping_cell $damping_x [expr {$s * ($damping_inner + $damping_length / 2.0)}]
-    stack m1 m5 $damping_left [expr {$s * ($damping_outer - $damping_head)}] $damping_right \
-        [expr {$s * $damping_outer}]
-    rect m5 [expr {$row_width - 2.0}] [expr {$s * ($damping_outer - $damping_head)}] \
-        $damping_right [expr {$s * $cell_top}]
-}
-stack m1 m4 $damping_left [expr {-$damping_inner}] $damping_right $damping_inner
-
-# damping midpoint capacitor, its bottom plate on vdd at the far edge
-set damp_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $damp_size l $damp_size]
-set damp_half [expr {$damp_size / 2.0 + 0.93}]
-set damp_x [expr {$damping_right + 1.5 + $damp_half}]
-place $damp_cell $damp_x 0
-rect m4 $damping_left -3.0 [expr {$damp_x - $damp_size / 2.0 + 4.0}] 3.0
-set supply_x [expr {$damp_x + $damp_half - 0.5}]
+# vdd pad beyond the filter resistor, a port of the level above with nothing on it here
+set supply_x [expr {$filter_resistor_x + 1.275 + 1.5}]
 rect m4 $supply_x -5.0 [expr {$supply_x + 2.0}] 5.0
 
 # gate feeds between the coupling capacitors and the left spine

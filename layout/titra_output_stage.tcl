@@ -13,7 +13,7 @@ set shift_unit_width 30.0
 set shift_unit_length 25.0
 set neutral_size 7.0
 set decap_size 29.0
-set feed_width 1.0
+set feed_width 3.0
 set feed_length 1.4
 set load_width 4.0
 set load_length 41.6
@@ -288,7 +288,7 @@ set shift_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
 set feed_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
     w $feed_width l $feed_length]
 set feed_pad [expr {$feed_length / 2.0 + 0.9975}]
-set feed_pitch 3.5
+set feed_pitch [expr {$feed_width + 2.5}]
 set feed_first [expr {$left_spine - 2.5}]
 set shift_right [expr {$feed_first - 3 * $feed_pitch - 2.5}]
 set units [concat [lrepeat $shift_aux_units aux] [lrepeat $shift_main_units main]]

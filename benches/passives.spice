@@ -19,8 +19,8 @@ k2 lp lse 0.70
 k3 ln lse 0.70
 .ends titra_balun_in
 
-.subckt titra_driver_coil p n ct supply lcoil=1.60n
-* two 1.58 nH halves, centre tap fed from the supply and bypassed
+.subckt titra_driver_coil p n ct supply lcoil=1.63n
+* two 1.63 nH halves, centre tap fed from the supply and bypassed
 lp p 1 {lcoil}
 rp 1 ct {lcoil*1.539e9}
 ln ct 2 {lcoil}

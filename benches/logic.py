@@ -18,9 +18,9 @@ KIT_VERILOG_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 NETLIST_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#1", "NETLIST")
 TESTS = ("codes", "reset")
 # A run that stops early prints fewer checks, so each test must report all of its own. The code
-# test enters every code from each of the seven others and checks six en and six en_b bits; the
-# reset test checks those twelve bits and the select lines.
-CHECKS = {"codes": 8 * 7 * 12, "reset": 12 + 1}
+# test enters every code from each of the seven others and checks six en, six en_b, four replica
+# and four replica_b bits; the reset test checks those twenty bits and the select lines.
+CHECKS = {"codes": 8 * 7 * 20, "reset": 20 + 1}
 # a hang guard only; the whole bench takes a few seconds
 TOOL_SECONDS = 300
 RESULT = re.compile(rf"^{TOP} (\w+) checks = (\d+) failures = (\d+)$")

@@ -37,6 +37,8 @@ def main(bench):
         return stress.main(["benches/amplifier.inc", "--cells", *cells, kit_cells, "--raw", raw])
     if bench == "readout":
         return readout.main([raw, "benches/readout.json"])
+    if bench == "readout_dc":
+        return readout.main([raw, "benches/readout_dc.json"])
     # the tone rides on vdd from 100 ns, and its first period is left out as the onset
     if bench == "pushing":
         return pushing.main([raw, "--tone-mhz", "10", "--window-ns", "200", "400", "--carrier-ghz", "2.45"])

@@ -7,13 +7,16 @@ bsource s0 0 v = v(level) * sqrt(0.4*pow(10, -0.7/10)) * sin(2*pi*2.45e9*time)
 rsource s0 src 50
 rload load 0 50
 
-* codes 001 to 110 for 150 ns each from 300 ns, with 1 ns tester edges
+* code 111 from 20 ns, which powers every replica with the pin isolated, so that each source is
+* read unloaded, then code 000 from 250 ns, and codes 001 to 110 for 150 ns each from 300 ns,
+* with 1 ns tester edges. Every replica turns on at the start of its own code.
 * The 10 pF tester channel pulls each source down at its code's start, and the source and pin
 * are back within 0.03% of each other 100 ns later, so 150 ns dwells leave margin.
-vsel0 sel0_drive 0 pwl(0 0 300n 0 301n 1.8 450n 1.8 451n 0 600n 0 601n 1.8 750n 1.8 751n 0
-+ 900n 0 901n 1.8 1050n 1.8 1051n 0)
-vsel1 sel1_drive 0 pwl(0 0 450n 0 451n 1.8 750n 1.8 751n 0 1050n 0 1051n 1.8)
-vsel2 sel2_drive 0 pwl(0 0 750n 0 751n 1.8)
+vsel0 sel0_drive 0 pwl(0 0 20n 0 21n 1.8 250n 1.8 251n 0 300n 0 301n 1.8 450n 1.8 451n 0 600n 0
++ 601n 1.8 750n 1.8 751n 0 900n 0 901n 1.8 1050n 1.8 1051n 0)
+vsel1 sel1_drive 0 pwl(0 0 20n 0 21n 1.8 250n 1.8 251n 0 450n 0 451n 1.8 750n 1.8 751n 0 1050n 0
++ 1051n 1.8)
+vsel2 sel2_drive 0 pwl(0 0 20n 0 21n 1.8 250n 1.8 251n 0 750n 0 751n 1.8)
 
 .save v(test) v(xdut.vs_main) v(xdut.vs_aux) v(xdut.vs_drv) v(xdut.vs_ref) v(xdut.det_out) v(xdut.det_ref)
 .save @m.xdut.xoutput.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xoutput.xmmn.msky130_fd_pr__nfet_01v8[id]

@@ -8,6 +8,8 @@ module titra_test_decoder_tb;
   wire  [2:0] sel;
   wire  [5:0] en;
   wire  [5:0] en_b;
+  wire  [3:0] replica;
+  wire  [3:0] replica_b;
   int checks = 0;
   int failures = 0;
   string test;
@@ -26,10 +28,14 @@ module titra_test_decoder_tb;
     .\en[0] (en[0]), .\en[1] (en[1]), .\en[2] (en[2]),
     .\en[3] (en[3]), .\en[4] (en[4]), .\en[5] (en[5]),
     .\en_b[0] (en_b[0]), .\en_b[1] (en_b[1]), .\en_b[2] (en_b[2]),
-    .\en_b[3] (en_b[3]), .\en_b[4] (en_b[4]), .\en_b[5] (en_b[5])
+    .\en_b[3] (en_b[3]), .\en_b[4] (en_b[4]), .\en_b[5] (en_b[5]),
+    .\replica[0] (replica[0]), .\replica[1] (replica[1]),
+    .\replica[2] (replica[2]), .\replica[3] (replica[3]),
+    .\replica_b[0] (replica_b[0]), .\replica_b[1] (replica_b[1]),
+    .\replica_b[2] (replica_b[2]), .\replica_b[3] (replica_b[3])
   );
 `else
-  titra_test_decoder dut (.sel(sel), .en(en), .en_b(en_b));
+  titra_test_decoder dut (.sel(sel), .en(en), .en_b(en_b), .replica(replica), .replica_b(replica_b));
 `endif
 
   // test-mode codes of the architecture
@@ -46,9 +52,35 @@ module titra_test_decoder_tb;
     endcase
   endfunction
 
+  // replicas of main, auxiliary, driver and reference, each under its own code and all under 111
+  function automatic logic [3:0] expected_replica(input logic [2:0] code);
+    case (code)
+      3'b001: return 4'b0001;
+      3'b010: return 4'b0010;
+      3'b011: return 4'b0100;
+      3'b110: return 4'b1000;
+      3'b111: return 4'b1111;
+      default: return 4'b0000;
+    endcase
+  endfunction
+
+  task automatic check_bit(input string label, input string name, input int k, input logic value,
+                           input logic want);
+    checks++;
+    if ($isunknown(value)) begin
+      $display("%s: %s[%0d] is %b, unknown or floating", label, name, k, value);
+      failures++;
+    end else if (value !== want) begin
+      $display("%s: %s[%0d] is %b, expected %b", label, name, k, value, want);
+      failures++;
+    end
+  endtask
+
   task automatic check(input string label, input logic [2:0] code);
     logic [5:0] want;
+    logic [3:0] want_replica;
     want = expected(code);
+    want_replica = expected_replica(code);
     for (int k = 0; k < 6; k++) begin
       checks += 2;
       if ($isunknown(en[k])) begin
@@ -65,6 +97,10 @@ module titra_test_decoder_tb;
         $display("%s: en_b[%0d] is %b, expected %b", label, k, en_b[k], ~want[k]);
         failures++;
       end
+    end
+    for (int k = 0; k < 4; k++) begin
+      check_bit(label, "replica", k, replica[k], want_replica[k]);
+      check_bit(label, "replica_b", k, replica_b[k], ~want_replica[k]);
     end
   endtask
 

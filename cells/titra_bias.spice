@@ -1,11 +1,12 @@
-.subckt titra_bias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref vdd vdd_pa vss
+.subckt titra_bias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref replica0 replica1
++ replica2 replica3 replica_b0 replica_b1 replica_b2 replica_b3 vdd vdd_pa vss
 
 * reference input
 * The system sinks 50 uA from iref through an nMOS mirror, which holds its current within 1% only
 * while its output sits near its own diode, about 0.9 V. An amplifier therefore holds the pin at
 * the level of a copy of that diode and drives the bank's gate, so the whole pin current flows
 * through xmpref and no pMOS diode sets the pin.
-xmpref iref mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1/50 of the main feed copy
+xmpref iref mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=2 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ l = 2 for a quarter of the offset of an l = 1 pair, w = 22 for the l = 1 bank's currents at ss_cold
 * level, a copy of a w = 4, l = 1 sink diode fed from vdd so that it needs no bank current to start
 xrlevel vdd input_level vss sky130_fd_pr__res_high_po w=1 l=36 $ about 14 kohm, 40 to 80 uA
 xmq input_level input_level vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -20,14 +21,26 @@ xmdrive mirror_gate amplifier_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 n
 xcc mirror_gate iref sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * pMOS bank, lvt at l = 1 and 5 uA/um so that the gate holds 0.5 to 1.0 V of headroom below vdd
-* The copies' drains sit about 0.4 V below the pin, which lifts their current 3.8% over xmpref's.
-* xmpr is narrowed by that much, so the reference sense reads five times the pin current.
 xmpm vb_main mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58 $ 2.5 mA
 xmpd vb_drv mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=700 l=1 nf=140 ad=101.5 as=102.95 pd=740.6 ps=751.18 $ 3.5 mA
 xmpa vb_aux mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 100 uA
 xmpt vb_det mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 250 uA
 xmpf vb_feed mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 250 uA
-xmpr vs_ref mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=10 ad=6.96 as=8.352 pd=50.9 ps=61.08 $ 250 uA into the reference sense resistor
+
+* reference sense, five times xmpref
+* Its drain is held at the pin's voltage by a cascode whose gate sits one gate-source voltage
+* below the level node, taken by xmcl at the cascode's density with both sources on their own
+* wells, so that xmpr copies exactly five times the pin current whatever the sense voltage.
+xmpr reference_sense_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=2 nf=20 ad=15.95 as=17.545 pd=115.8 ps=127.38 $ 250 uA
+xmcr vs_ref reference_switched reference_sense_drain reference_sense_drain sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xmcl reference_cascode reference_cascode input_level input_level sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 25 uA
+xmcs reference_cascode vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA from the detector sinks' diode
+* a bank copy returns those 25 uA to the level node, so the level diode's current is unchanged
+xmpl input_level mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the reference sense draws current only under its codes, its cascode gate otherwise on vdd
+xmsrn reference_cascode replica3 reference_switched vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsrp reference_cascode replica_b3 reference_switched vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsru reference_switched replica3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias diodes, ten fingers each at the density of the device they bias
 * main: 1/7.2 of a main device, 250 uA a finger
@@ -42,36 +55,58 @@ xmdt vb_det vb_det vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48
 * cascode bias feed, l = 1 so that its current hardly follows its drain
 xmdf vb_feed vb_feed vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
-* main replica, ten main fingers under a cascode at the main cascodes' density, mirrored down by 10
-xmrm rm vb_main vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xmcm rmc vb_cas rm vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-xmhm rmc rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78
-xmhm1 main_sense rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmhm2 vs_main sense_cascode main_sense main_sense sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* replicas
+* Each replica draws current only under its own code and code 111, its gate switched between
+* its bias line and vss, so that its size costs no quiescent power. The switches carry no DC,
+* so the replica sees its bias line exactly. They are transmission gates, because vb_main and
+* vb_drv reach 1.0 V at ss and -40 C, where an nMOS alone left 3 mV across it.
+* Each replica is sized for about 1% of current offset against the devices it copies, and
+* each thick pMOS mirror at l = 2 for about 0.5%, against the readout's 5% tolerance.
 
-* auxiliary replica, twenty auxiliary fingers, because below threshold a millivolt of offset
-* moves its current 3%, mirrored one to one
-xmra ra vb_aux vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xmca rac vb_cas ra vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmha rac rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
-xmha1 aux_sense rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
-xmha2 vs_aux sense_cascode aux_sense aux_sense sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+* main replica, twenty main fingers, mirrored down by 20
+* Its cascode is wider than the main cascodes' density gives, because their drains sit 1.5 V
+* higher, and at this width its source follows the main cascodes' within 15 mV from ss to ff.
+xmsmn vb_main replica0 rm_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsmp vb_main replica_b0 rm_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsmd rm_gate replica_b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrm rm rm_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmcm rmc vb_cas rm vss sky130_fd_pr__nfet_g5v0d10v5 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.76 ps=473.34
+xmhm main_top rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=2 nf=160 ad=464 as=469.8 pd=3246.4 ps=3286.98
+xmhmc rmc sense_cascode main_top main_top sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
+xmhm1 main_sense rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+xmhm2 vs_main sense_cascode main_sense main_sense sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
-* driver replica, ten driver fingers under a cascode at the driver cascodes' density, mirrored down by 10
-xmrd rd vb_drv vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xmcd rdc vb_cas rd vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-xmhd rdc rdc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78
-xmhd1 drv_sense rdc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmhd2 vs_drv sense_cascode drv_sense drv_sense sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* auxiliary replica, two hundred auxiliary fingers, because below threshold a millivolt of
+* offset moves its current 3%, mirrored down by 8
+xmsan vb_aux replica1 ra_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsap vb_aux replica_b1 ra_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsad ra_gate replica_b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmra ra ra_gate vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
+xmca rac vb_cas ra vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xmha aux_top rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=1280 l=2 nf=64 ad=185.6 as=191.4 pd=1298.56 ps=1339.14
+xmhac rac sense_cascode aux_top aux_top sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+xmha1 aux_sense rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+xmha2 vs_aux sense_cascode aux_sense aux_sense sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+
+* driver replica, twenty driver fingers under a cascode at the driver cascodes' density, mirrored down by 20
+xmsdn vb_drv replica2 rd_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsdp vb_drv replica_b2 rd_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsdd rd_gate replica_b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrd rd rd_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmcd rdc vb_cas rd vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38
+xmhd drv_top rdc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=2 nf=160 ad=464 as=469.8 pd=3246.4 ps=3286.98
+xmhdc rdc sense_cascode drv_top drv_top sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
+xmhd1 drv_sense rdc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+xmhd2 vs_drv sense_cascode drv_sense drv_sense sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * thick pMOS mirrors at W/L of 80 for each 250 to 350 uA keep 1.3 V of gate drive, so the replica
 * cascodes stay saturated at ff, 85 C and vdd_pa 3.0 V
-* Each mirror output has a cascode whose gate sits two gate drops below vdd_pa, so the output
-* device sees its diode's drain voltage. Without it the l = 1 outputs read 6 to 8% high. The
-* cascodes sit in their own wells, tied to their sources, because with body effect the stack
-* does not fit in 3.0 V at ss and -40 C.
-xmhb1 sense_upper sense_upper vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmhb2 sense_cascode sense_cascode sense_upper sense_upper sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Both sides of each mirror are cascoded from sense_cascode at one density, so the input and the
+* output devices see the same drain voltage. The cascodes sit in their own wells, tied to their
+* sources, so that the stack fits in 3.0 V at ss and -40 C.
+* sense_cascode sits one long diode below vdd_pa, about 2.3 V at ss_cold, which puts the mirror
+* drains between the input cascode's and the mirror's saturation edges and leaves xmrb saturated.
+xmhb sense_cascode sense_cascode vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrb sense_cascode vb_feed vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA
 
 * sense resistors, about 1.8 kohm each, drawn alike so their spread cancels in V/V(ref), at

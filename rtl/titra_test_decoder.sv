@@ -1,7 +1,9 @@
 module titra_test_decoder (
   input  logic [2:0] sel,
   output logic [5:0] en,
-  output logic [5:0] en_b
+  output logic [5:0] en_b,
+  output logic [3:0] replica,
+  output logic [3:0] replica_b
 );
 
   // codes 000 and 111 select no source
@@ -18,5 +20,20 @@ module titra_test_decoder (
   end
 
   assign en_b = ~en;
+
+  // Each replica runs under its own code, and every replica under code 111, which leaves the
+  // pin isolated so that the sense levels can be compared unloaded with what the pin reads.
+  always_comb begin
+    unique case (sel)
+      3'b001:  replica = 4'b0001;
+      3'b010:  replica = 4'b0010;
+      3'b011:  replica = 4'b0100;
+      3'b110:  replica = 4'b1000;
+      3'b111:  replica = 4'b1111;
+      default: replica = 4'b0000;
+    endcase
+  end
+
+  assign replica_b = ~replica;
 
 endmodule

@@ -17,6 +17,8 @@ PORTS = (
     ["sel0", "sel1", "sel2"]
     + [f"en{k}" for k in range(6)]
     + [f"en_b{k}" for k in range(6)]
+    + [f"replica{k}" for k in range(4)]
+    + [f"replica_b{k}" for k in range(4)]
     + ["vdd", "vss"]
 )
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
@@ -137,7 +139,7 @@ def parse_instance(statement):
 
 
 def port_node(name):
-    match = re.fullmatch(r"(sel|en|en_b)\[(\d+)\]", name)
+    match = re.fullmatch(r"(sel|en|en_b|replica|replica_b)\[(\d+)\]", name)
     if match:
         return f"{match.group(1)}{match.group(2)}"
     return name

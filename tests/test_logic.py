@@ -38,14 +38,14 @@ def test_counts_mismatches():
 
 
 def test_counts_floating_outputs():
-    # without pull-downs the select lines float and all twelve netlist outputs are unknown at power-up
-    assert logic.read_result(case("logic_floating.log"), "reset") == 13
+    # without pull-downs the select lines float and all twenty netlist outputs are unknown at power-up
+    assert logic.read_result(case("logic_floating.log"), "reset") == 21
 
 
 @pytest.mark.parametrize("name, test, message", [
     ("logic_no_result.log", "codes", "no result line; the codes test did not reach its end"),
     ("logic_garbled.log", "codes", "garbled result line: 'titra_test_decoder_tb codes checks = 672 failu'"),
-    ("logic_short.log", "codes", "the codes test made 336 checks, not 672"),
+    ("logic_short.log", "codes", "the codes test made 560 checks, not 1120"),
     ("logic_simulator_error.log", "codes", "simulator error: '%load/v error"),
     ("logic_failures.log", "reset", "result line of the codes test where the reset test is expected"),
     ("logic_floating.log", "codes", "result line of the reset test where the codes test is expected"),

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from titra import readout
+from titra import rawfile, readout
 
 CASES = Path(__file__).parent / "cases"
 RAW = CASES / "readout_mux.raw"
@@ -156,3 +156,86 @@ def test_reference_current_read_from_a_vector(tmp_path, capsys):
         description["currents"]["i_ref"] = "i(vnowhere)"
     assert readout.main([str(RAW), str(edit(tmp_path, missing))]) == 1
     assert "i(vnowhere)" in capsys.readouterr().err
+
+
+def dc_sweep(path, pin, sources, i_ref=10e-6, simulated=SIMULATED):
+    """Seven-code DC sweep whose sources read under code 7 and pin under each code."""
+    codes = [float(code) for code in range(8)]
+    names = ["v(v-sweep)", "v(tp)"] + [f"v(s_{code})" for code in readout.CODES]
+    arrays = [codes, [pin.get(code, 0.0) for code in range(8)]]
+    for name in readout.CODES:
+        arrays.append([sources[name] if code == 7 else 0.0 for code in range(8)])
+    names += ["i(vref)", "i(vmain)", "i(vaux)", "i(vdrv)"]
+    arrays += [[i_ref] * 8] + [[simulated[name]] * 8 for name in ("main", "aux", "drv")]
+    rawfile.write(path, "DC transfer characteristic", names, arrays)
+    return path
+
+
+DC_DESCRIPTION = {
+    "pin": "v(tp)",
+    "idle_code": 7,
+    "codes": {code: {"source": f"v(s_{code})", "code": number}
+              for code, number in zip(readout.CODES, (1, 2, 3, 4, 5, 6))},
+    "currents": {
+        "i_ref": "i(vref)",
+        "main": {"ratio": 100, "simulated": "i(vmain)"},
+        "aux": {"ratio": 50, "simulated": "i(vaux)"},
+        "drv": {"ratio": 20, "simulated": "i(vdrv)"},
+    },
+}
+
+
+def pin_levels(levels):
+    return {number: levels[code] for code, number in zip(readout.CODES, (1, 2, 3, 4, 5, 6))}
+
+
+def test_dc_readout_of_known_levels(tmp_path):
+    raw = dc_sweep(tmp_path / "dc.raw", pin_levels(SOURCE), SOURCE)
+    results = readout.measure_codes(rawfile.read(raw), DC_DESCRIPTION)
+    assert results["errors"] == 0
+    assert results["current_ma_main"] == pytest.approx(1.2)
+    assert results["current_ma_aux"] == pytest.approx(0.4)
+    assert results["current_ma_drv"] == pytest.approx(0.12)
+
+
+def test_dc_readout_reads_currents_from_the_pin(tmp_path):
+    # the main code's pin 3% low is one pin error, and the tester's reading follows the pin
+    pin = dict(SOURCE, main=0.6 * 0.97)
+    raw = dc_sweep(tmp_path / "dc.raw", pin_levels(pin), SOURCE)
+    results = readout.measure_codes(rawfile.read(raw), DC_DESCRIPTION)
+    assert results["error_pct_main"] == pytest.approx(3.0)
+    assert results["current_ma_main"] == pytest.approx(1.2 * 0.97)
+    assert results["errors"] == 1
+
+
+def test_dc_readout_catches_swapped_codes(tmp_path):
+    # the main and reference sources exchanged on the pin, in both orders
+    for first, second in (("main", "ref"), ("ref", "main")):
+        pin = dict(SOURCE, **{first: SOURCE[second], second: SOURCE[first]})
+        raw = dc_sweep(tmp_path / f"dc_{first}.raw", pin_levels(pin), SOURCE)
+        results = readout.measure_codes(rawfile.read(raw), DC_DESCRIPTION)
+        assert results["errors"] >= 2
+
+
+def test_dc_readout_bad_descriptions_fail(tmp_path):
+    raw = rawfile.read(dc_sweep(tmp_path / "dc.raw", pin_levels(SOURCE), SOURCE))
+    on_idle = json.loads(json.dumps(DC_DESCRIPTION))
+    on_idle["codes"]["det"]["code"] = 7
+    with pytest.raises(readout.ReadoutError, match="idle code"):
+        readout.measure_codes(raw, on_idle)
+    out_of_range = json.loads(json.dumps(DC_DESCRIPTION))
+    out_of_range["codes"]["det"]["code"] = 9
+    with pytest.raises(readout.ReadoutError, match="code from 0 to 7"):
+        readout.measure_codes(raw, out_of_range)
+    no_idle = {key: value for key, value in DC_DESCRIPTION.items() if key != "idle_code"}
+    with pytest.raises(readout.ReadoutError, match="idle_code"):
+        readout.measure_codes(raw, no_idle)
+
+
+def test_dc_readout_missing_code_fails(tmp_path):
+    # a sweep that stopped at code 6 has no idle point to read the sources at
+    full = rawfile.read(dc_sweep(tmp_path / "dc.raw", pin_levels(SOURCE), SOURCE))
+    path = tmp_path / "short.raw"
+    rawfile.write(path, "DC transfer characteristic", full.names, [full[name][:7] for name in full.names])
+    with pytest.raises(readout.ReadoutError, match="0 points at code 7"):
+        readout.measure_codes(rawfile.read(path), DC_DESCRIPTION)

@@ -1,9 +1,10 @@
 """Test-pin readout through the one-pin test multiplexer.
 
 The bench steps the multiplexer through its codes, one dwell each. Under
-code 000 the pin is disconnected and each source node is read undisturbed.
-Under every other code the pin carries one source, and its voltage at the
-end of that code's dwell must match the source within 1 %.
+the idle code the pin is disconnected and each source node is read
+undisturbed; code 111 serves, because it powers every replica while the pin
+stays isolated. Under every other code the pin carries one source, and its
+voltage at the end of that code's dwell must match the source within 1 %.
 
 The second check repeats what the tester does to read the bias currents.
 The sense voltages of the main, auxiliary and driver branches scale with
@@ -25,17 +26,26 @@ the transient.
 | key | meaning |
 | --- | --- |
 | ``pin`` | vector of the test pin, such as ``v(tp)`` |
-| ``idle_ns`` | start and end of the code 000 dwell, at whose end the sources are read |
+| ``idle_ns`` | start and end of the idle code's dwell, at whose end the sources are read |
 | ``average_ns`` | optional; read every level as the mean over this span before the end of its dwell, 0 (the default) reads the value at the end |
 | ``codes`` | for each of main, aux, drv, det, det_ref and ref, an object with ``source`` (vector expression) and ``dwell_ns`` (start and end) |
 | ``currents`` | either ``i_ref_ua`` (reference current in uA) or ``i_ref`` (a vector expression in amperes, read where the simulated currents are, for a tester that knows the current it sinks) and, for each of main, aux and drv, an object with ``ratio`` (K_x) and either ``simulated_ma`` (a number) or ``simulated`` (a vector expression in amperes, read at the end of the code 000 dwell) |
 | ``currents.quiescent_ns`` | optional span with the amplifier idle; when given, the currents are read there from the source levels of main, aux, drv and ref, which the pin check shows equal to the pin within 1 %, and the simulated currents are read at its end too |
 
 ``tests/cases/readout.json`` is a complete example.
+
+A DC readout steps the codes in one ``.dc`` sweep whose scale is the code
+number, so that each code is an operating point. Its description replaces
+``idle_ns`` by ``idle_code``, the code under which the sources are read
+unloaded, and each ``dwell_ns`` by ``code``. The currents are read back from
+the pin levels, as the tester reads them, with ``i_ref`` and the simulated
+currents taken under the idle code. ``benches/readout_dc.json`` is an example.
 """
 
 import json
 import sys
+
+import numpy as np
 
 from titra import ArgumentParser, InputError, harmonic, rawfile, run_main
 
@@ -188,13 +198,52 @@ def measure(plot, description):
     return evaluate(source, pin, ratios, i_ref, simulated, readback=readback)
 
 
+def _code(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 7:
+        raise ReadoutError(f"description: {where} must be a code from 0 to 7")
+    return value
+
+
+def level_at_code(plot, expression, code):
+    values = rawfile.evaluate(plot, expression)
+    points = np.flatnonzero(np.abs(np.asarray(plot.scale, dtype=float) - code) < 1e-6)
+    if len(points) != 1:
+        raise ReadoutError(f"the sweep holds {len(points)} points at code {code}, not one")
+    return float(values[points[0]])
+
+
+def measure_codes(plot, description):
+    pin_vector = _field(description, "pin", "the top level")
+    idle = _code(_field(description, "idle_code", "the top level"), "idle_code")
+    codes = _field(description, "codes", "the top level")
+    currents = _field(description, "currents", "the top level")
+
+    source, pin = {}, {}
+    for code in CODES:
+        entry = _field(codes, code, "codes")
+        source[code] = level_at_code(plot, _field(entry, "source", f"code {code}"), idle)
+        number = _code(_field(entry, "code", f"code {code}"), f"code of {code}")
+        if number == idle:
+            raise ReadoutError(f"description: code {code} is the idle code {idle}")
+        pin[code] = level_at_code(plot, pin_vector, number)
+
+    i_ref = level_at_code(plot, _field(currents, "i_ref", "currents"), idle)
+    ratios, simulated = {}, {}
+    for name in CURRENTS:
+        entry = _field(currents, name, "currents")
+        ratios[name] = _number(_field(entry, "ratio", f"current {name}"), f"ratio of {name}")
+        simulated[name] = level_at_code(plot, _field(entry, "simulated", f"current {name}"), idle)
+    return evaluate(source, pin, ratios, i_ref, simulated)
+
+
 def run(argv):
     parser = ArgumentParser(prog="python3 -m titra.readout", description=__doc__.split("\n")[0])
     parser.add_argument("raw")
     parser.add_argument("description")
     args = parser.parse_args(argv)
     description = load_description(args.description)
-    results = measure(rawfile.read(args.raw), description)
+    plot = rawfile.read(args.raw)
+    results = measure_codes(plot, description) if "idle_code" in description else measure(plot, description)
     return [
         f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}"
         for name, value in results.items()

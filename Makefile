@@ -3,7 +3,7 @@ CONFIG := signoff/titra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all setup typical decoder layout extract flow datasheet test pytest signoff clean offset-gm crossings
+.PHONY: all setup typical decoder layout extract flow datasheet test pytest signoff clean offset-gm crossings readout-yield
 
 all: typical
 
@@ -68,6 +68,10 @@ datasheet: setup
 # sweep with the auxiliary pair on and held off
 offset-gm: setup
 	$(PYTHON) scripts/offset_gm.py
+
+# the DC readout over 100 mismatch draws at ss_cold, outside CI
+readout-yield: setup
+	$(PYTHON) scripts/readout_yield.py --samples 100
 
 # shortest benches at the crossings, outside CI
 crossings: setup

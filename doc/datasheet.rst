@@ -80,7 +80,8 @@ The top cell is ``titra`` in ``cells/titra.spice``.
      - output
      - vdd, analog
      - Test pin. Codes 001 to 110 each connect one internal voltage through a transmission
-       gate, and codes 000 and 111 leave the pin open.
+       gate, and codes 000 and 111 leave the pin open. Codes 001, 010, 011 and 110 also power
+       the replica that their voltage comes from, and code 111 powers every replica.
    * - vdd
      - supply
      - 1.8 V
@@ -109,9 +110,11 @@ from vdd_pa by a branch that does not depend on vb_cas, so it sits lowest at slo
 The output stage's cascode gates take vb_cas through decoupling beside each cascode group,
 and the driver's through its own 1 kohm and 3.6 pF filter. The level-shift capacitors between
 the driver and the output stage let the main and auxiliary gates sit at their own bias while
-both take the driver's swing. Each bias branch has a replica under its own cascode, ten
-fingers of its device and twenty for the auxiliary pair, whose current a cascoded thick-oxide
-mirror folds onto a sense resistor, and the test mode reads that resistor's voltage.
+both take the driver's swing. Each bias branch has a replica under its own cascode, twenty
+fingers of its device and two hundred for the auxiliary pair, whose current a thick-oxide
+mirror, cascoded on both sides, folds onto a sense resistor, and the test mode reads that
+resistor's voltage. A replica draws current only under its own code and code 111, so the
+replicas cost no quiescent power.
 
 Operating conditions and ratings
 --------------------------------
@@ -867,12 +870,13 @@ the pin with a channel of 10 pF and 1 Mohm, which the benches of the amplifier p
 For each reading the tester
 
 1. drives the code onto the select lines with the amplifier powered and I_ref applied,
-2. waits for the pin to settle, and reads its level,
+2. waits for the replica of that code to turn on and the pin to settle, and reads its level,
 3. returns the lines to code 000, or leaves them open, for normal operation.
 
-The bias currents follow from the sense voltages and the reference, which carries a fixed
-copy of I_ref on a sense resistor drawn like the others, so the resistors' spread cancels in
-the ratio.
+The bias currents follow from the sense voltages and the reference, which carries five times
+I_ref on a sense resistor drawn like the others, so the resistors' spread cancels in the
+ratio. The reference copy's drain is held at the iref pin's voltage by a cascode, so the
+ratio to I_ref holds whatever the sense voltage.
 
 ::
 
@@ -882,9 +886,11 @@ Each K follows from the width of the branch's devices over its replica's, the mi
 onto its sense resistor and the reference copy's ratio to I_ref (``cells/titra_bias.spice``).
 The output power comes from V_det as the section Output power detector gives it.
 
-The readout bench (``benches/readout.sp``) steps through codes 001 to 110 with the amplifier
-at its typical input compression point, switching the select lines with 1 ns edges through
-50 ohm drivers, and holds each code for its dwell. The table gives each code's dwell in the
+The readout bench (``benches/readout.sp``) first holds code 111, where every replica runs with
+the pin open, so that each sense voltage is read unloaded. It then returns to code 000 and
+steps through codes 001 to 110 with the amplifier at its typical input compression point,
+switching the select lines with 1 ns edges through 50 ohm drivers, and holds each code for
+its dwell, in which the code's replica turns on. The table gives each code's dwell in the
 bench and how far the pin ended from its source. The currents table gives the bias currents
 read with the formula against the simulated drain currents.
 

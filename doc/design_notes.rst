@@ -1008,3 +1008,74 @@ of the level shift give a few ns. vb_cas sits on a diode of about 4 kohm with ab
 decoupling at the cascode groups, about 55 ns. By hand estimate the reference loop is about
 1 MHz wide, and its 3 uA tail slews the 12 pF bank gate and the 7 pF Miller capacitor at
 about 0.16 V/us, so coming out of power-down the bank gate needs a turn-on path of its own.
+
+Readout yield under mismatch
+----------------------------
+
+The readout under mismatch was judged on four draws at ss_cold. The review ("Review of the
+repaired bias generator", G1) read operating points of 44 draws and found 13 with a current
+more than 5% off. A DC readout bench (``benches/readout_dc.sp``) now steps the codes in one
+``.dc`` sweep of the select lines, so that each code is an operating point through the
+multiplexer into the tester channel, and judges the same pin and current tolerances as the
+transient readout in about 8 CPU s a draw. With that bench on the circuit of commit 066d229,
+30 draws at ss_cold (``--samples 30 --seed 1``) gave 4 draws with an error, and the
+currents read -1.44%, +0.33% and -1.58% off on average for main, auxiliary and driver, with
+sigmas of 2.38%, 3.28% and 2.24%. Splitting each reading by the devices' own currents in those
+draws gave these sigmas.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the reading
+     - main
+     - auxiliary
+     - driver
+   * - reference copy xmpr against xmpref, shared by all
+     - 1.51%
+     - 1.51%
+     - 1.51%
+   * - replica against the devices it copies
+     - 1.41%
+     - 2.33%
+     - 1.26%
+   * - thick pMOS mirror onto the sense resistor
+     - 0.90%
+     - 1.27%
+     - 0.78%
+   * - sense resistor against the reference's
+     - 0.39%
+     - 0.36%
+     - 0.31%
+
+The changes follow that split. xmpref and xmpr are at l = 2 with W/L kept, which quarters the
+area term of their offset. xmpr no longer drains straight into its sense resistor, 0.4 V below
+the pin, with a width narrowed by a correction measured at tt. A pMOS cascode holds its drain
+at the pin's voltage, gated one gate-source voltage below the level node that the pin follows,
+from a device at the cascode's density on 25 uA, and a bank copy returns those 25 uA to the
+level node. The main and driver replicas are twenty fingers and the auxiliary replica two
+hundred. Each thick pMOS mirror is at l = 2 with W/L kept, and its input side is now cascoded
+like its output, from one long diode that holds sense_cascode about 2.3 V below vdd_pa, so the
+input and output devices see the same drain voltage. The main replica's cascode is wider than
+the main cascodes' density would give, because their drains sit 1.5 V higher, and at 440 um
+its source sits within 11 mV of theirs at every corner.
+
+Each replica's gate is switched between its bias line and vss by a transmission gate, so a
+replica and its mirror draw current only under its own code and under code 111, which the
+decoder now decodes as every replica on with the pin open. An nMOS switch alone left 3 mV
+across it at ss_cold, where vb_main and vb_drv sit near 1.0 V, and read the driver 1.6% low.
+The reference copy is switched by its cascode's gate. The transient readout reads the
+unloaded sources under code 111 and then steps through codes 000 and 001 to 110, so each
+replica turns on inside its own 150 ns dwell. The DC readout reads them at the code 111 point.
+
+With xmpref at l = 2 the bank copied 9% more at ss_cold, so xmpref is w = 22, which puts the
+ss_cold currents back at 16.65, 0.975 and 5.82 mA a side. At tt the bank then copies 4% more
+than before (19.25 mA on a main device), because l = 1 and l = 2 differ in threshold by
+corner. Quiescent power at tt is 174.5 mW (``signoff sim signoff/titra.toml quiescent
+--corner tt`` on commit 91018f7), within the 175 mW budget, against 189.8 mW before, and the
+replicas' 18.7 mW are gone. The aim of 165 mW is not reached.
+
+The same 30 draws on commit 91018f7 gave no error, with sigmas of 1.51%, 1.96% and 1.04% and
+means within 0.35%. The reference's part fell to 0.75%, the main and driver replicas' to 1.08%
+and 0.79%, the auxiliary replica's to 1.30%, of which the auxiliary pair itself gives about
+0.9%, and each mirror's to about 0.4%. Without mismatch the readings sit within 0.7% of the
+devices at tt, ss_cold and ss_hot and within 2.2% at ff_hot.

@@ -477,11 +477,16 @@ def readout_section(run, description):
         codes = description["codes"]
         currents = description["currents"]
         idle = description["idle_ns"]
+        off = description["off_ns"]
         rows = []
         for code, name in CODES:
             if name is None:
-                dwell = f"{idle[0]:g} to {idle[1]:g}" if code == "000" else "not run"
-                rows.append([code, "nothing, every gate open", "", dwell, ""])
+                if code == "111":
+                    rows.append([code, "nothing, every gate open and every replica on", "",
+                                 f"{idle[0]:g} to {idle[1]:g}", ""])
+                else:
+                    rows.append([code, "nothing, every gate open and every replica off", "",
+                                 f"{off[0]:g} to {off[1]:g}", ""])
                 continue
             start, stop = codes[name]["dwell_ns"]
             ratio = f"{currents[name]['ratio']:g}" if name in BRANCHES else ""
@@ -496,11 +501,12 @@ def readout_section(run, description):
         raise DatasheetError(f"{READOUT}: cannot read the readout description ({error})") from None
     lines = [
         f"From {run.name}. The bench reads each level as the mean of the last {average:g} ns of its dwell "
-        f"and judges the pin against the unloaded source within {readout.PIN_TOLERANCE_PCT:g} %.",
+        f"and judges the pin against its source, read unloaded at the end of code 111, within "
+        f"{readout.PIN_TOLERANCE_PCT:g} %.",
         "",
     ]
     lines += list_table(["code", "the test pin carries", "K", "dwell in the bench (ns)", "pin against source (%)"], rows)
-    lines += ["", f"The bench reads the currents with {reference} from the sources' levels from "
+    lines += ["", f"The bench reads the currents with {reference} from the sources' levels under code 111 from "
               f"{quiet[0]:g} to {quiet[1]:g} ns, before the RF starts, and judges each against the simulated "
               f"drain current within {readout.CURRENT_TOLERANCE_PCT:g} %. It counts {figures['errors']:g} codes "
               "or currents beyond their tolerance.", ""]

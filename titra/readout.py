@@ -27,6 +27,7 @@ the transient.
 | --- | --- |
 | ``pin`` | vector of the test pin, such as ``v(tp)`` |
 | ``idle_ns`` | start and end of the idle code's dwell, at whose end the sources are read |
+| ``off_ns`` | optional; the dwell of code 000, with every replica off, which only the datasheet names |
 | ``average_ns`` | optional; read every level as the mean over this span before the end of its dwell, 0 (the default) reads the value at the end |
 | ``codes`` | for each of main, aux, drv, det, det_ref and ref, an object with ``source`` (vector expression) and ``dwell_ns`` (start and end) |
 | ``currents`` | either ``i_ref_ua`` (reference current in uA) or ``i_ref`` (a vector expression in amperes, read where the simulated currents are, for a tester that knows the current it sinks) and, for each of main, aux and drv, an object with ``ratio`` (K_x) and either ``simulated_ma`` (a number) or ``simulated`` (a vector expression in amperes, read at the end of the code 000 dwell) |

@@ -9,15 +9,17 @@ xmpref iref mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.4
 * level, a copy of a w = 4, l = 1 sink diode fed from vdd so that it needs no bank current to start
 xrlevel vdd input_level vss sky130_fd_pr__res_high_po w=1 l=36 $ about 14 kohm, 40 to 80 uA
 xmq input_level input_level vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* amplifier, nMOS pair on a tail copied from the level, lvt loads for headroom at 1.62 V
-xmtail amplifier_tail input_level vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 3 uA, so the loop stays well below the bank gate's pole
+* amplifier, nMOS pair on a resistor tail, lvt loads for headroom at 1.62 V
+* The tail is a resistor, because the pair leaves it only 0.22 to 0.37 V above vss and a copy of
+* the level needs about as much to saturate.
+xrtail amplifier_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, 2.1 to 4.0 uA
 xmsense amplifier_load iref amplifier_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmlevel mirror_gate input_level amplifier_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmload amplifier_load amplifier_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdrive mirror_gate amplifier_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Miller capacitor across xmpref, 7 pF, keeps the loop near 1 MHz by hand estimate, below the pole
-* that the bank gate makes with xmpref
-xcc mirror_gate iref sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* Miller capacitor across xmpref, 8.7 pF, keeps the loop 0.3 to 0.6 MHz wide, below the pole that
+* the bank gate makes with xmpref, with at least 57 degrees of phase margin beside 10 pF on the pin
+xcc mirror_gate iref sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 
 * pMOS bank, lvt at l = 1 and 5 uA/um so that the gate holds 0.5 to 1.0 V of headroom below vdd
 * The copies' drains sit about 0.4 V below the pin, which lifts their current 3.8% over xmpref's.

@@ -906,7 +906,8 @@ from its threshold, so the pin would move by 0.6 V over the corners. The pin is 
 of a bank copy, xmpref, and a small amplifier (a 3 uA nMOS pair with lvt loads) drives the
 bank gate so that the pin rests on a copy of the sink diode fed from vdd through a resistor.
 All of the pin current flows through xmpref, and the amplifier and its level need no bank
-current to start. A 7 pF Miller capacitor across xmpref keeps the loop below the pole that
+current to start. A Miller capacitor across xmpref, 7 pF in this repair and 8.7 pF since the
+entry on the reference loop, keeps the loop below the pole that
 the bank's gates make with xmpref, which with a 3.6 pF capacitor and a 12 uA tail peaked the
 bank gate's response to vdd by 22% near 3 MHz (AC runs of copies of the pushing deck at
 ss_cold). The bank is lvt at l = 1 and 5 uA/um, so the gate keeps 0.5 to 1.0 V below vdd
@@ -1005,6 +1006,96 @@ at ff_hot.
 The bias time constants that the power-down mode starts from are these. The gate feeds with
 the 3 pF level shift give about 2.5 ns. The auxiliary diode with its 1 pF and the feeds' share
 of the level shift give a few ns. vb_cas sits on a diode of about 4 kohm with about 14 pF of
-decoupling at the cascode groups, about 55 ns. By hand estimate the reference loop is about
-1 MHz wide, and its 3 uA tail slews the 12 pF bank gate and the 7 pF Miller capacitor at
-about 0.16 V/us, so coming out of power-down the bank gate needs a turn-on path of its own.
+decoupling at the cascode groups, about 55 ns. The reference loop is 0.33 to 0.60 MHz wide
+(the entry on the reference loop gives it at each corner), and its tail of 2.1 to 4.0 uA slews
+the 12 pF bank gate and the 8.7 pF Miller capacitor at about 0.1 to 0.2 V/us, so coming out
+of power-down the bank gate needs a turn-on path of its own.
+
+Reference loop stability and start-up
+-------------------------------------
+
+The reference amplifier and xmpref form a feedback loop, and until the loop bench nothing in
+CI showed its stability or its start, because the quiescent bench starts from the operating
+point. The bench (``benches/loop.py``, bench ``loop``) runs the whole amplifier through
+``benches/amplifier.inc`` with the kit sink and 10 pF on the iref pin. For the AC run it breaks
+the loop in a copy of the netlist: the gate of xmsense moves onto a test node that 1 GH joins to
+iref, so the operating point stays closed, and 1 F drives that node from a 1 V AC source. The
+loop gain is minus v(iref) over the test node's voltage, and ``titra/loop.py`` reads the unity
+frequency and the phase margin from it. For the start, the bench takes the operating point,
+then ramps vdd, both vdd_pa feeds, the sink's supply and the sink's 50 uA feed together from
+zero in 100 ns and in 1 ms, each in a transient from zero (``uic``), 30 us long after the fast
+ramp and 50 us past the end of the slow one. The settling time is when the pin current enters
+1% of its operating-point value for good, and each row judges the larger error of the pin and
+main-device currents at the end of its run. A current that has not stayed within 1% for 10 us
+at the end fails the run.
+
+``signoff sim signoff/titra.toml loop --corner C`` on commit 77fb630 gave these figures. The
+tail currents come from operating points of copies of the loop deck. The bench took 13.4 s of
+CPU at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tail (uA)
+     - loop width (MHz)
+     - phase margin (deg)
+     - pin settles, 100 ns ramp (us)
+     - main current settles, 100 ns ramp (us)
+     - largest error, 100 ns ramp (%)
+   * - tt
+     - 2.93
+     - 0.478
+     - 66.2
+     - 1.22
+     - 2.17
+     - 0.0011
+   * - ss_cold
+     - 2.09
+     - 0.374
+     - 73.9
+     - 3.20
+     - 4.47
+     - 0.0008
+   * - ss_hot
+     - 2.46
+     - 0.327
+     - 71.8
+     - 2.21
+     - 3.44
+     - 0.0003
+   * - ff_hot
+     - 4.00
+     - 0.602
+     - 57.1
+     - 0.40
+     - 1.36
+     - 0.0007
+
+The loop gain is 62 to 66 dB at low frequency. After the 1 ms ramp the pin current follows the
+sink's feed and enters 1% at 990 us at every corner, when the feed does, and the main current
+follows 1.8 to 2.7 us later. Every error at the end of a slow run is below 1e-6 %. Both starts land
+on the operating point's currents at every corner, so the loop has one state from a ramp.
+
+The tail was a copy of the level, w = 0.5 and l = 4, commented as about 3 uA. On commit 131ad21
+(operating points of copies of the loop deck) it carried 1.97, 1.34, 1.33 and 2.74 uA at tt,
+ss_cold, ss_hot and ff_hot, and it sat in triode at every corner, with 0.24 V across it at
+ss_cold against 0.26 V of saturation voltage and 0.38 V against 0.45 V at ff_hot. The level's
+diode gives every copy the same 0.26 to 0.45 V of saturation voltage, while the pair leaves its
+tail only 0.24 to 0.38 V, so no copy of that diode fits. An lvt pair on a w = 1, l = 4 copy carried 3.1 uA
+at ss_cold with 0.05 V of margin and left 43 degrees at ff_hot. The tail is now a 0.35 x 100 um
+high-resistance poly resistor of about 100 kohm, which carries 2.1 to 4.0 uA and needs no
+saturation headroom. With the 7 pF Miller capacitor a copy of the AC deck left 51.9 degrees at
+ff_hot, so the capacitor is now five units, 8.7 pF. Before the change the bench on commit 131ad21 gave loop
+widths of 0.422, 0.317, 0.237 and 0.541 MHz with 68.9, 76.4, 76.9 and 59.9 degrees at tt,
+ss_cold, ss_hot and ff_hot, and the pin settled 1.77, 4.32, 3.63 and 0.70 us after the fast
+ramp. The earlier hand estimate had put the loop near 1 MHz. A copy of the AC deck at ff and
+-40 C, a crossing outside the rows, gives 60.3 degrees after the change. With 100 pF on the pin
+it gives 25.4 degrees at ff_hot, against 26.5 before, so the pin's 10 pF is a condition of use.
+
+After the change, on commit 77fb630, ``signoff sim`` gave supply pushing of -43.11 dBc at
+ss_cold (-43.3 dBc in the CI run of commit bb0ec55), and the quiescent and readout benches at
+ss_cold met every row with their four draws. The resistor takes the tail's place in the
+netlist, which moves the mismatch draw of every later device, so those four draws are new
+ones. The auxiliary current's lowest draw is now 0.834 mA against the row's 0.83 mA, and the
+readout's largest current error 4.3%.

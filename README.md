@@ -299,7 +299,7 @@ tool is missing.
 | `rtl/` | the test-mode decoder in SystemVerilog |
 | `flow/` | the decoder's OpenROAD flow configuration, its constraints and the per-corner timing script |
 | `benches/` | ngspice decks, the bench passives, the scripts that measure them, the command benches of the model, the logic and the flow, and the decoder's testbench |
-| `titra/` | measurements in Python (raw files, harmonics, sweep, S-parameters, kick, detector, readout, stress, supply pushing), the AM-AM and AM-PM model, and the OFDM generator and EVM measurement with its 64-QAM constellation file |
+| `titra/` | measurements in Python (raw files, harmonics, sweep, S-parameters, kick, detector, readout, stress, supply pushing, reference loop), the AM-AM and AM-PM model, and the OFDM generator and EVM measurement with its 64-QAM constellation file |
 | `scripts/` | the decoder's netlist generator and flow script, the typical-corner summary, the offset-gm comparison, the crossing runs, the layout picture, the README's generated tables and the datasheet's tables and plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, kept out of `signoff/` so that CI does not run it |

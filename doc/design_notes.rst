@@ -1074,24 +1074,25 @@ CPU at tt.
 
 The loop gain is 62 to 66 dB at low frequency. After the 1 ms ramp the pin current follows the
 sink's feed and enters 1% at 990 us at every corner, when the feed does, and the main current
-follows 1.8 to 2.7 us later. Every error at the end of a slow run is below 1e-6 %. Both starts land
-on the operating point's currents at every corner, so the loop has one state from a ramp.
+follows 1.8 to 2.7 us later. Every error at the end of a slow run is below 1e-6 %. Both starts
+land on the operating point's currents at every corner, so the loop has one state from a ramp.
 
 The tail was a copy of the level, w = 0.5 and l = 4, commented as about 3 uA. On commit 131ad21
 (operating points of copies of the loop deck) it carried 1.97, 1.34, 1.33 and 2.74 uA at tt,
 ss_cold, ss_hot and ff_hot, and it sat in triode at every corner, with 0.24 V across it at
 ss_cold against 0.26 V of saturation voltage and 0.38 V against 0.45 V at ff_hot. The level's
 diode gives every copy the same 0.26 to 0.45 V of saturation voltage, while the pair leaves its
-tail only 0.24 to 0.38 V, so no copy of that diode fits. An lvt pair on a w = 1, l = 4 copy carried 3.1 uA
-at ss_cold with 0.05 V of margin and left 43 degrees at ff_hot. The tail is now a 0.35 x 100 um
-high-resistance poly resistor of about 100 kohm, which carries 2.1 to 4.0 uA and needs no
-saturation headroom. With the 7 pF Miller capacitor a copy of the AC deck left 51.9 degrees at
-ff_hot, so the capacitor is now five units, 8.7 pF. Before the change the bench on commit 131ad21 gave loop
-widths of 0.422, 0.317, 0.237 and 0.541 MHz with 68.9, 76.4, 76.9 and 59.9 degrees at tt,
-ss_cold, ss_hot and ff_hot, and the pin settled 1.77, 4.32, 3.63 and 0.70 us after the fast
-ramp. The earlier hand estimate had put the loop near 1 MHz. A copy of the AC deck at ff and
--40 C, a crossing outside the rows, gives 60.3 degrees after the change. With 100 pF on the pin
-it gives 25.4 degrees at ff_hot, against 26.5 before, so the pin's 10 pF is a condition of use.
+tail only 0.24 to 0.38 V, so no copy of that diode fits. An lvt pair on a w = 1, l = 4 copy
+carried 3.1 uA at ss_cold with 0.05 V of margin and left 43 degrees at ff_hot. The tail is now a
+0.35 x 100 um high-resistance poly resistor of about 100 kohm, which carries 2.1 to 4.0 uA and
+needs no saturation headroom. With the 7 pF Miller capacitor a copy of the AC deck left 51.9
+degrees at ff_hot, so the capacitor is now five units, 8.7 pF. Before the change the bench on
+commit 131ad21 gave loop widths of 0.422, 0.317, 0.237 and 0.541 MHz with 68.9, 76.4, 76.9 and
+59.9 degrees at tt, ss_cold, ss_hot and ff_hot, and the pin settled 1.77, 4.32, 3.63 and 0.70 us
+after the fast ramp. The earlier hand estimate had put the loop near 1 MHz. A copy of the AC
+deck at ff and -40 C, a crossing outside the rows, gives 60.3 degrees after the change. With 100
+pF on the pin it gives 25.4 degrees at ff_hot, against 26.5 before, so the pin's 10 pF is a
+condition of use.
 
 After the change, on commit 77fb630, ``signoff sim`` gave supply pushing of -43.11 dBc at
 ss_cold (-43.3 dBc in the CI run of commit bb0ec55), and the quiescent and readout benches at

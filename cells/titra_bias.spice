@@ -8,17 +8,19 @@
 * through xmpref and no pMOS diode sets the pin.
 xmpref iref mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=2 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ l = 2 for a quarter of the offset of an l = 1 pair, w = 22 for the l = 1 bank's currents at ss_cold
 * level, a copy of a w = 4, l = 1 sink diode fed from vdd so that it needs no bank current to start
-xrlevel vdd input_level vss sky130_fd_pr__res_high_po w=1 l=36 $ about 14 kohm, 40 to 80 uA
+xrlevel vdd input_level vss sky130_fd_pr__res_high_po w=1 l=24 $ about 9.3 kohm, 60 to 120 uA, a third of it to xmcl
 xmq input_level input_level vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* amplifier, nMOS pair on a tail copied from the level, lvt loads for headroom at 1.62 V
-xmtail amplifier_tail input_level vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 3 uA, so the loop stays well below the bank gate's pole
+* amplifier, nMOS pair on a resistor tail, lvt loads for headroom at 1.62 V
+* The tail is a resistor, because the pair leaves it only 0.22 to 0.37 V above vss and a copy of
+* the level needs about as much to saturate.
+xrtail amplifier_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, 2.1 to 4.0 uA
 xmsense amplifier_load iref amplifier_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmlevel mirror_gate input_level amplifier_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmload amplifier_load amplifier_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdrive mirror_gate amplifier_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Miller capacitor across xmpref, 7 pF, keeps the loop near 1 MHz by hand estimate, below the pole
-* that the bank gate makes with xmpref
-xcc mirror_gate iref sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* Miller capacitor across xmpref, 8.7 pF, keeps the loop 0.3 to 0.6 MHz wide, below the pole that
+* the bank gate makes with xmpref, with at least 57 degrees of phase margin beside 10 pF on the pin
+xcc mirror_gate iref sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 
 * pMOS bank, lvt at l = 1 and 5 uA/um so that the gate holds 0.5 to 1.0 V of headroom below vdd
 xmpm vb_main mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58 $ 2.5 mA
@@ -29,14 +31,14 @@ xmpf vb_feed mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=10 ad=7
 
 * reference sense, five times xmpref
 * Its drain is held at the pin's voltage by a cascode whose gate sits one gate-source voltage
-* below the level node, taken by xmcl at the cascode's density with both sources on their own
+* below the level node, taken by xmcl near the cascode's density with both sources on their own
 * wells, so that xmpr copies exactly five times the pin current whatever the sense voltage.
+* xmcl's current is a copy of the level diode's and no bank copy's, because a bank current
+* into the level node closes a second loop through xmlevel, which is positive.
 xmpr reference_sense_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=2 nf=20 ad=15.95 as=17.545 pd=115.8 ps=127.38 $ 250 uA
 xmcr vs_ref reference_switched reference_sense_drain reference_sense_drain sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-xmcl reference_cascode reference_cascode input_level input_level sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 25 uA
-xmcs reference_cascode vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA from the detector sinks' diode
-* a bank copy returns those 25 uA to the level node, so the level diode's current is unchanged
-xmpl input_level mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcl reference_cascode reference_cascode input_level input_level sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 20 to 40 uA
+xmcs reference_cascode input_level vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xmq's current
 * the reference sense draws current only under its codes, its cascode gate otherwise on vdd
 xmsrn reference_cascode replica3 reference_switched vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsrp reference_cascode replica_b3 reference_switched vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

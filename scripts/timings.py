@@ -9,15 +9,16 @@ from pathlib import Path
 BENCHES = (
     ("signoff/titra.toml", "sparam"), ("signoff/titra.toml", "kick"), ("signoff/titra.toml", "sweep"),
     ("signoff/titra.toml", "stress"), ("signoff/titra.toml", "quiescent"), ("signoff/titra.toml", "detector"),
-    ("signoff/titra.toml", "readout"), ("signoff/titra.toml", "model"), ("signoff/titra.toml", "logic"),
-    ("signoff/titra.toml", "flow"), ("signoff/titra.toml", "pushing"), ("signoff/titra_output_stage.toml", "stage"),
+    ("signoff/titra.toml", "readout"), ("signoff/titra.toml", "readout_dc"), ("signoff/titra.toml", "model"),
+    ("signoff/titra.toml", "logic"), ("signoff/titra.toml", "flow"), ("signoff/titra.toml", "pushing"),
+    ("signoff/titra.toml", "loop"), ("signoff/titra_output_stage.toml", "stage"),
     ("signoff/titra_driver.toml", "driver"), ("signoff/titra_crossing.toml", "stress"),
     ("signoff/titra_crossing.toml", "readout"),
 )
-AT_SS_COLD = {("signoff/titra.toml", "quiescent"), ("signoff/titra.toml", "readout")}
+AT_SS_COLD = {("signoff/titra.toml", "quiescent"), ("signoff/titra.toml", "readout_dc")}
 # CPU seconds a run that the plan budgets; the stage is a quarter of the drawn block's 7 minutes,
-# and the driver's AC run is budgeted like sparam. The plan calls the pushing bench short and
-# gives it no figure.
+# and the driver's AC run is budgeted like sparam. The plan calls the pushing, DC readout and
+# loop benches short and gives them no figure.
 PLANNED = {"sparam": 20, "kick": 30, "sweep": 240, "stress": 40, "quiescent": 20, "detector": 60, "readout": 200,
            "model": 300, "logic": 20, "flow": 300, "stage": 105, "driver": 20}
 BEGIN = {
@@ -63,7 +64,7 @@ def bench_rows():
     return [
         f"CPU time of `signoff sim CONFIG BENCH --corner tt` on commit {commit()}, "
         f"one bench at a time on {os.cpu_count()} cores. The runs are every tt run of the bench's "
-        "rows, mismatch samples included, for quiescent and readout every ss_cold run, where their "
+        "rows, mismatch samples included, for quiescent and readout_dc every ss_cold run, where their "
         "mismatch rows sit, and for titra_crossing the runs at its corners.",
         "",
         "| configuration | bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |",

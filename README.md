@@ -194,6 +194,36 @@ Figures from `signoff run signoff/titra_crossing.toml` on commit bb0ec55, finish
 | test_readout_low_pa | at most 0 | 0 |  | ff_hot vdd=1.98 vdd_pa=3.0 | schematic | met on the schematic |
 <!-- end results titra_crossing -->
 
+### Bias generator and test mode
+
+Each bias branch has a replica of its devices whose current a thick-oxide mirror folds onto a
+sense resistor, and the test multiplexer puts one sense voltage at a time on the test pin. A
+replica draws current only under its own code and under code 111, which powers every replica
+with the pin open, so the replicas cost no quiescent power.
+
+| code | test pin | replicas on |
+| --- | --- | --- |
+| 000 | open | none |
+| 001 | vs_main | main |
+| 010 | vs_aux | auxiliary |
+| 011 | vs_drv | driver |
+| 100 | det_out | none |
+| 101 | det_ref | none |
+| 110 | vs_ref | reference |
+| 111 | open | every one |
+
+The readout bench (`benches/readout.sp`) reads the sources unloaded under code 111 and then
+steps through the codes in transient with the amplifier at compression, so that each replica
+turns on inside its own dwell. The DC readout bench (`benches/readout_dc.sp`) steps the codes
+in one `.dc` sweep of the select lines and judges the same tolerances on operating points, at
+about 8 CPU s a draw, which is how `test_readout_mismatch` runs 20 draws at ss_cold.
+`make readout-yield` runs it over 100 draws outside CI and prints the yield.
+
+The reference amplifier that holds the iref pin is a feedback loop. The loop bench
+(`benches/loop.py`) breaks it at its sense gate in `.ac` to give the phase margin with the kit
+sink and 10 pF on the pin, and ramps every supply from zero in 100 ns and in 1 ms to show that
+the currents reach their operating point.
+
 ### Model, decoder and planted faults
 
 The model bench (`benches/model.py`) runs its own power sweep of the whole amplifier at each
@@ -283,6 +313,7 @@ tool is missing.
 | `make layout` | draws the output stage and the driver in Magic from `layout/titra_output_stage.tcl` and `layout/titra_driver.tcl` into `build/layout/` |
 | `make extract` | extracts both drawn blocks through `signoff extract` and merges their parallel fingers into `build/extracted/titra_output_stage.merged.spice`, the netlist that every bench simulates, and `build/extracted/titra_driver.merged.spice`, which the driver bench simulates |
 | `make test` | installs the Python packages, rebuilds the decoder netlist and the extracted output stage, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make readout-yield` | runs the DC readout over 100 mismatch draws at ss_cold and prints the yield and each failing draw's worst current (outside CI) |
 | `make offset-gm` | runs the sweep at tt and ff_hot with the auxiliary pair as designed and, in a copy, held off, and prints P1dB, AM-PM and the gain droop of both (outside CI) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges and prints a table (outside CI) |
 | `make flow` | takes the decoder through the stock OpenROAD flow on sky130hd into `build/flow`, as the flow bench does in its own folder (outside CI) |

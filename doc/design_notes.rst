@@ -1011,6 +1011,191 @@ decoupling at the cascode groups, about 55 ns. The reference loop is 0.33 to 0.6
 the 12 pF bank gate and the 8.7 pF Miller capacitor at about 0.1 to 0.2 V/us, so coming out
 of power-down the bank gate needs a turn-on path of its own.
 
+Supply pushing from 10 to 80 MHz
+--------------------------------
+
+The review ("Review of the repaired bias generator", G2) found the pushing row met only at its
+one tone of 10 MHz, with the sideband rising to -36.5 dBc at 40 MHz at ss_cold. The bench now
+puts four tones of 10 mV peak on vdd in one run, at 11, 20, 42.5 and 82 MHz. They stand off
+the round values so that no tone's second harmonic, and no sum or difference of two tones,
+falls within 2 MHz of a tone, and the measurement fits those products beside the tones over
+the 200 ns window. The row takes the worst of the first three tones, and the 82 MHz figure is
+printed as ``sideband_82mhz_dbc`` without a row. On copies of the ss_cold deck of ``signoff
+sim signoff/titra.toml pushing --corner ss_cold`` on commit 890c218, the four tones in one run
+read -42.7, -39.2, -36.4 and -35.5 dBc, within 0.6 dB of the single tones at 10, 20, 40 and
+80 MHz that the review gives, and ngspice took 105 CPU s, against 110 CPU s for the whole single-tone run.
+
+AC runs from vdd on a copy of the same deck locate the path. The driver drains rest on vdd
+through the coil's centre tap and carry the whole tone. Each 3 pF level-shift capacitor
+passes it to its gate against the 0.8 kohm feed and the bias node behind it, and the two
+auxiliary feeds return their current into the 300 ohm auxiliary diode, which lifts vb_aux
+itself. The pMOS bank gate follows vdd within 1%, so the bank adds little.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node, V/V of the vdd tone
+     - 10 MHz
+     - 20 MHz
+     - 40 MHz
+     - 80 MHz
+   * - driver drains
+     - 0.997
+     - 0.996
+     - 0.994
+     - 0.983
+   * - main gates, as built
+     - 0.23
+     - 0.40
+     - 0.59
+     - 0.71
+   * - auxiliary gates, as built
+     - 0.35
+     - 0.56
+     - 0.70
+     - 0.74
+   * - vb_aux, as built
+     - 0.17
+     - 0.27
+     - 0.33
+     - 0.35
+   * - vb_main, as built
+     - 0.04
+     - 0.06
+     - 0.08
+     - 0.09
+   * - vb_cas, as built
+     - 0.06
+     - 0.07
+     - 0.08
+     - 0.10
+   * - main gates, with the fix
+     - 0.10
+     - 0.17
+     - 0.27
+     - 0.44
+   * - auxiliary gates, with the fix
+     - 0.10
+     - 0.15
+     - 0.26
+     - 0.44
+   * - vb_aux, with the fix
+     - 0.06
+     - 0.06
+     - 0.06
+     - 0.05
+
+A passive network of resistors and capacitors cannot give the gates' common mode at 100 MHz a
+lower impedance than their differential mode at 2.45 GHz, so any feed low enough for the tone
+also loads the driver's tank. The trials therefore traded feed resistance against the tank's
+other load, the driver's 690 ohm damping halves, all with 100 pF on vb_aux and vb_main. Each
+row is one transient run of a copy of the ss_cold deck of commit 890c218 with the four tones,
+measured by ``titra.pushing`` of commit adb5b40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - carrier
+     - 11 MHz
+     - 20 MHz
+     - 42.5 MHz
+     - 82 MHz
+   * - as built, 0.8 kohm feeds and damping halves
+     - 1.349 V
+     - -42.7 dBc
+     - -39.2 dBc
+     - -36.4 dBc
+     - -35.5 dBc
+   * - 400 ohm feeds, damping halves kept
+     - 1.096 V
+     - -49.6 dBc
+     - -45.7 dBc
+     - -40.9 dBc
+     - -37.6 dBc
+   * - 270 ohm feeds, damping halves doubled to 1.38 kohm
+     - 1.065 V
+     - -51.7 dBc
+     - -48.3 dBc
+     - -43.4 dBc
+     - -39.5 dBc
+   * - 270 ohm feeds, no damping halves
+     - 1.260 V
+     - -51.8 dBc
+     - -48.4 dBc
+     - -43.5 dBc
+     - -39.6 dBc
+   * - 200 ohm feeds, no damping halves
+     - 1.036 V
+     - -53.0 dBc
+     - -50.0 dBc
+     - -45.4 dBc
+     - -41.1 dBc
+
+The gate feeds are now 3 um wide, about 270 ohm, the driver's damping halves and their
+midpoint capacitor are gone, and vb_aux and vb_main each carry 100 pF of MIM in 55 units of
+30 x 30 um. The feeds load the tank about as the damping halves did, and through the level
+shift they also damp the coil's common-mode resonance near 6.5 GHz, which the halves were
+there for. The carrier falls 0.6 dB at ss_cold. The 200 ohm feeds reach the aim at 40 MHz but
+cost 2.3 dB of carrier. The bias time constants become about 1 ns for the gate feeds, about
+30 ns for vb_aux on its diode and about 4 ns for vb_main. The driver keeps its vdd port with
+nothing on it, so that the level above is unchanged.
+
+On commit 5b2b2fa, with the 1.63 nH coil, ``signoff sim signoff/titra.toml pushing --corner
+CORNER`` gave these sidebands. The row holds at every corner by 1.5 dB or more, and the aim of
+-45 dBc at 42.5 MHz is missed at ss_cold and ss_hot. At 82 MHz only ff_hot and tt reach the
+aim of -42 dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - carrier
+     - 11 MHz
+     - 20 MHz
+     - 42.5 MHz
+     - 82 MHz
+   * - tt
+     - 1.083 V
+     - -53.6 dBc
+     - -50.5 dBc
+     - -46.1 dBc
+     - -42.1 dBc
+   * - ss_cold
+     - 1.261 V
+     - -51.6 dBc
+     - -48.2 dBc
+     - -43.5 dBc
+     - -39.6 dBc
+   * - ss_hot
+     - 1.016 V
+     - -52.9 dBc
+     - -49.5 dBc
+     - -44.9 dBc
+     - -41.0 dBc
+   * - ff_hot
+     - 0.791 V
+     - -56.9 dBc
+     - -54.2 dBc
+     - -50.6 dBc
+     - -46.5 dBc
+
+The bench took 124 CPU s at tt. On the same commit, ``signoff run
+signoff/titra_driver.toml`` and ``signoff run signoff/titra_output_stage.toml`` passed, with
+DRC and LVS of both drawn blocks, driver_gain 9.72 dB at worst (ff_hot, 85 C) and driver_peak
+2.480 GHz at worst (ff_hot, -40 C). At every corner with ``--samples 0``, the sweep gave
+P1dB of 17.88 dBm at worst (ss_hot), 16.88 dBm at ff_hot with the low supplies, AM-PM of
+3.32 deg, ampm_stage of 3.84 deg (both ss_cold), ampm_driver of 0.70 deg (ss_hot) and drain
+efficiency of 23.4% (ff_hot). The S-parameter bench gave mu of 1.053 at worst (ss, 85 C),
+ripple of at most 0.20 dB and the gain peak at 2.418 to 2.457 GHz, and the kick at tt and
+ff_hot a ring ratio of 4.2e-6 at worst.
+
+The stress bench at ff_hot on the same commit reads 1.0096 at 85 C and 1.0031 at -40 C, on
+the drain-source voltage of the bias generator's main replica xmrm, 1.999 V of 1.98 V. A copy
+of the 85 C deck with the feeds, the damping halves and the bias capacitors as they were on
+commit 890c218 reads 1.0103 on the same device, so the excess comes with the gated replicas
+merged from main, not with this change, and it is left to them.
+
 Reference loop stability and start-up
 -------------------------------------
 

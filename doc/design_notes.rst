@@ -1008,3 +1008,198 @@ of the level shift give a few ns. vb_cas sits on a diode of about 4 kohm with ab
 decoupling at the cascode groups, about 55 ns. By hand estimate the reference loop is about
 1 MHz wide, and its 3 uA tail slews the 12 pF bank gate and the 7 pF Miller capacitor at
 about 0.16 V/us, so coming out of power-down the bank gate needs a turn-on path of its own.
+
+Cascode rating into a 3:1 load
+------------------------------
+
+The load scan bench, ``benches/load_scan.sp``, drives the whole amplifier at the stress
+bench's saturation drive of 5.3 dBm available into a load whose reflection on 50 ohm is 0.5, a
+3:1 VSWR, at the angle that its parameter load_phase sets. The deck computes the load as
+Z = 50 (1 + G) / (1 - G) and builds it from a series resistor and a series inductor or
+capacitor that is exact at 2.45 GHz, so that 0 degrees is 150 ohm, 45 degrees 69.1 + 65.1j ohm,
+90 degrees 30 + 40j ohm and 180 degrees 16.7 ohm. Its record is the stress bench's, 20 ns
+after 20 ns of start, and the stress measurement judges it unchanged. The row
+rated_voltage_vswr runs it at eight phases 45 degrees apart at ff and -40 C, where
+rated_voltage is worst. Over the last 20 ns of the worst run the drain peak rose by 7 mV, so
+the record is settled to about 0.1% of the figure.
+
+``signoff sim signoff/titra.toml load_scan --corner ff_hot``, and the same with
+``--at temp=85``, on commit 2759adc gave these rating ratios, with the largest gate-drain
+voltage of the output cascodes read from the same waveforms. Where the ratio is 0.9996, the
+worst device is a decoder or mux device across the 1.98 V rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load phase
+     - ratio at -40 C
+     - cascode gate-drain at -40 C
+     - ratio at 85 C
+     - cascode gate-drain at 85 C
+   * - 0 deg
+     - 0.9996
+     - 5.15 V
+     - 0.9995
+     - 4.60 V
+   * - 45 deg
+     - 1.0683
+     - 5.88 V
+     - 0.9995
+     - 5.15 V
+   * - 90 deg
+     - 1.0143
+     - 5.58 V
+     - 0.9996
+     - 4.97 V
+   * - 135 deg
+     - 0.9996
+     - 4.55 V
+     - 0.9995
+     - 3.97 V
+   * - 180 deg
+     - 0.9996
+     - 3.63 V
+     - 0.9995
+     - 3.01 V
+   * - 225 deg
+     - 0.9996
+     - 3.09 V
+     - 0.9995
+     - 2.57 V
+   * - 270 deg
+     - 0.9996
+     - 3.81 V
+     - 0.9995
+     - 3.26 V
+   * - 315 deg
+     - 0.9996
+     - 4.63 V
+     - 0.9995
+     - 4.00 V
+
+At -40 C vb_cas sits 0.32 V lower than at 85 C, because the diode's overdrive falls with
+the higher mobility at cold, while the drains swing highest. A higher vb_cas lowers the
+cascode's gate-drain voltage by less than it rises, because the cascodes then leave triode
+later in the drain trough and the drain peak rises with them, and it lifts the cascode source
+node, which is the drain of the main and auxiliary devices. Runs at 45 degrees and -40 C on
+the same commit, with only the length of the cascode bias diode xmcb changed in the working
+tree, gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - xmcb
+     - vb_cas under drive
+     - drain peak
+     - cascode gate-drain
+     - cascode source peak
+     - auxiliary drain-gate
+   * - 6 x 2 um, as built
+     - 2.01 V
+     - 7.82 V
+     - 5.88 V
+     - 1.41 V
+     - 1.36 V
+   * - 6 x 3 um
+     - 2.23 V
+     - 7.96 V
+     - 5.80 V
+     - 1.63 V
+     - 1.65 V
+   * - 6 x 4 um
+     - 2.42 V
+     - 8.00 V
+     - 5.67 V
+     - 1.80 V
+     - 1.88 V
+   * - 6 x 5.5 um
+     - 2.67 V
+     - 8.04 V
+     - 5.48 V
+     - 2.02 V
+     - 2.15 V
+
+The cascode holds its 5.5 V only above about 2.65 V of vb_cas, and the auxiliary device
+holds its 1.98 V only below about 2.52 V, so no vb_cas meets the rating at 45 degrees at ff
+and -40 C. The row stays on the pending list. What is left is the drain swing itself at fast
+and cold, which the cascode bias does not set.
+
+vb_cas is now fed from vdd_pa through a resistor of about 3.8 kohm in place of the constant
+250 uA feed, with the same diode. It follows vdd_pa by about 0.5 V/V and rises at ff, where
+the low resistor corner gives more current, and the resistor's rise with temperature takes
+back part of the diode's. Operating points of copies of the quiescent deck gave these values
+of vb_cas, on commit 2759adc and on the working tree after it with the resistor feed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - constant feed
+     - resistor feed
+   * - ss_cold
+     - 2.026 V
+     - 2.030 V
+   * - tt
+     - 2.193 V
+     - 2.276 V
+   * - ss_hot
+     - 2.317 V
+     - 2.167 V
+   * - ff_hot
+     - 2.344 V
+     - 2.545 V
+   * - ff_hot at -40 C
+     - 2.022 V
+     - 2.347 V
+   * - ff_hot with 1.62 V and vdd_pa 3.0 V
+     - 2.265 V
+     - 2.240 V
+
+On that working tree the same scan at -40 C gave 0.9995 at every phase but 45 degrees,
+where it gave 1.0438 (a cascode gate-drain of 5.74 V), and at 90 degrees the cascode
+gate-drain fell to 5.40 V. At 0 degrees it rose from 5.15 to 5.40 V, again because the
+drain peak rose with vb_cas. At 85 C every phase gave 0.9995, with at most 5.01 V on a
+cascode, 1.88 V on a cascode source and 1.91 V across an auxiliary device's drain and gate.
+
+The change moved the other rows little. ``signoff sim signoff/titra.toml sweep --corner
+ss_cold,tt --samples 0`` on commit 2759adc and on that working tree gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold before
+     - ss_cold after
+     - tt before
+     - tt after
+   * - AM-PM
+     - 3.29 deg
+     - 3.31 deg
+     - 3.06 deg
+     - 3.51 deg
+   * - stage AM-PM
+     - 3.92 deg
+     - 3.95 deg
+     - 3.59 deg
+     - 3.96 deg
+   * - P1dB
+     - 18.47 dBm
+     - 18.51 dBm
+     - 19.39 dBm
+     - 19.72 dBm
+   * - drain efficiency
+     - 31.9%
+     - 32.1%
+     - 32.3%
+     - 33.6%
+
+On the same tree the sweep at ff_hot gave P1dB of 18.07 dBm, drain efficiency of
+23.3% and AM-PM of 1.91 degrees, and with 1.62 V and vdd_pa 3.0 V P1dB of 16.75 dBm. The
+stress bench gave 0.9995 at ff_hot at both temperature ends, the lowest mu of sparam at ss_cold
+and ff_hot at both ends was 1.052, the largest kick ratio 2.7e-6, and the readout at tt had no
+error. The higher vb_cas at tt lifts the cascode source node, and the short main, auxiliary
+and driver devices carry 2.5 to 5% more current there, so the quiescent power at tt rose from
+189.8 to 193.8 mW (``signoff sim signoff/titra.toml quiescent --corner tt --samples 0``).
+The resistor conducts whenever vdd_pa is up, about 270 uA at tt, so a power-down mode needs a
+switch in its path. vb_cas now sits on about 1.6 kohm by hand estimate, the diode and the
+resistor in parallel, which with its 14 pF of decoupling settles in about 22 ns.

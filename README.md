@@ -82,8 +82,10 @@ Each planted fault, as signoff ran it on a patched copy of the project, with its
 | aux_diode_whole_device | caught | caught by spec:aux_current_mismatch: 0.101368 mA (at least 0.83, at most 1.13) at ss_cold sample 2 |
 <!-- end results -->
 
-`signoff/pending` would list any row, part or planted fault not built or not met yet, with its
-reason, and it is empty. Every bench of the whole amplifier simulates the output stage and the
+`signoff/pending` lists any row, part or planted fault not built or not met yet, with its
+reason. It holds rated_voltage_vswr, the load scan of `benches/load_scan.sp` into a 3:1 load
+at eight phases at ff and -40 C, whose 45 degree phase takes the output cascodes over their
+rating (design notes, "Cascode rating into a 3:1 load"). Every bench of the whole amplifier simulates the output stage and the
 driver as drawn and extracted (capacitance only, with their fingers merged by `make extract`),
 and the other blocks on their schematics. signoff labels a figure as met on the schematic while
 any block of the run is a schematic, and its report's notes name the bias, detector, test mux

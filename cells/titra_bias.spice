@@ -90,10 +90,10 @@ xcsr vs_ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * cascode bias, the thick-oxide diode fed from vdd_pa through a resistor
 * The feed makes vb_cas follow vdd_pa by about 0.5 V/V and rise at ff, where the low resistor
 * corner gives more current, and the resistor's rise with temperature takes back part of the
-* diode's. vb_cas then sits about 0.33 V higher at ff and -40 C than a constant
-* feed current put it, and as before at ss and -40 C, where the drains reach within 0.8 V of vss
-* at compression and a higher gate held the cascodes in triode over the troughs.
+* diode's. vb_cas then sits about 0.33 V higher at ff and -40 C than on a constant feed current,
+* and where it was at ss and -40 C, where the drains reach within 0.8 V of vss at compression
+* and a higher gate held the cascodes in triode over the troughs.
 xrcas vdd_pa vb_cas vss sky130_fd_pr__res_high_po w=2 l=22 $ about 3.8 kohm, 270 uA at tt
-xmcb vb_cas vb_cas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcb vb_cas vb_cas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2.03 V at ss and -40 C
 
 .ends titra_bias

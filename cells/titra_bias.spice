@@ -66,6 +66,10 @@ xmdf vb_feed vb_feed vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.
 * its bias line and vss, so that its size costs no quiescent power. The switches carry no DC,
 * so the replica sees its bias line exactly. They are transmission gates, because vb_main and
 * vb_drv reach 1.0 V at ss and -40 C, where an nMOS alone left 3 mV across it.
+* An off replica's cascode carries no current, so its source rose to 2.0 V at ff_hot under
+* saturation drive, over the thin replica's rating. A small nMOS on each replica's drain, on
+* only while the replica is off, keeps about 30 uA in the cascode, which holds the drain
+* about 0.25 V lower.
 * Each replica is sized for about 1% of current offset against the devices it copies, and
 * each thick pMOS mirror at l = 2 for about 0.5%, against the readout's 5% tolerance.
 
@@ -76,7 +80,8 @@ xmsmn vb_main replica0 rm_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xmsmp vb_main replica_b0 rm_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsmd rm_gate replica_b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrm rm rm_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xmcm rmc vb_cas rm vss sky130_fd_pr__nfet_g5v0d10v5 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.76 ps=473.34
+xmkm rm replica_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
+xmcm rmc vb_cas rm vss sky130_fd_pr__nfet_g5v0d10v5 w=480 l=0.5 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
 xmhm main_top rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=2 nf=160 ad=464 as=469.8 pd=3246.4 ps=3286.98
 xmhmc rmc sense_cascode main_top main_top sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
 xmhm1 main_sense rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
@@ -88,7 +93,8 @@ xmsan vb_aux replica1 ra_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 xmsap vb_aux replica_b1 ra_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsad ra_gate replica_b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmra ra ra_gate vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
-xmca rac vb_cas ra vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xmka ra replica_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
+xmca rac vb_cas ra vss sky130_fd_pr__nfet_g5v0d10v5 w=260 l=0.5 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
 xmha aux_top rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=1280 l=2 nf=64 ad=185.6 as=191.4 pd=1298.56 ps=1339.14
 xmhac rac sense_cascode aux_top aux_top sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 xmha1 aux_sense rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
@@ -99,6 +105,7 @@ xmsdn vb_drv replica2 rd_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 xmsdp vb_drv replica_b2 rd_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsdd rd_gate replica_b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrd rd rd_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmkd rd replica_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
 xmcd rdc vb_cas rd vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38
 xmhd drv_top rdc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=2 nf=160 ad=464 as=469.8 pd=3246.4 ps=3286.98
 xmhdc rdc sense_cascode drv_top drv_top sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18

@@ -128,13 +128,18 @@ xcsa vs_aux vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcsd vs_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcsr vs_ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* cascode bias, the thick-oxide diode fed from vdd_pa through a resistor
-* The feed makes vb_cas follow vdd_pa by about 0.5 V/V and rise at ff, where the low resistor
-* corner gives more current, and the resistor's rise with temperature takes back part of the
-* diode's. vb_cas then sits about 0.33 V higher at ff and -40 C than on a constant feed current,
-* and where it was at ss and -40 C, where the drains reach within 0.8 V of vss at compression
-* and a higher gate held the cascodes in triode over the troughs.
-xrcas vdd_pa vb_cas vss sky130_fd_pr__res_high_po w=2 l=22 $ about 3.8 kohm, 270 uA at tt
-xmcb vb_cas vb_cas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2.03 V at ss and -40 C
+* cascode bias feed under a cascode gated from vdd rather than vb_cas, because a feed that
+* depended on vb_cas would have a stable state with no current at all
+xmrc rc vb_feed vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xmcc rcc vdd rc vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xmhc rcc rcc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmhc1 vb_cas rcc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* cascode bias diode, 6 x 2 um for about 1 V of overdrive on the feed current
+* The overdrive falls with the higher mobility at cold, so vb_cas sits lowest at ss and -40 C,
+* where the drains reach within 0.8 V of vss at compression and a higher gate held the cascodes
+* in triode over the troughs, and higher at fast and hot, where the main pair needs the
+* cascode source headroom at low supplies.
+xmcb vb_cas vb_cas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends titra_bias

@@ -1478,8 +1478,8 @@ holds its 1.98 V only below about 2.52 V, so no vb_cas meets the rating at 45 de
 and -40 C. The row stays on the pending list. What is left is the drain swing itself at fast
 and cold, which the cascode bias does not set.
 
-vb_cas is now fed from vdd_pa through a resistor of about 3.8 kohm in place of the constant
-250 uA feed, with the same diode. It follows vdd_pa by about 0.5 V/V and rises at ff, where
+A feed from vdd_pa through a resistor of about 3.8 kohm in place of the constant 250 uA feed,
+with the same diode, was tried for the other phases and later withdrawn (below). It follows vdd_pa by about 0.5 V/V and rises at ff, where
 the low resistor corner gives more current, and the resistor's rise with temperature takes
 back part of the diode's. Operating points of copies of the quiescent deck gave these values
 of vb_cas, on commit 2759adc and on the working tree after it with the resistor feed.
@@ -1515,7 +1515,7 @@ gate-drain fell to 5.40 V. At 0 degrees it rose from 5.15 to 5.40 V, again becau
 drain peak rose with vb_cas. At 85 C every phase gave 0.9995, with at most 5.01 V on a
 cascode, 1.88 V on a cascode source and 1.91 V across an auxiliary device's drain and gate.
 
-The change moved the other rows little. ``signoff sim signoff/titra.toml sweep --corner
+Before the merge the change moved the other rows little. ``signoff sim signoff/titra.toml sweep --corner
 ss_cold,tt --samples 0`` on commit 2759adc and on that working tree gave these figures.
 
 .. list-table::
@@ -1555,5 +1555,47 @@ error. The higher vb_cas at tt lifts the cascode source node, and the short main
 and driver devices carry 2.5 to 5% more current there, so the quiescent power at tt rose from
 189.8 to 193.8 mW (``signoff sim signoff/titra.toml quiescent --corner tt --samples 0``).
 The resistor conducts whenever vdd_pa is up, about 270 uA at tt, so a power-down mode needs a
-switch in its path. vb_cas now sits on about 1.6 kohm by hand estimate, the diode and the
+switch in its path. vb_cas sat on about 1.6 kohm by hand estimate, the diode and the
 resistor in parallel, which with its 14 pF of decoupling settles in about 22 ns.
+
+The resistor feed was withdrawn after main's gated replicas were merged (commit 53a311a). Each
+replica's thin device is switched off outside its own codes, and its drain then floats up to
+vb_cas less a threshold under its cascode, which vb_cas gates. With the resistor feed
+``signoff sim signoff/titra.toml stress --corner ff_hot`` on that commit gave 1.0773 at 85 C,
+the main replica xmrm at 2.13 V drain to source, against 1.0103 with the constant feed on the
+same tree. The constant feed is back. On commit ecbdaf9 with it restored the same run gave
+1.0031 at -40 C, from the replica gate switch xmsmp at 1.986 V across its source and body, and
+1.0096 at 85 C, from xmrm at 2.00 V, so rated_voltage is not met there, apart from this block.
+The load scan on commit 53a311a with the constant feed gave these ratios at ff and -40 C,
+where every phase but 45 and 90 degrees is set by the same switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load phase
+     - ratio
+     - cascode gate-drain
+   * - 0 deg
+     - 1.0013
+     - 5.23 V
+   * - 45 deg
+     - 1.0709
+     - 5.89 V
+   * - 90 deg
+     - 1.0162
+     - 5.59 V
+   * - 135 deg
+     - 1.0029
+     - 4.60 V
+   * - 180 deg
+     - 1.0027
+     - 3.71 V
+   * - 225 deg
+     - not run, the ngspice process was stopped from outside
+     -
+   * - 270 deg
+     - 1.0034
+     - 3.88 V
+   * - 315 deg
+     - 1.0028
+     - 4.64 V

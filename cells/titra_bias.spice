@@ -70,6 +70,9 @@ xmdf vb_feed vb_feed vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.
 * saturation drive, over the thin replica's rating. A small nMOS on each replica's drain, on
 * only while the replica is off, keeps about 30 uA in the cascode, which holds the drain
 * about 0.25 V lower.
+* Each replica's gate holds 0.45 pF to vss and its pull-down is 10 um wide, 1.8 pF and 20 um
+* for the wider auxiliary replica, because the drain's ripple through the gate overlap took the
+* off gate a few mV below vss, which put the switches over their rating against vdd.
 * Each replica is sized for about 1% of current offset against the devices it copies, and
 * each thick pMOS mirror at l = 2 for about 0.5%, against the readout's 5% tolerance.
 
@@ -78,7 +81,8 @@ xmdf vb_feed vb_feed vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.
 * higher, and at this width its source follows the main cascodes' within 15 mV from ss to ff.
 xmsmn vb_main replica0 rm_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsmp vb_main replica_b0 rm_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsmd rm_gate replica_b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsmd rm_gate replica_b0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcgm rm_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmrm rm rm_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xmkm rm replica_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
 xmcm rmc vb_cas rm vss sky130_fd_pr__nfet_g5v0d10v5 w=480 l=0.5 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
@@ -91,7 +95,8 @@ xmhm2 vs_main sense_cascode main_sense main_sense sky130_fd_pr__pfet_g5v0d10v5 w
 * offset moves its current 3%, mirrored down by 8
 xmsan vb_aux replica1 ra_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsap vb_aux replica_b1 ra_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsad ra_gate replica_b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsad ra_gate replica_b1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcga ra_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmra ra ra_gate vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 xmka ra replica_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
 xmca rac vb_cas ra vss sky130_fd_pr__nfet_g5v0d10v5 w=260 l=0.5 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
@@ -103,7 +108,8 @@ xmha2 vs_aux sense_cascode aux_sense aux_sense sky130_fd_pr__pfet_g5v0d10v5 w=40
 * driver replica, twenty driver fingers under a cascode at the driver cascodes' density, mirrored down by 20
 xmsdn vb_drv replica2 rd_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdp vb_drv replica_b2 rd_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsdd rd_gate replica_b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsdd rd_gate replica_b2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcgd rd_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmrd rd rd_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xmkd rd replica_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
 xmcd rdc vb_cas rd vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38

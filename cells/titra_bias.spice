@@ -70,9 +70,13 @@ xmdf vb_feed vb_feed vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.
 * saturation drive, over the thin replica's rating. A small nMOS on each replica's drain, on
 * only while the replica is off, keeps about 30 uA in the cascode, which holds the drain
 * about 0.25 V lower.
-* Each replica's gate holds 0.45 pF to vss and its pull-down is 10 um wide, 1.8 pF and 20 um
-* for the wider auxiliary replica, because the drain's ripple through the gate overlap took the
-* off gate a few mV below vss, which put the switches over their rating against vdd.
+* That current returns through about 2 kohm, and each off replica's gate is pulled to the same
+* node, about 60 mV, rather than to vss. At ff_hot vdd peaks within 0.2 mV of the 1.98 V rating
+* under saturation drive, and the drain's ripple through the gate overlap took an off gate
+* below vss, which put the switches over their rating against vdd. The gate capacitors, 0.45 pF
+* and 1.8 pF for the wider auxiliary replica, hold the gate against that ripple.
+* Each replica's switches take their inverted enable through 10 kohm and 0.2 pF, so that the
+* ripple on their drains does not lift the decoder's output above vdd through the gate overlap.
 * Each replica is sized for about 1% of current offset against the devices it copies, and
 * each thick pMOS mirror at l = 2 for about 0.5%, against the readout's 5% tolerance.
 
@@ -80,12 +84,15 @@ xmdf vb_feed vb_feed vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.
 * Its cascode is wider than the main cascodes' density gives, because their drains sit 1.5 V
 * higher, and at this width its source follows the main cascodes' within 15 mV from ss to ff.
 xmsmn vb_main replica0 rm_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsmp vb_main replica_b0 rm_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsmd rm_gate replica_b0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsmp vb_main rm_hold rm_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsmd rm_gate rm_hold rm_off vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcgm rm_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmrm rm rm_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xmkm rm replica_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
-xmcm rmc vb_cas rm vss sky130_fd_pr__nfet_g5v0d10v5 w=480 l=0.5 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
+xrhm replica_b0 rm_hold vss sky130_fd_pr__res_high_po w=1 l=5
+xchm rm_hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmkm rm rm_hold rm_off vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
+xrkm rm_off vss vss sky130_fd_pr__res_high_po w=1 l=1 $ about 2 kohm
+xmcm rmc vb_cas rm vss sky130_fd_pr__nfet_g5v0d10v5 w=440 l=0.5 nf=44 ad=63.8 as=66.7 pd=452.76 ps=473.34
 xmhm main_top rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=2 nf=160 ad=464 as=469.8 pd=3246.4 ps=3286.98
 xmhmc rmc sense_cascode main_top main_top sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
 xmhm1 main_sense rmc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
@@ -94,12 +101,15 @@ xmhm2 vs_main sense_cascode main_sense main_sense sky130_fd_pr__pfet_g5v0d10v5 w
 * auxiliary replica, two hundred auxiliary fingers, because below threshold a millivolt of
 * offset moves its current 3%, mirrored down by 8
 xmsan vb_aux replica1 ra_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsap vb_aux replica_b1 ra_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsad ra_gate replica_b1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmsap vb_aux ra_hold ra_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsad ra_gate ra_hold ra_off vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcga ra_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmra ra ra_gate vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
-xmka ra replica_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
-xmca rac vb_cas ra vss sky130_fd_pr__nfet_g5v0d10v5 w=260 l=0.5 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
+xrha replica_b1 ra_hold vss sky130_fd_pr__res_high_po w=1 l=5
+xcha ra_hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmka ra ra_hold ra_off vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
+xrka ra_off vss vss sky130_fd_pr__res_high_po w=1 l=1 $ about 2 kohm
+xmca rac vb_cas ra vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 xmha aux_top rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=1280 l=2 nf=64 ad=185.6 as=191.4 pd=1298.56 ps=1339.14
 xmhac rac sense_cascode aux_top aux_top sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 xmha1 aux_sense rac vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
@@ -107,11 +117,14 @@ xmha2 vs_aux sense_cascode aux_sense aux_sense sky130_fd_pr__pfet_g5v0d10v5 w=40
 
 * driver replica, twenty driver fingers under a cascode at the driver cascodes' density, mirrored down by 20
 xmsdn vb_drv replica2 rd_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsdp vb_drv replica_b2 rd_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsdd rd_gate replica_b2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsdp vb_drv rd_hold rd_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsdd rd_gate rd_hold rd_off vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcgd rd_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmrd rd rd_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xmkd rd replica_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
+xrhd replica_b2 rd_hold vss sky130_fd_pr__res_high_po w=1 l=5
+xchd rd_hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmkd rd rd_hold rd_off vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 uA when off
+xrkd rd_off vss vss sky130_fd_pr__res_high_po w=1 l=1 $ about 2 kohm
 xmcd rdc vb_cas rd vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38
 xmhd drv_top rdc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=2 nf=160 ad=464 as=469.8 pd=3246.4 ps=3286.98
 xmhdc rdc sense_cascode drv_top drv_top sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18

@@ -1599,3 +1599,24 @@ where every phase but 45 and 90 degrees is set by the same switches.
    * - 315 deg
      - 1.0028
      - 4.64 V
+
+Off replicas over their rating
+------------------------------
+
+With the replicas gated, the stress bench at ff_hot read 1.0096 at 85 C (``signoff sim
+signoff/titra.toml stress --corner ff_hot`` on commit 5b2b2fa of the pushing work, with the
+gated replicas merged). An off replica carries no current, so its cascode's source rose to
+vb_cas less a subthreshold gate voltage, and the main replica xmrm held 2.00 V across drain and
+source. A wide thin nMOS gated from vdd between each replica and its cascode was tried first.
+It held the replica's drain down, but its own drain rose to 2.1 V against its body, and
+whenever the replica ran its body effect left it 35 to 100 mV across, which read the auxiliary
+current 8% low at ff_hot.
+
+Each replica's drain now has a small nMOS, w = 0.42 and l = 4, that is on only while the
+replica is off and keeps about 30 uA in the cascode, which holds the drain about 0.25 V lower.
+The bench then read 1.004 on the replica gate switches, whose off gates the drain's ripple
+pulled a few mV below vss while vdd peaked within 0.2 mV of 1.98 V, and then on the decoder's
+outputs, which the switches' gate overlap lifted above vdd. The off gates are now pulled to the
+clamps' return, about 60 mV through 2 kohm, each gate holds a MIM capacitor, and the switches
+take their inverted enables through 10 kohm and 0.2 pF. The bench at ff_hot then read 0.99961
+at -40 C and 0.99955 at 85 C, at the 1.98 V rail as before the gating, on commit bfd73f0.

@@ -298,3 +298,69 @@ These rows take its four findings.
        vdd 1.98 V and vdd_pa 3.0 V, and the readout gave two errors.
      - W/L of 80 for each 250 to 350 uA, with cascoded outputs in their own wells.
      - test_readout_low_pa in ``signoff/titra_crossing.toml``.
+
+Review of the repaired bias generator
+-------------------------------------
+
+The repaired bias generator, the supply-pushing path and the retuned driver were reviewed with
+the project's benches at other seeds, tone frequencies and temperatures, mismatch draws of the
+quiescent deck, a broken-loop run of the reference amplifier and the stress deck into
+mismatched loads. These rows take its five findings, its minor list and a failure of the
+README's first command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - About one draw in three at ss_cold read a bias current more than 5% off, and CI's
+       four draws passed by chance. The reference copy had been narrowed by a correction
+       measured at tt.
+     - The reference copy's drain is held at the pin's voltage by a cascode, the reference
+       pair is at l = 2, the main and driver replicas are twenty fingers and the auxiliary
+       replica two hundred, and every thick mirror is cascoded on both sides at l = 2. Each
+       replica runs only under its own code and code 111, so the replicas cost no quiescent
+       power.
+     - test_readout_mismatch over 20 draws at ss_cold with the DC readout bench, the
+       transient readout at tt and at the kept crossing, and ``make readout-yield`` over 100
+       draws, recorded in the design notes.
+   * - G2
+     - A 10 mV tone on vdd at 20 to 80 MHz left sidebands of -39 to -35.5 dBc at ss_cold,
+       where the row at 10 MHz read -43.3 dBc.
+     - Gate feeds of about 270 ohm into 100 pF on vb_main and vb_aux, which replace the
+       driver's damping halves as the tank's load.
+     - supply_pushing as the worst of tones at 11, 20 and 42.5 MHz at every corner, with the
+       82 MHz sideband printed. The aim of -45 dBc at 42.5 MHz is missed at ss_cold and
+       ss_hot.
+   * - G3
+     - The driver's gain peak left the channels at ff and -40 C.
+     - Driver coil halves of 1.63 nH.
+     - driver_gain and driver_peak at both temperature ends of every corner, gain_peak at
+       -40, 27 and 85 C at tt.
+   * - G4
+     - The reference amplifier is a feedback loop whose stability and start-up no bench
+       showed.
+     - A resistor tail that needs no saturation headroom and an 8.7 pF Miller capacitor.
+     - reference_loop_phase_margin, reference_start_fast and reference_start_slow at every
+       corner with the loop bench.
+   * - G5
+     - A 3:1 load at ff and -40 C took the output cascodes' gate-drain voltage over 5.5 V.
+     - Not mended. No vb_cas holds both the cascode and the auxiliary device within their
+       ratings at 45 degrees, and a resistor feed that lifted vb_cas at fast and cold raised
+       the quiescent power and was withdrawn.
+     - rated_voltage_vswr at eight phases at ff and -40 C, which stands in the pending list
+       with its figure.
+   * - M1
+     - ``make`` on a clean clone judged the ss_cold mismatch rows at tt and failed.
+     - ``scripts/typical.py`` runs its benches without mismatch samples.
+     - ``make`` on a clean clone.
+   * - M2
+     - The amplifier's tail sat at the edge of triode at ss_cold with 1.34 uA, and the sense
+       cascodes' sink was in triode because its diode stack took 2.86 V of 3.0 V.
+     - The tail is a resistor, and the sense cascodes' gate comes from one long diode, which
+       leaves the sink about 0.7 V.
+     - The loop bench at every corner and the readout benches.

@@ -73,8 +73,7 @@ xmdf vb_feed vb_feed vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.
 * That current returns through about 2 kohm, and each off replica's gate is pulled to the same
 * node, about 60 mV, rather than to vss. At ff_hot vdd peaks within 0.2 mV of the 1.98 V rating
 * under saturation drive, and the drain's ripple through the gate overlap took an off gate
-* below vss, which put the switches over their rating against vdd. The gate capacitors, 0.45 pF
-* and 1.8 pF for the wider auxiliary replica, hold the gate against that ripple.
+* below vss, which put the switches over their rating against vdd.
 * Each replica's switches take their inverted enable through 10 kohm and 0.2 pF, so that the
 * ripple on their drains does not lift the decoder's output above vdd through the gate overlap.
 * Each replica is sized for about 1% of current offset against the devices it copies, and
@@ -86,7 +85,6 @@ xmdf vb_feed vb_feed vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.
 xmsmn vb_main replica0 rm_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsmp vb_main rm_hold rm_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsmd rm_gate rm_hold rm_off vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcgm rm_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmrm rm rm_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xrhm replica_b0 rm_hold vss sky130_fd_pr__res_high_po w=1 l=5
 xchm rm_hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -103,7 +101,6 @@ xmhm2 vs_main sense_cascode main_sense main_sense sky130_fd_pr__pfet_g5v0d10v5 w
 xmsan vb_aux replica1 ra_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsap vb_aux ra_hold ra_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsad ra_gate ra_hold ra_off vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcga ra_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmra ra ra_gate vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 xrha replica_b1 ra_hold vss sky130_fd_pr__res_high_po w=1 l=5
 xcha ra_hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -119,7 +116,6 @@ xmha2 vs_aux sense_cascode aux_sense aux_sense sky130_fd_pr__pfet_g5v0d10v5 w=40
 xmsdn vb_drv replica2 rd_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdp vb_drv rd_hold rd_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsdd rd_gate rd_hold rd_off vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcgd rd_gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmrd rd rd_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xrhd replica_b2 rd_hold vss sky130_fd_pr__res_high_po w=1 l=5
 xchd rd_hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

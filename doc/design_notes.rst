@@ -1617,6 +1617,11 @@ replica is off and keeps about 30 uA in the cascode, which holds the drain about
 The bench then read 1.004 on the replica gate switches, whose off gates the drain's ripple
 pulled a few mV below vss while vdd peaked within 0.2 mV of 1.98 V, and then on the decoder's
 outputs, which the switches' gate overlap lifted above vdd. The off gates are now pulled to the
-clamps' return, about 60 mV through 2 kohm, each gate holds a MIM capacitor, and the switches
-take their inverted enables through 10 kohm and 0.2 pF. The bench at ff_hot then read 0.99961
-at -40 C and 0.99955 at 85 C, at the 1.98 V rail as before the gating, on commit bfd73f0.
+clamps' return, about 60 mV through 2 kohm, and the switches take their inverted enables
+through 10 kohm and 0.2 pF. A MIM capacitor on each replica gate was tried too. It slowed the
+auxiliary replica's turn-on, because its charge comes from vb_aux and its 100 pF, and the
+clean-clone CI run of commit bfd73f0 read the auxiliary code 1.7% and 1.2% off its source at
+the kept crossing and at tt, so the capacitors are gone. Without them the stress bench at
+ff_hot read 0.99989 at -40 C and 0.99981 at 85 C. The auxiliary replica's own gate still
+draws on vb_aux when it turns on, which recovers with a time constant of about 40 ns, so the
+transient readout holds the auxiliary code for 250 ns, and the other codes for 150 ns.

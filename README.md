@@ -278,11 +278,10 @@ CPU time of `signoff sim CONFIG BENCH --corner tt` on commit 5f4c2b1, one bench 
 | titra_crossing | readout | 1 | 194 | 194 | 200 | 193 |
 <!-- end bench times -->
 
-The readout runs at about one and a half times its plan. It holds 1.2 us of transient at a
-10 ps step with the amplifier at compression, 300 ns of start-up and idle pin followed by six
-codes of 150 ns each, on both drawn blocks and the cascode gate network, and its mismatch row
-adds four such runs at ss_cold, which set when the whole amplifier's rows end. The kick and
-the detector run just over their plans, and the plan gives the pushing bench no figure.
+The readout holds 1.3 us of transient at a 10 ps step with the amplifier at compression,
+300 ns of start-up, code 111 and code 000, then six codes of 150 ns, the auxiliary code's
+250 ns, on both drawn blocks and the cascode gate network. Its mismatch row runs on the DC
+readout instead, 20 operating-point draws at ss_cold.
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
 A whole `bash .ci/run` in a fresh clone of commit 5f4c2b1 with an empty HOME took 20.8 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.

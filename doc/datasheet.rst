@@ -886,6 +886,10 @@ Each K follows from the width of the branch's devices over its replica's, the mi
 onto its sense resistor and the reference copy's ratio to I_ref (``cells/titra_bias.spice``).
 The output power comes from V_det as the section Output power detector gives it.
 
+Under mismatch at ss_cold, 100 draws of the DC readout (``make readout-yield`` on the tree of
+commit bfd73f0) all read each current within 5%, with sigmas of 1.64%, 1.44% and 1.28% for
+main, auxiliary and driver.
+
 The readout bench (``benches/readout.sp``) first holds code 111, where every replica runs with
 the pin open, so that each sense voltage is read unloaded. It then returns to code 000 and
 steps through codes 001 to 110 with the amplifier at its typical input compression point,

@@ -1625,3 +1625,9 @@ the kept crossing and at tt, so the capacitors are gone. Without them the stress
 ff_hot read 0.99989 at -40 C and 0.99981 at 85 C. The auxiliary replica's own gate still
 draws on vb_aux when it turns on, which recovers with a time constant of about 40 ns, so the
 transient readout holds the auxiliary code for 250 ns, and the other codes for 150 ns.
+
+``make readout-yield`` on the tree of commit bfd73f0 (``signoff sim signoff/titra.toml
+readout_dc --corner ss_cold --samples 100 --seed 1``) passed 100 of 100 draws. The readings
+sat at +0.11%, +0.29% and +0.11% on average for main, auxiliary and driver, with sigmas of
+1.64%, 1.44% and 1.28% and worst draws of +4.95%, +4.41% and +2.86%. The DC readout does not
+see the replica gate capacitors that the next commit removed.

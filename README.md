@@ -284,7 +284,7 @@ The readout holds 1.3 us of transient at a 10 ps step with the amplifier at comp
 readout instead, 20 operating-point draws at ss_cold.
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
-A whole `bash .ci/run` in a fresh clone of commit 5f4c2b1 with an empty HOME took 20.8 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
+A whole `bash .ci/run` in a fresh clone of commit a0b4336 with an empty HOME took 17.5 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
 <!-- end ci time -->
 
 ## Sign-off

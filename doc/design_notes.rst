@@ -1294,7 +1294,7 @@ repaired bias generator", G1) read operating points of 44 draws and found 13 wit
 more than 5% off. A DC readout bench (``benches/readout_dc.sp``) now steps the codes in one
 ``.dc`` sweep of the select lines, so that each code is an operating point through the
 multiplexer into the tester channel, and judges the same pin and current tolerances as the
-transient readout in about 8 CPU s a draw. With that bench on the circuit of commit 066d229,
+transient readout on operating points alone. With that bench on the circuit of commit 066d229,
 30 draws at ss_cold (``--samples 30 --seed 1``) gave 4 draws with an error, and the
 currents read -1.44%, +0.33% and -1.58% off on average for main, auxiliary and driver, with
 sigmas of 2.38%, 3.28% and 2.24%. Splitting each reading by the devices' own currents in those

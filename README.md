@@ -217,8 +217,8 @@ with the pin open, so the replicas cost no quiescent power.
 The readout bench (`benches/readout.sp`) reads the sources unloaded under code 111 and then
 steps through the codes in transient with the amplifier at compression, so that each replica
 turns on inside its own dwell. The DC readout bench (`benches/readout_dc.sp`) steps the codes
-in one `.dc` sweep of the select lines and judges the same tolerances on operating points, at
-about 8 CPU s a draw, which is how `test_readout_mismatch` runs 20 draws at ss_cold.
+in one `.dc` sweep of the select lines and judges the same tolerances on operating points,
+which is how `test_readout_mismatch` runs 20 draws at ss_cold.
 `make readout-yield` runs it over 100 draws outside CI and prints the yield.
 
 The reference amplifier that holds the iref pin is a feedback loop. The loop bench

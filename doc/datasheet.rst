@@ -247,7 +247,7 @@ Behavioural model.
 
 .. characteristics: written by scripts/datasheet.py; do not edit by hand
 
-Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 04:44 UTC, verdict PASS and the output stage's row from ``signoff run signoff/titra_output_stage.toml`` on commit bb0ec55, finished 2026-12-23 04:26 UTC, verdict PASS. Min and max are taken over every corner, condition and sample that the row names, and typ is the figure at tt with nominal supplies and 27 C, which a row measured only at other conditions or samples does not have. Worst at names where the run gave the figure nearest the limit. The status is the one that signoff's report gives the row.
+Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN and the output stage's row from ``signoff run signoff/titra_output_stage.toml`` on commit a0b4336, finished 2026-12-23 13:37 UTC, verdict PASS. Min and max are taken over every corner, condition and sample that the row names, and typ is the figure at tt with nominal supplies and 27 C, which a row measured only at other conditions or samples does not have. Worst at names where the run gave the figure nearest the limit. The status is the one that signoff's report gives the row.
 
 .. list-table::
    :header-rows: 1
@@ -265,9 +265,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - small-signal gain at 2.45 GHz
      - every corner
      - at least 10
-     - 20.48
-     - 23.35
-     - 24.93
+     - 20.52
+     - 23.19
+     - 24.36
      - dB
      - ff_hot
      - extracted
@@ -275,19 +275,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - output 1 dB compression point
      - every corner
      - at least 16
-     - 17.79
-     - 19.39
-     - 19.39
+     - 17.88
+     - 19.48
+     - 19.48
      - dBm
-     - ff_hot
+     - ss_hot
      - extracted
      - met on the schematic
    * - AM-PM, 10 dB below P1dB up to P1dB
      - every corner
      - at most 6
-     - 1.713
-     - 3.060
-     - 3.293
+     - 1.804
+     - 3.279
+     - 3.322
      - deg
      - ss_cold
      - extracted
@@ -295,9 +295,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - drain efficiency at P1dB
      - every corner
      - at least 15
-     - 22.97
-     - 32.31
-     - 32.31
+     - 23.42
+     - 32.46
+     - 32.46
      - %
      - ff_hot
      - extracted
@@ -305,9 +305,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - average OFDM output power at -25 dB EVM
      - every corner
      - at least 9
-     - 13.70
-     - 15.06
-     - 15.06
+     - 13.66
+     - 15.14
+     - 15.14
      - dBm
      - ss_hot
      - model
@@ -315,9 +315,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - detector error after calibration, 5 to 16 dBm
      - every corner, vdd 1.62 V and 1.98 V, -40 C and 85 C
      - at most 1.5
-     - 0.5196
+     - 0.5514
      -
-     - 0.8689
+     - 0.8769
      - dB
      - tt temp=-40 vdd=1.98
      - extracted
@@ -325,9 +325,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - quiescent supply power, both domains
      - tt
      - at most 200
-     - 189.8
-     - 189.8
-     - 189.8
+     - 174.6
+     - 174.6
+     - 174.6
      - mW
      - tt
      - extracted
@@ -335,9 +335,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - largest terminal voltage over its rating
      - every corner, -40 C and 85 C
      - at most 1
-     - 0.9086
+     - 0.8938
      -
-     - 0.9996
+     - 0.9999
      -
      - ff_hot temp=-40
      - extracted
@@ -345,9 +345,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - input return loss at 2.45 GHz
      - every corner
      - at least 8
-     - 14.95
-     - 16.71
+     - 14.94
      - 16.72
+     - 16.73
      - dB
      - ss_hot
      - extracted
@@ -355,9 +355,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - average OFDM output power at -28 dB EVM
      - every corner
      - at least 9
-     - 12.63
-     - 13.99
-     - 13.99
+     - 12.58
+     - 14.06
+     - 14.06
      - dBm
      - ss_hot
      - model
@@ -377,7 +377,7 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
      - at least 1
      - 1.053
      -
-     - 1.063
+     - 1.065
      -
      - ss_cold temp=85
      - extracted
@@ -385,9 +385,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - ring ratio after a current kick
      - every corner, -40 C and 85 C
      - at most 0.1
-     - 7.758e-07
+     - 8.387e-07
      -
-     - 3.905e-06
+     - 4.161e-06
      -
      - ff_hot temp=-40
      - extracted
@@ -395,9 +395,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - model P1dB against the transistor sweep
      - every corner
      - at most 0.5
-     - 0.06272
-     - 0.06272
-     - 0.2182
+     - 0.04394
+     - 0.04394
+     - 0.1928
      - dB
      - ff_hot
      - model
@@ -405,19 +405,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - detector error with local mismatch
      - tt, -40 C and 85 C, 8 mismatch samples
      - at most 1.5
-     - 0.6141
+     - 0.5999
      -
-     - 0.7926
+     - 0.8003
      - dB
-     - tt temp=-40 sample 5
+     - tt temp=-40 sample 2
      - extracted
      - met on the schematic
    * - AM-PM with local mismatch
      - tt, 4 mismatch samples
      - at most 6
-     - 2.860
+     - 3.136
      -
-     - 3.096
+     - 3.302
      - deg
      - tt sample 4
      - extracted
@@ -435,9 +435,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - decoder slack at the slow corner
      - tt
      - at least 0
-     - 4.428
-     - 4.428
-     - 4.428
+     - 4.362
+     - 4.362
+     - 4.362
      - ns
      - tt
      - routed decoder
@@ -445,9 +445,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - decoder slack at the fast corner
      - tt
      - at least 0
-     - 4.245
-     - 4.245
-     - 4.245
+     - 4.226
+     - 4.226
+     - 4.226
      - ns
      - tt
      - routed decoder
@@ -465,9 +465,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - P1dB at ff, 85 C, 1.62 V and vdd_pa 3.0 V
      - ff_hot, vdd 1.62 V, vdd_pa 3 V
      - at least 16
-     - 16.76
+     - 16.88
      -
-     - 16.76
+     - 16.88
      - dBm
      - ff_hot vdd=1.62 vdd_pa=3.0
      - extracted
@@ -475,29 +475,39 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - largest minus smallest two-port gain from 2.400 to 2.4835 GHz, 10 MHz steps
      - every corner
      - at most 0.5
-     - 0.09032
-     - 0.09032
-     - 0.1870
+     - 0.07036
+     - 0.09827
+     - 0.1975
      - dB
      - ss_hot
      - extracted
      - met on the schematic
-   * - frequency of the two-port gain's peak
-     - tt
+   * - frequency of the two-port gain's peak, at both ends of the temperature range and at 27 C
+     - tt, -40 C and 27 C and 85 C
      - at least 2.4 and at most 2.4835
-     - 2.443
-     - 2.443
+     - 2.427
+     - 2.435
      - 2.443
      - GHz
-     - tt
+     - tt temp=85
      - extracted
      - met on the schematic
+   * - largest terminal voltage of any transistor over its rating, at saturation drive into a 3:1 VSWR load at eight phases
+     - ff_hot, -40 C, load_phase 0 deg and 45 deg and 90 deg and 135 deg and 180 deg and 225 deg and 270 deg and 315 deg
+     - at most 1
+     - 0.9997
+     -
+     - 1.069
+     -
+     - ff_hot load_phase=45 temp=-40
+     - extracted
+     - pending
    * - phase change from the driver drains to the load over the am_pm row's window
      - every corner
      - at most 6
-     - 2.255
-     - 3.590
-     - 3.925
+     - 2.227
+     - 3.627
+     - 3.839
      - deg
      - ss_cold
      - extracted
@@ -505,19 +515,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - phase change from the source to the driver drains over the am_pm row's window
      - every corner
      - at least -1.5 and at most 1.5
-     - 0.5418
-     - 0.6167
-     - 0.9031
+     - 0.4229
+     - 0.4687
+     - 0.7028
      - deg
      - ss_hot
      - extracted
      - met on the schematic
-   * - level of one amplitude-modulation sideband relative to the carrier at the load, with a 10 mV peak 10 MHz tone on vdd and -12.7 dBm available input, 10 dB below the typical input compression point
+   * - worst level of one amplitude-modulation sideband relative to the carrier at the load, over tones of 10 mV peak at 11, 20 and 42.5 MHz on vdd together with one at 82 MHz that is printed but not judged, at -12.7 dBm available input, 10 dB below the typical input compression point
      - every corner
      - at most -42
-     - -47.84
-     - -44.82
-     - -43.30
+     - -50.57
+     - -46.14
+     - -43.52
      - dBc
      - ss_cold
      - extracted
@@ -525,9 +535,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - iref pin voltage with 50 uA sunk by the bench's kit nMOS mirror on its own supply
      - every corner
      - at least 0.4
-     - 0.9131
-     - 0.9563
-     - 1.006
+     - 0.9182
+     - 0.9596
+     - 1.007
      - V
      - ss_hot
      - extracted
@@ -535,8 +545,8 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - current that the bench's kit nMOS mirror, fed with 50 uA, delivers from the iref pin
      - every corner
      - at least 49.5 and at most 50.5
-     - 49.97
-     - 50.15
+     - 49.99
+     - 50.16
      - 50.35
      - uA
      - ff_hot
@@ -545,9 +555,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - main device current of one side, within 10% of its 16.7 mA without mismatch
      - ss_cold, 4 mismatch samples
      - at least 15 and at most 18.4
-     - 15.68
+     - 15.70
      -
-     - 16.93
+     - 16.40
      - mA
      - ss_cold sample 2
      - extracted
@@ -555,25 +565,25 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
    * - auxiliary device current of one side, within 15% of its 0.98 mA without mismatch
      - ss_cold, 4 mismatch samples
      - at least 0.83 and at most 1.13
-     - 0.8849
+     - 0.9060
      -
-     - 1.053
+     - 0.9627
      - mA
-     - ss_cold sample 2
+     - ss_cold sample 4
      - extracted
      - met on the schematic
    * - driver device current of one side, within 10% of its 5.85 mA without mismatch
      - ss_cold, 4 mismatch samples
      - at least 5.26 and at most 6.43
-     - 5.530
+     - 5.514
      -
-     - 5.848
+     - 5.737
      - mA
      - ss_cold sample 2
      - extracted
      - met on the schematic
-   * - readout errors with local mismatch of the bias diodes, replicas and the devices they copy
-     - ss_cold, 4 mismatch samples
+   * - readout errors at DC, each code's operating point through the multiplexer into the tester channel, with local mismatch of the bias diodes, replicas, mirrors, sense resistors and the devices they copy
+     - ss_cold, 20 mismatch samples
      - at most 0
      - 0
      -
@@ -582,12 +592,42 @@ Figures from ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026
      - ss_cold sample 1
      - extracted
      - met on the schematic
+   * - phase margin of the reference amplifier's loop broken at its sense gate, with the kit nMOS sink and 10 pF on the iref pin
+     - every corner
+     - at least 45
+     - 54.66
+     - 64.20
+     - 72.48
+     - deg
+     - ff_hot
+     - extracted
+     - met on the schematic
+   * - larger error of the pin and main-device currents against the operating point, 30 us after every supply and the sink's feed ramp from zero in 100 ns in a transient from zero
+     - every corner
+     - at most 1
+     - 0.0007722
+     - 0.001699
+     - 0.009143
+     - %
+     - ss_cold
+     - extracted
+     - met on the schematic
+   * - larger error of the pin and main-device currents against the operating point, 50 us after every supply and the sink's feed end a 1 ms ramp from zero in a transient from zero
+     - every corner
+     - at most 1
+     - 2.012e-07
+     - 4.978e-07
+     - 1.300e-06
+     - %
+     - ff_hot
+     - extracted
+     - met on the schematic
    * - drain efficiency of the output stage alone
      - every corner
      - at least 15
-     - 26.34
-     - 35.54
-     - 35.54
+     - 26.90
+     - 35.82
+     - 35.82
      - %
      - ff_hot
      - extracted
@@ -602,7 +642,7 @@ Each plot draws each corner of the specification in its own colour.
 
 .. curves: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 04:44 UTC, verdict PASS.
+From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN.
 
 .. figure:: datasheet_sweep.png
 
@@ -656,7 +696,7 @@ degrees.
 
 .. model: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 04:44 UTC, verdict PASS.
+From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -672,44 +712,44 @@ From ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 0
      - c5 (deg)
      - r_top (dBm)
    * - tt
-     - 23.57
-     - 21.59
-     - 1.922
-     - 0.0222
-     - -162.12
-     - 651.34
-     - -849.62
-     - 360.54
+     - 23.40
+     - 21.67
+     - 1.938
+     - 0.0212
+     - -169.00
+     - 646.12
+     - -818.65
+     - 340.72
      - 8.99
    * - ss_cold
-     - 25.18
-     - 20.56
-     - 1.957
-     - 0.0426
-     - -109.71
-     - 485.08
-     - -672.58
-     - 297.89
+     - 24.58
+     - 20.47
+     - 1.988
+     - 0.0433
+     - -137.96
+     - 561.22
+     - -745.27
+     - 321.59
      - 8.99
    * - ss_hot
-     - 23.58
-     - 20.37
-     - 1.809
-     - 0.0256
-     - -98.10
-     - 428.00
-     - -585.02
-     - 256.14
+     - 22.90
+     - 20.34
+     - 1.815
+     - 0.0231
+     - -117.06
+     - 466.85
+     - -610.09
+     - 259.98
      - 8.99
    * - ff_hot
-     - 20.68
-     - 23.56
-     - 1.188
-     - -0.1012
-     - -68.09
-     - 209.02
-     - -222.70
-     - 80.49
+     - 20.70
+     - 23.58
+     - 1.214
+     - -0.0937
+     - -62.72
+     - 174.68
+     - -171.15
+     - 57.21
      - 8.99
 
 The compression points of the fit and of the transistor sweep it was fitted to, and the average powers of the OFDM frame where the model's EVM reaches -25 and -28 dB.
@@ -726,37 +766,37 @@ The compression points of the fit and of the transistor sweep it was fitted to, 
      - input at -28 dB (dBm)
      - output at -28 dB (dBm)
    * - tt
-     - 19.32
-     - 19.26
-     - -0.06
-     - -7.94
-     - 15.06
-     - -9.21
-     - 13.99
+     - 19.39
+     - 19.34
+     - -0.04
+     - -7.70
+     - 15.14
+     - -8.97
+     - 14.06
    * - ss_cold
-     - 18.36
-     - 18.22
-     - -0.14
-     - -10.51
-     - 14.11
-     - -11.72
-     - 13.09
-   * - ss_hot
-     - 17.77
-     - 17.70
+     - 18.34
+     - 18.27
      - -0.08
-     - -9.28
-     - 13.70
-     - -10.55
-     - 12.63
+     - -9.98
+     - 14.05
+     - -11.20
+     - 13.02
+   * - ss_hot
+     - 17.75
+     - 17.67
+     - -0.08
+     - -8.65
+     - 13.66
+     - -9.93
+     - 12.58
    * - ff_hot
-     - 17.77
-     - 17.99
-     - +0.22
-     - -5.08
-     - 14.75
-     - -6.79
-     - 13.32
+     - 18.00
+     - 18.20
+     - +0.19
+     - -4.98
+     - 14.90
+     - -6.67
+     - 13.48
 
 .. end model
 
@@ -797,7 +837,7 @@ conditions set, so their rows match.
 
 .. detector: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 04:44 UTC, verdict PASS.
+From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -808,25 +848,25 @@ From ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 0
      - a (mV)
      - b (mV per sqrt(mW))
    * - tt
-     - 31.85
-     - 124.92
-     - -29.71
-     - 27.497
+     - 31.67
+     - 124.82
+     - -29.94
+     - 27.520
    * - ss_cold
-     - 31.85
-     - 125.00
-     - -29.77
-     - 27.522
+     - 31.77
+     - 125.14
+     - -29.98
+     - 27.584
    * - ss_hot
-     - 31.85
-     - 125.00
-     - -29.77
-     - 27.522
+     - 31.77
+     - 125.14
+     - -29.98
+     - 27.584
    * - ff_hot
-     - 32.76
-     - 126.41
-     - -29.19
-     - 27.669
+     - 32.51
+     - 125.86
+     - -29.23
+     - 27.579
 
 Largest error from 5 to 16 dBm after each corner's calibration, in dB.
 
@@ -839,27 +879,74 @@ Largest error from 5 to 16 dBm after each corner's calibration, in dB.
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 0.693
-     - 0.869
-     - 0.695
-     - 0.576
+     - 0.701
+     - 0.877
+     - 0.668
+     - 0.571
    * - ss_cold
-     - 0.752
-     - 0.856
-     - 0.709
-     - 0.624
+     - 0.746
+     - 0.865
+     - 0.702
+     - 0.639
    * - ss_hot
-     - 0.752
-     - 0.856
-     - 0.709
-     - 0.624
+     - 0.746
+     - 0.865
+     - 0.702
+     - 0.639
    * - ff_hot
-     - 0.520
-     - 0.800
-     - 0.754
-     - 0.557
+     - 0.572
+     - 0.782
+     - 0.738
+     - 0.551
 
 .. end detector
+
+Supply pushing
+--------------
+
+A tone on vdd modulates the bias and reaches the load as amplitude-modulation sidebands. The
+pushing bench (``benches/pushing.sp``) puts four tones of 10 mV peak on vdd at once, at 11, 20,
+42.5 and 82 MHz, whose harmonics and sums miss each other, and drives the amplifier 10 dB below
+its typical input compression point. The row supply_pushing is the worst sideband of the
+first three tones, at most -42 dBc. The 82 MHz tone is printed but not judged, with an aim of
+-42 dBc, which the design reaches only at tt and ff_hot. The aim of -45 dBc for the first three
+tones is missed at ss_cold and ss_hot. The table gives each tone's sideband
+relative to the carrier, in dBc.
+
+.. pushing: written by scripts/datasheet.py; do not edit by hand
+
+From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tone (MHz)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 11
+     - -53.6
+     - -51.6
+     - -52.9
+     - -56.9
+   * - 20
+     - -50.5
+     - -48.2
+     - -49.5
+     - -54.2
+   * - 42.5
+     - -46.1
+     - -43.5
+     - -44.9
+     - -50.6
+   * - 82
+     - -42.1
+     - -39.6
+     - -41.0
+     - -46.5
+
+.. end pushing
 
 Test mode
 ---------
@@ -900,7 +987,7 @@ read with the formula against the simulated drain currents.
 
 .. readout: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 04:44 UTC, verdict PASS. The bench reads each level as the mean of the last 5 ns of its dwell and judges the pin against the unloaded source within 1 %.
+From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN. The bench reads each level as the mean of the last 5 ns of its dwell and judges the pin against its source, read unloaded at the end of code 111, within 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -911,47 +998,47 @@ From ``signoff run signoff/titra.toml`` on commit bb0ec55, finished 2026-12-23 0
      - dwell in the bench (ns)
      - pin against source (%)
    * - 000
-     - nothing, every gate open
+     - nothing, every gate open and every replica off
      -
-     - 100 to 300
+     - 250 to 300
      -
    * - 001
      - vs_main, the main replica's sense voltage
      - 720
      - 300 to 450
-     - 0.290
+     - 0.132
    * - 010
      - vs_aux, the auxiliary replica's sense voltage
-     - 48
-     - 450 to 600
-     - 0.152
+     - 38.4
+     - 450 to 700
+     - 0.422
    * - 011
      - vs_drv, the driver replica's sense voltage
      - 200
-     - 600 to 750
-     - 0.183
+     - 700 to 850
+     - 0.297
    * - 100
      - det_out, the detector output
      -
-     - 750 to 900
-     - 0.049
+     - 850 to 1000
+     - 0.287
    * - 101
      - det_ref, the detector replica's output
      -
-     - 900 to 1050
-     - 0.054
+     - 1000 to 1150
+     - 0.322
    * - 110
      - vs_ref, the reference copy's sense voltage
      -
-     - 1050 to 1200
-     - 0.195
+     - 1150 to 1300
+     - 0.069
    * - 111
-     - nothing, every gate open
+     - nothing, every gate open and every replica on
      -
-     - not run
+     - 100 to 250
      -
 
-The bench reads the currents with the reference current that its sink delivers, i(v.xsink.vmeter), from the sources' levels from 60 to 100 ns, before the RF starts, and judges each against the simulated drain current within 5 %. It counts 0 codes or currents beyond their tolerance.
+The bench reads the currents with the reference current that its sink delivers, i(v.xsink.vmeter), from the sources' levels under code 111 from 80 to 100 ns, before the RF starts, and judges each against the simulated drain current within 5 %. It counts 0 codes or currents beyond their tolerance.
 
 .. list-table::
    :header-rows: 1
@@ -963,19 +1050,19 @@ The bench reads the currents with the reference current that its sink delivers, 
      - error (%)
    * - main pair, both sides
      - 720
-     - 36.608
-     - 36.862
-     - 0.69
+     - 38.740
+     - 38.779
+     - 0.10
    * - auxiliary pair, both sides
-     - 48
-     - 2.528
-     - 2.509
-     - 0.77
+     - 38.4
+     - 2.517
+     - 2.556
+     - 1.53
    * - driver pair, both sides
      - 200
-     - 12.287
-     - 12.369
-     - 0.66
+     - 12.967
+     - 12.988
+     - 0.16
 
 .. end readout
 

@@ -180,7 +180,7 @@ def spread(entries):
     if not entries:
         raise DatasheetError("no values to spread")
     points = [(float(entry["value"]), entry["where"]) for entry in entries]
-    typical = [value for value, where in points if where == "tt"]
+    typical = [value for value, where in points if where in ("tt", "tt temp=27")]
     if len(typical) > 1:
         raise DatasheetError(f"{len(typical)} values at tt")
     least = min(points, key=lambda point: point[0])
@@ -199,6 +199,9 @@ def origin(row, entries, stage):
     return "extracted" if stage == "extracted" or kinds == {"extracted"} else "schematic"
 
 
+SETTING_UNITS = {"vdd": "V", "vdd_pa": "V", "load_phase": "deg"}
+
+
 def conditions(row, entries, corners):
     """The corners that the run's figures cover, else those the row names, and the row's settings."""
     names = list(dict.fromkeys(entry["where"].split()[0] for entry in entries)) or row.get("corners", corners)
@@ -207,8 +210,10 @@ def conditions(row, entries, corners):
         settings = setting if isinstance(setting, list) else [setting]
         if key == "temp":
             parts.append(" and ".join(f"{value:g} C" for value in settings))
+        elif key in SETTING_UNITS:
+            parts.append(f"{key} " + " and ".join(f"{value:g} {SETTING_UNITS[key]}" for value in settings))
         else:
-            parts.append(f"{key} " + " and ".join(f"{value:g} V" for value in settings))
+            raise DatasheetError(f"row {row['name']}: setting {key} has no unit")
     if "samples" in row:
         parts.append(f"{row['samples']} mismatch samples")
     return ", ".join(parts)
@@ -464,6 +469,21 @@ def read_figures(path):
     return figures
 
 
+PUSHING_TONES = (("11", "11"), ("20", "20"), ("42p5", "42.5"), ("82", "82"))
+
+
+def pushing_section(run, corners):
+    rows = []
+    for key, tone in PUSHING_TONES:
+        try:
+            values = [f"{results_table.printed(run.folder, 'pushing', f'sideband_{key}mhz_dbc', corner):.1f}"
+                      for corner in corners]
+        except results_table.ReportError as error:
+            raise DatasheetError(f"pushing bench: {error}") from None
+        rows.append([tone] + values)
+    return [f"From {run.name}.", ""] + list_table(["tone (MHz)"] + list(corners), rows)
+
+
 def readout_section(run, description):
     path = run.folder / "spec" / "readout" / "tt" / "post.log"
     figures = read_figures(path)
@@ -716,6 +736,7 @@ def build(args):
         "model": model_section(models, corners, model),
         "detector": detector_section(detector_runs, corners, main),
         "readout": readout_section(main, description),
+        "pushing": pushing_section(main, corners),
     }
     pictures = {
         "datasheet_sweep.png": sweep_plot(models, corners),

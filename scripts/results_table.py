@@ -124,7 +124,13 @@ def fault_lines(report):
 
 # figures that the benches print beside the rows, given by corner under a configuration's table
 PRINTED = {
-    "titra": [("sweep", "driver_drop_db", "driver gain drop at the whole amplifier's P1dB", "dB")],
+    "titra": [
+        ("sweep", "driver_drop_db", "driver gain drop at the whole amplifier's P1dB", "dB"),
+        ("pushing", "sideband_11mhz_dbc", "supply pushing sideband, 11 MHz tone", "dBc"),
+        ("pushing", "sideband_20mhz_dbc", "supply pushing sideband, 20 MHz tone", "dBc"),
+        ("pushing", "sideband_42p5mhz_dbc", "supply pushing sideband, 42.5 MHz tone", "dBc"),
+        ("pushing", "sideband_82mhz_dbc", "supply pushing sideband, 82 MHz tone (aim -42, no row)", "dBc"),
+    ],
 }
 PRINTED_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 PRINTED_LINE = re.compile(r"^(\w+) = (\S+)$")

@@ -11,11 +11,12 @@ BENCHES = (
     ("signoff/titra.toml", "stress"), ("signoff/titra.toml", "quiescent"), ("signoff/titra.toml", "detector"),
     ("signoff/titra.toml", "readout"), ("signoff/titra.toml", "readout_dc"), ("signoff/titra.toml", "model"),
     ("signoff/titra.toml", "logic"), ("signoff/titra.toml", "flow"), ("signoff/titra.toml", "pushing"),
-    ("signoff/titra.toml", "loop"), ("signoff/titra_output_stage.toml", "stage"),
+    ("signoff/titra.toml", "loop"), ("signoff/titra.toml", "load_scan"), ("signoff/titra_output_stage.toml", "stage"),
     ("signoff/titra_driver.toml", "driver"), ("signoff/titra_crossing.toml", "stress"),
     ("signoff/titra_crossing.toml", "readout"),
 )
-AT_SS_COLD = {("signoff/titra.toml", "quiescent"), ("signoff/titra.toml", "readout_dc")}
+OWN_CORNER = {("signoff/titra.toml", "quiescent"): "ss_cold", ("signoff/titra.toml", "readout_dc"): "ss_cold",
+              ("signoff/titra.toml", "load_scan"): "ff_hot"}
 # CPU seconds a run that the plan budgets; the stage is a quarter of the drawn block's 7 minutes,
 # and the driver's AC run is budgeted like sparam. The plan calls the pushing, DC readout and
 # loop benches short and gives them no figure.
@@ -42,13 +43,13 @@ def bench_rows():
     rows = []
     for config, bench in BENCHES:
         before, start = child_cpu(), time.monotonic()
-        # a configuration without a tt corner runs at its own corners, and a bench whose mismatch
-        # rows sit at ss_cold runs there, since at tt signoff judges those rows against limits
-        # that are set for ss_cold
+        # a configuration without a tt corner runs at its own corners, and a bench whose rows sit
+        # at one other corner runs there, since at tt signoff judges those rows against limits
+        # that are set for that corner
         if "crossing" in config:
             corner = []
-        elif (config, bench) in AT_SS_COLD:
-            corner = ["--corner", "ss_cold"]
+        elif (config, bench) in OWN_CORNER:
+            corner = ["--corner", OWN_CORNER[(config, bench)]]
         else:
             corner = ["--corner", "tt"]
         result = subprocess.run(["signoff", "sim", config, bench, *corner], capture_output=True, text=True)
@@ -65,7 +66,7 @@ def bench_rows():
         f"CPU time of `signoff sim CONFIG BENCH --corner tt` on commit {commit()}, "
         f"one bench at a time on {os.cpu_count()} cores. The runs are every tt run of the bench's "
         "rows, mismatch samples included, for quiescent and readout_dc every ss_cold run, where their "
-        "mismatch rows sit, and for titra_crossing the runs at its corners.",
+        "mismatch rows sit, for load_scan every ff_hot run, and for titra_crossing the runs at its corners.",
         "",
         "| configuration | bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |",
         "| --- | --- | --- | --- | --- | --- | --- |",

@@ -96,6 +96,17 @@ def test_worst_is_the_least_under_a_minimum_and_the_greatest_under_a_maximum(ord
     assert gain[1] == ("tt, ff_hot, ss_cold" if order == 1 else "ss_cold, ff_hot, tt")
 
 
+def test_typical_is_read_at_27_c_where_a_row_names_its_temperatures():
+    assert datasheet.spread(entries([("tt temp=-40", 2.44), ("tt temp=27", 2.43), ("tt temp=85", 2.42)]))[1] == 2.43
+
+
+def test_settings_carry_their_units_and_an_unknown_setting_fails():
+    row = {"name": "scan", "at": {"load_phase": [0, 45], "temp": -40, "vdd_pa": 3.0}}
+    assert datasheet.conditions(row, [], CORNERS) == "every corner, load_phase 0 deg and 45 deg, -40 C, vdd_pa 3 V"
+    with pytest.raises(datasheet.DatasheetError, match="setting width has no unit"):
+        datasheet.conditions({"name": "scan", "at": {"width": 2}}, [], CORNERS)
+
+
 def test_two_values_at_tt_fail():
     with pytest.raises(datasheet.DatasheetError, match="2 values at tt"):
         datasheet.spread(entries([("tt", 1.0), ("tt", 2.0)]))
@@ -163,3 +174,26 @@ def test_a_run_is_named_by_its_command(tmp_path, release, command):
 def test_worst_at_is_the_end_nearer_its_limit(row, expected):
     least, greatest = (0.5034, "ss_cold"), (0.9632, "ss_hot")
     assert datasheet.nearest_limit(row, least, greatest)[1] == expected
+
+
+def pushing_run(tmp_path, skip=None):
+    for index, corner in enumerate(CORNERS):
+        folder = tmp_path / "spec" / "pushing" / corner
+        folder.mkdir(parents=True)
+        lines = [f"sideband_{tone}mhz_dbc = {-50.0 + index - offset}"
+                 for offset, tone in enumerate(("11", "20", "42p5", "82")) if tone != skip]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+    return datasheet.Run(tmp_path, "a run", None, {}, "extracted")
+
+
+def test_pushing_table_gives_each_tone_by_corner(tmp_path):
+    lines = datasheet.pushing_section(pushing_run(tmp_path), CORNERS)
+    cells = [line.split("- ")[-1] for line in lines if line.strip().startswith(("* -", "-"))]
+    assert cells[:5] == ["tone (MHz)", "tt", "ss_cold", "ss_hot", "ff_hot"]
+    assert cells[5:10] == ["11", "-50.0", "-49.0", "-48.0", "-47.0"]
+    assert cells[-5:] == ["82", "-53.0", "-52.0", "-51.0", "-50.0"]
+
+
+def test_a_tone_missing_from_the_pushing_log_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="sideband_42p5mhz_dbc is printed 0 times"):
+        datasheet.pushing_section(pushing_run(tmp_path, skip="42p5"), CORNERS)

@@ -55,6 +55,7 @@ VALUES = [
 
 
 DROPS = {"tt": "0.794819", "ss_cold": "0.78906", "ss_hot": "0.76664", "ff_hot": "0.43893"}
+SIDEBANDS = {"tt": "-42.06", "ss_cold": "-39.56", "ss_hot": "-41.004", "ff_hot": "-46.455"}
 
 
 def report(**changes):
@@ -87,6 +88,9 @@ def build(tmp_path, data, values=VALUES):
     for corner, drop in DROPS.items():
         (folder / "spec" / "sweep" / corner).mkdir(parents=True)
         (folder / "spec" / "sweep" / corner / "post.log").write_text(f"p1db_dbm = 18.1\ndriver_drop_db = {drop}\n")
+        (folder / "spec" / "pushing" / corner).mkdir(parents=True)
+        lines = [f"sideband_{tone}mhz_dbc = {SIDEBANDS[corner]}" for tone in ("11", "20", "42p5", "82")]
+        (folder / "spec" / "pushing" / corner / "post.log").write_text("\n".join(lines) + "\n")
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS)
     readme = tmp_path / "README.md"
@@ -206,6 +210,7 @@ def test_printed_figures_stand_by_corner_and_a_release_run_is_named(tmp_path):
     assert "Figures from `signoff run --release signoff/titra.toml`" in text
     assert found["figure"] == ["figure", "unit", "tt", "ss_cold", "ss_hot", "ff_hot"]
     assert found["driver gain drop at the whole amplifier's P1dB"][1:] == ["dB", "0.79", "0.79", "0.77", "0.44"]
+    assert found["supply pushing sideband, 82 MHz tone (aim -42, no row)"][1:] == ["dBc", "-42.06", "-39.56", "-41.00", "-46.45"]
 
 
 def test_a_plain_run_is_not_called_a_release(tmp_path):

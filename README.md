@@ -30,56 +30,64 @@ as the system does, never through an ideal source.
 ## Results
 
 <!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra.toml` on commit bb0ec55, finished 2026-12-23 04:44 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra.toml` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain | at least 10 | 20.48 | dB | ff_hot | schematic | met on the schematic |
-| p1db | at least 16 | 17.79 | dBm | ff_hot | schematic | met on the schematic |
-| am_pm | at most 6 | 3.293 | deg | ss_cold | schematic | met on the schematic |
-| drain_efficiency | at least 15 | 22.97 | % | ff_hot | schematic | met on the schematic |
-| pout_evm25 | at least 9 | 13.7 | dBm | ss_hot | model | met on the schematic |
-| detector_error | at most 1.5 | 0.8689 | dB | tt temp=-40 vdd=1.98 | schematic | met on the schematic |
-| quiescent_power | at most 200 | 189.8 | mW | tt | schematic | met on the schematic |
-| rated_voltage | at most 1 | 0.9996 |  | ff_hot temp=-40 | schematic | met on the schematic |
-| input_return_loss | at least 8 | 14.95 | dB | ss_hot | schematic | met on the schematic (stretch) |
-| pout_evm28 | at least 9 | 12.63 | dBm | ss_hot | model | met on the schematic (stretch) |
+| gain | at least 10 | 20.52 | dB | ff_hot | schematic | met on the schematic |
+| p1db | at least 16 | 17.88 | dBm | ss_hot | schematic | met on the schematic |
+| am_pm | at most 6 | 3.322 | deg | ss_cold | schematic | met on the schematic |
+| drain_efficiency | at least 15 | 23.42 | % | ff_hot | schematic | met on the schematic |
+| pout_evm25 | at least 9 | 13.66 | dBm | ss_hot | model | met on the schematic |
+| detector_error | at most 1.5 | 0.8769 | dB | tt temp=-40 vdd=1.98 | schematic | met on the schematic |
+| quiescent_power | at most 200 | 174.6 | mW | tt | schematic | met on the schematic |
+| rated_voltage | at most 1 | 0.9999 |  | ff_hot temp=-40 | schematic | met on the schematic |
+| input_return_loss | at least 8 | 14.94 | dB | ss_hot | schematic | met on the schematic (stretch) |
+| pout_evm28 | at least 9 | 12.58 | dBm | ss_hot | model | met on the schematic (stretch) |
 | test_readout | at most 0 | 0 |  | tt | schematic | met on the schematic |
 | stability | at least 1 | 1.053 |  | ss_cold temp=85 | schematic | met on the schematic |
-| stability_kick | at most 0.1 | 3.905e-06 |  | ff_hot temp=-40 | schematic | met on the schematic |
-| model_agreement | at most 0.5 | 0.2182 | dB | ff_hot | model | met on the schematic |
-| detector_error_mismatch | at most 1.5 | 0.7926 | dB | tt temp=-40 sample 5 | schematic | met on the schematic |
-| am_pm_mismatch | at most 6 | 3.096 | deg | tt sample 4 | schematic | met on the schematic |
+| stability_kick | at most 0.1 | 4.161e-06 |  | ff_hot temp=-40 | schematic | met on the schematic |
+| model_agreement | at most 0.5 | 0.1928 | dB | ff_hot | model | met on the schematic |
+| detector_error_mismatch | at most 1.5 | 0.8003 | dB | tt temp=-40 sample 2 | schematic | met on the schematic |
+| am_pm_mismatch | at most 6 | 3.302 | deg | tt sample 4 | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | RTL and mapped netlist | met |
-| logic_slack_slow | at least 0 | 4.428 | ns | tt | routed decoder | met |
-| logic_slack_fast | at least 0 | 4.245 | ns | tt | routed decoder | met |
+| logic_slack_slow | at least 0 | 4.362 | ns | tt | routed decoder | met |
+| logic_slack_fast | at least 0 | 4.226 | ns | tt | routed decoder | met |
 | logic_violations | at most 0 | 0 |  | tt | routed decoder | met |
-| p1db_low_supplies | at least 16 | 16.76 | dBm | ff_hot vdd=1.62 vdd_pa=3.0 | schematic | met on the schematic |
-| gain_ripple | at most 0.5 | 0.187 | dB | ss_hot | schematic | met on the schematic |
-| gain_peak | at least 2.4 and at most 2.4835 | 2.443 | GHz | tt | schematic | met on the schematic |
-| ampm_stage | at most 6 | 3.925 | deg | ss_cold | schematic | met on the schematic |
-| ampm_driver | at least -1.5 and at most 1.5 | 0.9031 | deg | ss_hot | schematic | met on the schematic |
-| supply_pushing | at most -42 | -43.3 | dBc | ss_cold | schematic | met on the schematic |
-| reference_pin_headroom | at least 0.4 | 0.9131 | V | ss_hot | schematic | met on the schematic |
+| p1db_low_supplies | at least 16 | 16.88 | dBm | ff_hot vdd=1.62 vdd_pa=3.0 | schematic | met on the schematic |
+| gain_ripple | at most 0.5 | 0.1975 | dB | ss_hot | schematic | met on the schematic |
+| gain_peak | at least 2.4 and at most 2.4835 | 2.427 | GHz | tt temp=85 | schematic | met on the schematic |
+| rated_voltage_vswr | at most 1 | 1.069 |  | ff_hot load_phase=45 temp=-40 | schematic | pending |
+| ampm_stage | at most 6 | 3.839 | deg | ss_cold | schematic | met on the schematic |
+| ampm_driver | at least -1.5 and at most 1.5 | 0.7028 | deg | ss_hot | schematic | met on the schematic |
+| supply_pushing | at most -42 | -43.52 | dBc | ss_cold | schematic | met on the schematic |
+| reference_pin_headroom | at least 0.4 | 0.9182 | V | ss_hot | schematic | met on the schematic |
 | reference_current | at least 49.5 and at most 50.5 | 50.35 | uA | ff_hot | schematic | met on the schematic |
-| main_current_mismatch | at least 15 and at most 18.4 | 15.68 | mA | ss_cold sample 2 | schematic | met on the schematic |
-| aux_current_mismatch | at least 0.83 and at most 1.13 | 0.8849 | mA | ss_cold sample 2 | schematic | met on the schematic |
-| driver_current_mismatch | at least 5.26 and at most 6.43 | 5.53 | mA | ss_cold sample 2 | schematic | met on the schematic |
+| main_current_mismatch | at least 15 and at most 18.4 | 15.7 | mA | ss_cold sample 2 | schematic | met on the schematic |
+| aux_current_mismatch | at least 0.83 and at most 1.13 | 0.906 | mA | ss_cold sample 4 | schematic | met on the schematic |
+| driver_current_mismatch | at least 5.26 and at most 6.43 | 5.514 | mA | ss_cold sample 2 | schematic | met on the schematic |
 | test_readout_mismatch | at most 0 | 0 |  | ss_cold sample 1 | schematic | met on the schematic |
+| reference_loop_phase_margin | at least 45 | 54.66 | deg | ff_hot | schematic | met on the schematic |
+| reference_start_fast | at most 1 | 0.009143 | % | ss_cold | schematic | met on the schematic |
+| reference_start_slow | at most 1 | 1.3e-06 | % | ff_hot | schematic | met on the schematic |
 
 Figures that the benches of the same run print beside the rows, at each corner.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| driver gain drop at the whole amplifier's P1dB | dB | 0.79 | 0.81 | 0.77 | 0.45 |
+| driver gain drop at the whole amplifier's P1dB | dB | 0.76 | 0.81 | 0.78 | 0.42 |
+| supply pushing sideband, 11 MHz tone | dBc | -53.57 | -51.61 | -52.86 | -56.89 |
+| supply pushing sideband, 20 MHz tone | dBc | -50.48 | -48.23 | -49.55 | -54.24 |
+| supply pushing sideband, 42.5 MHz tone | dBc | -46.14 | -43.52 | -44.87 | -50.57 |
+| supply pushing sideband, 82 MHz tone (aim -42, no row) | dBc | -42.06 | -39.56 | -41.00 | -46.45 |
 
 Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
 
 | fault | status | finding |
 | --- | --- | --- |
 | decoder_codes_swapped | caught | caught by spec:logic_bench: 112 (at most 0) at tt |
-| main_bias_half | caught | caught by spec:quiescent_power: 315.633 mW (at most 200) at tt |
-| aux_diode_whole_device | caught | caught by spec:aux_current_mismatch: 0.101368 mA (at least 0.83, at most 1.13) at ss_cold sample 2 |
+| main_bias_half | caught | caught by spec:quiescent_power: 295.975 mW (at most 200) at tt |
+| aux_diode_whole_device | caught | caught by spec:aux_current_mismatch: 0.106064 mA (at least 0.83, at most 1.13) at ss_cold sample 4 |
 <!-- end results -->
 
 `signoff/pending` lists any row, part or planted fault not built or not met yet, with its
@@ -129,11 +137,11 @@ whose row judges the stage's drain efficiency at its own compression on the stag
 and LVS of the drawn stage are checks of that configuration.
 
 <!-- results titra_output_stage: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_output_stage.toml` on commit bb0ec55, finished 2026-12-23 04:26 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_output_stage.toml` on commit a0b4336, finished 2026-12-23 13:37 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| stage_drain_efficiency | at least 15 | 26.34 | % | ff_hot | extracted | met |
+| stage_drain_efficiency | at least 15 | 26.9 | % | ff_hot | extracted | met |
 
 Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
 
@@ -152,12 +160,12 @@ differential drain voltage over the differential input-pin voltage, and the freq
 gain's peak.
 
 <!-- results titra_driver: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_driver.toml` on commit bb0ec55, finished 2026-12-23 04:25 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_driver.toml` on commit a0b4336, finished 2026-12-23 13:35 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| driver_gain | at least 9 | 9.894 | dB | ff_hot | extracted | met |
-| driver_peak | at least 2.4 and at most 2.4835 | 2.477 | GHz | ff_hot | extracted | met |
+| driver_gain | at least 9 | 9.717 | dB | ff_hot temp=85 | extracted | met |
+| driver_peak | at least 2.4 and at most 2.4835 | 2.48 | GHz | ff_hot temp=-40 | extracted | met |
 
 Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
 
@@ -188,11 +196,11 @@ transistors with high resistors and capacitors, and the readout at ff and 85 C w
 1.98 V and vdd_pa at 3.0 V, where the thick pMOS mirrors have least headroom.
 
 <!-- results titra_crossing: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_crossing.toml` on commit bb0ec55, finished 2026-12-23 04:28 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_crossing.toml` on commit a0b4336, finished 2026-12-23 13:39 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| rated_voltage_passives_high | at most 1 | 0.9996 |  | ff_hot_passives_high temp=-40 | schematic | met on the schematic |
+| rated_voltage_passives_high | at most 1 | 0.9997 |  | ff_hot_passives_high temp=-40 | schematic | met on the schematic |
 | test_readout_low_pa | at most 0 | 0 |  | ff_hot vdd=1.98 vdd_pa=3.0 | schematic | met on the schematic |
 <!-- end results titra_crossing -->
 
@@ -296,10 +304,13 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. A row or part
 met or not built yet stands in `signoff/pending` with its reason, and while one does the
 verdict is at best SIGNOFF OPEN.
 
-The results tables above come from `make test` in a fresh clone of commit bb0ec55, the run
-whose wall time the run-time section gives, and its four configurations all gave SIGNOFF PASS. `signoff run --release` last gave SIGNOFF PASS
-for all four configurations on commits 86e1153 and fde92f2, before the bias generator was
-repaired, and has not been run on the repaired circuit.
+The results tables above come from `make test` in a fresh clone of commit a0b4336 with an
+empty HOME, the run whose wall time the run-time section gives. titra_output_stage,
+titra_driver and titra_crossing gave SIGNOFF PASS. titra gave SIGNOFF OPEN, because its row
+rated_voltage_vswr stands in `signoff/pending`, and every other row of it was met. `signoff run
+--release` last gave SIGNOFF PASS for all four configurations on commits 86e1153 and fde92f2,
+before the bias generator was repaired, and has not been run since, because the pending list is
+not empty.
 
 The benches need ngspice, Yosys with its built-in `read_slang`, Icarus Verilog, OpenROAD with
 OpenROAD-flow-scripts at `$FLOW_HOME`, Magic and the SKY130 kit at `$PDK_ROOT`, all from the
@@ -321,6 +332,11 @@ tool is missing.
 | `make datasheet` | writes the generated tables of `doc/datasheet.rst` and its plots `doc/datasheet_*.png` from the last `signoff run` of `signoff/titra.toml` and `signoff/titra_output_stage.toml` (outside CI) |
 
 `.ci/run` calls `make test`.
+
+`make` in a fresh clone of commit 825baa3 with an empty HOME took 4.5 minutes of wall time on
+8 cores and printed gain 23.19 dB, P1dB 19.48 dBm, AM-PM 3.28 degrees, drain efficiency
+32.46 % and quiescent power 174.61 mW. It runs without mismatch samples and judges no row, so
+the rows that belong to other corners are left to `make test`.
 
 ## Layout of the repository
 

@@ -335,8 +335,8 @@ tool is missing.
 
 `make` in a fresh clone of commit 825baa3 with an empty HOME took 4.5 minutes of wall time on
 8 cores and printed gain 23.19 dB, P1dB 19.48 dBm, AM-PM 3.28 degrees, drain efficiency
-32.46 % and quiescent power 174.61 mW. It runs without mismatch samples and judges no row, so
-the rows that belong to other corners are left to `make test`.
+32.46 % and quiescent power 174.61 mW. It runs at tt without mismatch samples, so the
+mismatch rows, whose limits are set for ss_cold, are left to `make test`.
 
 ## Layout of the repository
 

@@ -16,11 +16,13 @@ TOP = "titra_test_decoder_tb"
 KIT_VERILOG = ("primitives.v", "sky130_fd_sc_hd.v")
 KIT_VERILOG_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 NETLIST_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#1", "NETLIST")
-TESTS = ("codes", "reset")
+TESTS = ("codes", "enable", "reset")
 # A run that stops early prints fewer checks, so each test must report all of its own. The code
-# test enters every code from each of the seven others and checks six en, six en_b, four replica
-# and four replica_b bits; the reset test checks those twenty bits and the select lines.
-CHECKS = {"codes": 8 * 7 * 20, "reset": 20 + 1}
+# test enters every code from each of the seven others, with pa_en high and low, and checks six
+# en, six en_b, four replica and four replica_b bits and the four power and pulse outputs; the
+# enable test checks those 24 bits at four steps of pa_en and its delayed copy under two codes;
+# the reset test checks them and the select and enable lines.
+CHECKS = {"codes": 2 * 8 * 7 * 24, "enable": 2 * 4 * 24, "reset": 24 + 2}
 # a hang guard only; the whole bench takes a few seconds
 TOOL_SECONDS = 300
 RESULT = re.compile(rf"^{TOP} (\w+) checks = (\d+) failures = (\d+)$")

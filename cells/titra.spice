@@ -1,4 +1,4 @@
-.subckt titra rf_in_p rf_in_n drv_p drv_n pa_out_p pa_out_n iref tm_sel0 tm_sel1 tm_sel2 test vdd vdd_pa vss
+.subckt titra rf_in_p rf_in_n drv_p drv_n pa_out_p pa_out_n iref pa_en tm_sel0 tm_sel1 tm_sel2 test vdd vdd_pa vss
 
 xdriver rf_in_p rf_in_n drv_p drv_n vb_drv vb_cas vdd vss titra_driver
 xoutput g_p g_n vb_main vb_aux cas_p1 cas_p2 cas_p3 cas_p4 cas_n1 cas_n2 cas_n3 cas_n4 cas_return_p cas_return_n
@@ -6,10 +6,12 @@ xoutput g_p g_n vb_main vb_aux cas_p1 cas_p2 cas_p3 cas_p4 cas_n1 cas_n2 cas_n3 
 xcascode vb_cas cas_p1 cas_p2 cas_p3 cas_p4 cas_n1 cas_n2 cas_n3 cas_n4 cas_return_p cas_return_n vss
 + titra_cascode_gate
 xbias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref replica0 replica1 replica2
-+ replica3 replica_b0 replica_b1 replica_b2 replica_b3 vdd vdd_pa vss titra_bias
++ replica3 replica_b0 replica_b1 replica_b2 replica_b3 power_on power_off boost boost_b on_delayed vdd vdd_pa
++ vss titra_bias
 xdetector tap_p tap_n vb_det det_out det_ref vdd vss titra_detector
-xdecoder tm_sel0 tm_sel1 tm_sel2 en0 en1 en2 en3 en4 en5 en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 replica0
-+ replica1 replica2 replica3 replica_b0 replica_b1 replica_b2 replica_b3 vdd vss titra_test_decoder
+xdecoder tm_sel0 tm_sel1 tm_sel2 pa_en on_delayed en0 en1 en2 en3 en4 en5 en_b0 en_b1 en_b2 en_b3 en_b4
++ en_b5 replica0 replica1 replica2 replica3 replica_b0 replica_b1 replica_b2 replica_b3 power_on power_off
++ boost boost_b vdd vss titra_test_decoder
 xmux vs_main vs_aux vs_drv det_out det_ref vs_ref en0 en1 en2 en3 en4 en5 en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 test vdd vss titra_test_mux
 
 * estimated wire loads

@@ -1,5 +1,10 @@
 .subckt titra_bias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref replica0 replica1
-+ replica2 replica3 replica_b0 replica_b1 replica_b2 replica_b3 vdd vdd_pa vss
++ replica2 replica3 replica_b0 replica_b1 replica_b2 replica_b3 power_on power_off boost boost_b on_delayed
++ vdd vdd_pa vss
+
+* turn-on pulse, which lasts until on_delayed crosses the logic's threshold, about 250 ns
+xrdelay power_on on_delayed vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm
+xcdelay on_delayed vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
 
 * reference input
 * The system sinks 50 uA from iref through an nMOS mirror, which holds its current within 1% only

@@ -14,13 +14,15 @@ KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 CELL = "titra_test_decoder"
 PORTS = (
-    ["sel0", "sel1", "sel2"]
+    ["sel0", "sel1", "sel2", "pa_en", "on_delayed"]
     + [f"en{k}" for k in range(6)]
     + [f"en_b{k}" for k in range(6)]
     + [f"replica{k}" for k in range(4)]
     + [f"replica_b{k}" for k in range(4)]
+    + ["power_on", "power_off", "boost", "boost_b"]
     + ["vdd", "vss"]
 )
+PULLED_DOWN = ("sel0", "sel1", "sel2", "pa_en")
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 # l=20 fails to converge at ss and -40 C near zero drain voltage, so the pull-down stops at l=18.
 PULL_DOWN = "w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
@@ -219,9 +221,9 @@ def render(lines):
         f".subckt {CELL} {' '.join(PORTS)}",
     ]
     out += lines
-    out.append("* weak pull-downs so that a floating test bus reads code 000")
-    for k in range(3):
-        out.append(f"xpull{k} sel{k} vdd vss vss sky130_fd_pr__nfet_01v8 {PULL_DOWN} $ 3 uA at 1.8 V, as l=20 fails to converge at ss -40 C")
+    out.append("* weak pull-downs so that a floating test bus reads code 000 and a floating pa_en powers down")
+    for k, pin in enumerate(PULLED_DOWN):
+        out.append(f"xpull{k} {pin} vdd vss vss sky130_fd_pr__nfet_01v8 {PULL_DOWN} $ 3 uA at 1.8 V, as l=20 fails to converge at ss -40 C")
     out.append(f".ends {CELL}")
     return "\n".join(out) + "\n"
 

@@ -39,6 +39,12 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def judged(output):
+    """True where signoff sim ran the bench and only judged a row missed, as a pending row is."""
+    rows = [line for line in output.splitlines() if line.startswith("row ")]
+    return bool(rows) and all(re.match(r"row \S+, (met|missed)\b", line) for line in rows)
+
+
 def bench_rows():
     rows = []
     for config, bench in BENCHES:
@@ -53,7 +59,7 @@ def bench_rows():
         else:
             corner = ["--corner", "tt"]
         result = subprocess.run(["signoff", "sim", config, bench, *corner], capture_output=True, text=True)
-        if result.returncode != 0:
+        if result.returncode != 0 and not judged(result.stdout):
             raise SystemExit(f"scripts/timings.py: signoff sim {bench} failed:\n{result.stdout}{result.stderr}")
         cpu, wall = child_cpu() - before, time.monotonic() - start
         folder = Path("build/signoff") / f"{Path(config).stem}.sim.{bench}" / "spec" / bench

@@ -33,19 +33,19 @@ def case(name):
 
 
 def test_counts_mismatches():
-    # codes 001 and 010 exchanged, four bits wrong at each of 2 codes entered from 7 others
+    # codes 001 and 010 exchanged, four bits wrong at each of 2 codes entered from 7 others with pa_en high
     assert logic.read_result(case("logic_failures.log"), "codes") == 56
 
 
 def test_counts_floating_outputs():
-    # without pull-downs the select lines float and all twenty netlist outputs are unknown at power-up
-    assert logic.read_result(case("logic_floating.log"), "reset") == 21
+    # without pull-downs the select lines and pa_en float and all 24 netlist outputs are unknown at power-up
+    assert logic.read_result(case("logic_floating.log"), "reset") == 26
 
 
 @pytest.mark.parametrize("name, test, message", [
     ("logic_no_result.log", "codes", "no result line; the codes test did not reach its end"),
-    ("logic_garbled.log", "codes", "garbled result line: 'titra_test_decoder_tb codes checks = 672 failu'"),
-    ("logic_short.log", "codes", "the codes test made 560 checks, not 1120"),
+    ("logic_garbled.log", "codes", "garbled result line: 'titra_test_decoder_tb codes checks = 1344 failu'"),
+    ("logic_short.log", "codes", "the codes test made 1344 checks, not 2688"),
     ("logic_simulator_error.log", "codes", "simulator error: '%load/v error"),
     ("logic_failures.log", "reset", "result line of the codes test where the reset test is expected"),
     ("logic_floating.log", "codes", "result line of the reset test where the codes test is expected"),
@@ -107,8 +107,8 @@ def test_bench_passes_the_decoder(tmp_path):
     result = run_bench(project_copy(tmp_path), tmp_path / "run")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {
-        "rtl_codes_failures": 0, "rtl_reset_failures": 0,
-        "netlist_codes_failures": 0, "netlist_reset_failures": 0, "failures": 0,
+        "rtl_codes_failures": 0, "rtl_enable_failures": 0, "rtl_reset_failures": 0,
+        "netlist_codes_failures": 0, "netlist_enable_failures": 0, "netlist_reset_failures": 0, "failures": 0,
     }
 
 
@@ -119,8 +119,9 @@ def test_bench_catches_swapped_codes(tmp_path):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["rtl_codes_failures"] == 56 and values["netlist_codes_failures"] == 56
-    assert values["failures"] == 112
-    assert "rtl codes: code 001 after 000: en[0] is 0, expected 1" in result.stderr
+    assert values["rtl_enable_failures"] == 8 and values["netlist_enable_failures"] == 8
+    assert values["failures"] == 128
+    assert "rtl codes: code 001 after 000, pa_en 1: en[0] is 0, expected 1" in result.stderr
 
 
 def test_bench_fails_on_a_compile_error(tmp_path):

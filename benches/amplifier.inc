@@ -24,7 +24,10 @@ rsel0 sel0_drive sel0 50
 rsel1 sel1_drive sel1 50
 rsel2 sel2_drive sel2 50
 
-xdut inp inn drvp drvn outp outn iref sel0 sel1 sel2 test vdd vpabias 0 titra
+* pa_en through the logic driver's 50 ohm, from each deck's vpa_en
+rpa_en pa_en_drive pa_en 50
+
+xdut inp inn drvp drvn outp outn iref pa_en sel0 sel1 sel2 test vdd vpabias 0 titra
 
 xbalun src inp inn titra_balun_in
 xcoil drvp drvn coil_tap vdd titra_driver_coil

@@ -6,6 +6,7 @@ rload load 0 50
 vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vsel2 sel2_drive 0 0
+vpa_en pa_en_drive 0 {vdd}
 
 * 1 ns kicks of 10 mA, opposite at 20 ns and alike at 150 ns
 ikickp 0 outp pulse(0 10m 20n 100p 100p 1n 1)

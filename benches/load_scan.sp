@@ -7,6 +7,7 @@ rsource s0 src 50
 vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vsel2 sel2_drive 0 0
+vpa_en pa_en_drive 0 {vdd}
 
 * load reflection of 0.5 on 50 ohm, a 3:1 VSWR, at the angle load_phase in degrees
 * A row sets load_phase, and the value here serves a run by hand.

@@ -10,9 +10,10 @@ from titra import InputError, bench, loop
 SCRIPT = "benches/loop.py"
 # the reference amplifier's sense gate, where the loop is broken
 CELL, DEVICE, NET = "titra_bias", "xmsense", "iref"
-# every supply that a start-up ramps from zero, the sink's feed among them, because an ideal
-# feed would otherwise deliver its current with its own supply at zero
-RAMPED = ("vvdd", "vpabias", "vpa", "v.xsink.vsupply", "i.xsink.ifeed")
+# every supply that a start-up ramps from zero, the sink's feed and pa_en among them, because an
+# ideal feed would otherwise deliver its current with its own supply at zero, and pa_en would
+# stand above a vdd that has not risen yet
+RAMPED = ("vvdd", "vpabias", "vpa", "v.xsink.vsupply", "i.xsink.ifeed", "vpa_en")
 # ramp, record length and longest step of each start-up, in seconds
 STARTS = {
     "fast": (100e-9, 30e-6, 20e-9),
@@ -38,6 +39,7 @@ def opening(title, netlist):
         "vsel0 sel0_drive 0 0",
         "vsel1 sel1_drive 0 0",
         "vsel2 sel2_drive 0 0",
+        "vpa_en pa_en_drive 0 {vdd}",
     ]
 
 

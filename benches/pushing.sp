@@ -9,6 +9,7 @@ rload load 0 50
 vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vsel2 sel2_drive 0 0
+vpa_en pa_en_drive 0 {vdd}
 
 .save v(load) v(vdd)
 .control

@@ -6,6 +6,7 @@ rload load 0 50
 vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vsel2 sel2_drive 0 0
+vpa_en pa_en_drive 0 {vdd}
 
 * device currents of the p side and the reference sink
 .save i(vvdd) i(vpa) i(vpabias) v(vdd_source) v(vpa_source) v(iref) i(v.xsink.vmeter)

@@ -19,6 +19,7 @@ vsel0 sel0_drive 0 pwl(0 0 20n 0 21n 1.8 250n 1.8 251n 0 300n 0 301n 1.8 450n 1.
 vsel1 sel1_drive 0 pwl(0 0 20n 0 21n 1.8 250n 1.8 251n 0 450n 0 451n 1.8 850n 1.8 851n 0 1150n 0
 + 1151n 1.8)
 vsel2 sel2_drive 0 pwl(0 0 20n 0 21n 1.8 250n 1.8 251n 0 850n 0 851n 1.8)
+vpa_en pa_en_drive 0 {vdd}
 
 .save v(test) v(xdut.vs_main) v(xdut.vs_aux) v(xdut.vs_drv) v(xdut.vs_ref) v(xdut.det_out) v(xdut.det_ref)
 .save @m.xdut.xoutput.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xoutput.xmmn.msky130_fd_pr__nfet_01v8[id]

@@ -10,6 +10,7 @@ vcode code 0 0
 bsel0 sel0_drive 0 v = 1.8*(floor(v(code)+0.5) - 2*floor((v(code)+0.5)/2))
 bsel1 sel1_drive 0 v = 1.8*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
 bsel2 sel2_drive 0 v = 1.8*floor((v(code)+0.5)/4)
+vpa_en pa_en_drive 0 {vdd}
 
 .save v(test) v(code) v(xdut.vs_main) v(xdut.vs_aux) v(xdut.vs_drv) v(xdut.vs_ref) v(xdut.det_out) v(xdut.det_ref)
 .save @m.xdut.xoutput.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xoutput.xmmn.msky130_fd_pr__nfet_01v8[id]

@@ -3,6 +3,7 @@ TITRA small-signal S-parameters, through the bench baluns and at the chip pins
 vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vsel2 sel2_drive 0 0
+vpa_en pa_en_drive 0 {vdd}
 
 * two-port through the input balun and the output transformer, 50 ohm each side
 vport1 src 0 dc 0 ac 1 portnum 1 z0 50
@@ -12,7 +13,7 @@ vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 vvdd2 vdd2 0 {vdd}
 vpa2 vpa2 0 {vdd_pa}
 xsink2 iref2 titra_reference_sink
-xdut2 pin_p pin_n drv2_p drv2_n pout_p pout_n iref2 0 0 0 test2 vdd2 vpa2 0 titra
+xdut2 pin_p pin_n drv2_p drv2_n pout_p pout_n iref2 vdd2 0 0 0 test2 vdd2 vpa2 0 titra
 xcoil2 drv2_p drv2_n coil2_tap vdd2 titra_driver_coil
 ctester2 test2 0 10p
 * bench bias tees feed the drains, which the transformer centre tap feeds in use

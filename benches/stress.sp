@@ -8,6 +8,7 @@ rload load 0 50
 vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vsel2 sel2_drive 0 0
+vpa_en pa_en_drive 0 {vdd}
 
 .control
 tran 5p 40n 20n 5p

@@ -14,6 +14,7 @@ rload load 0 50
 vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vsel2 sel2_drive 0 0
+vpa_en pa_en_drive 0 {vdd}
 
 .save v(s0) v(load) i(vpa) v(xdut.xoutput.cs_p) v(xdut.xoutput.cs_n) v(drvp) v(drvn)
 .control

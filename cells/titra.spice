@@ -1,4 +1,4 @@
-.subckt titra rf_in_p rf_in_n drv_p drv_n pa_out_p pa_out_n iref tm_sel0 tm_sel1 tm_sel2 test vdd vdd_pa vss
+.subckt titra rf_in_p rf_in_n drv_p drv_n pa_out_p pa_out_n iref pa_en tm_sel0 tm_sel1 tm_sel2 test vdd vdd_pa vss
 
 xdriver rf_in_p rf_in_n drv_p drv_n vb_drv vb_cas vdd vss titra_driver
 xoutput g_p g_n vb_main vb_aux cas_p1 cas_p2 cas_p3 cas_p4 cas_n1 cas_n2 cas_n3 cas_n4 cas_return_p cas_return_n

@@ -44,6 +44,7 @@ def driven_amplifier(title, script, levels_dbm, step_ns):
         "vsel0 sel0_drive 0 0",
         "vsel1 sel1_drive 0 0",
         "vsel2 sel2_drive 0 0",
+        "vpa_en pa_en_drive 0 {vdd}",
     ]
 
 

@@ -10,6 +10,7 @@ from titra import rawfile
 CASES = Path(__file__).parent / "cases"
 TRANSIENT = CASES / "rc_transient.raw"
 TWO_PORT = CASES / "sparam_two_port.raw"
+BINARY = CASES / "rc_transient_binary.raw"
 
 
 def edited(tmp_path, source, old, new, count=1):
@@ -30,6 +31,31 @@ def test_transient_from_ngspice():
     assert np.allclose(plot["v(src)"], np.sin(2 * np.pi * 1e7 * t), atol=5e-3)
     # the 3.3 V source delivers 3.3 mA into 1 kohm, so ngspice reports it negative
     assert np.allclose(plot["i(vpa)"], -3.3e-3)
+
+
+def test_binary_transient_matches_ascii():
+    ascii_plot = rawfile.read(TRANSIENT)
+    binary_plot = rawfile.read(BINARY)
+    assert binary_plot.names == ascii_plot.names
+    for name in ascii_plot.names:
+        assert binary_plot[name] == pytest.approx(ascii_plot[name], rel=1e-12, abs=1e-18)
+
+
+def test_binary_truncated_or_garbled(tmp_path):
+    data = BINARY.read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[:-100])
+    with pytest.raises(rawfile.RawFileError, match="binary Values block is truncated: 298 complete points of 301"):
+        rawfile.read(cut)
+    longer = tmp_path / "longer.raw"
+    longer.write_bytes(data.replace(b"No. Points: 301", b"No. Points: 300"))
+    with pytest.raises(rawfile.RawFileError, match="start no plot"):
+        rawfile.read(longer)
+    header_end = data.index(b"Binary:\n") + len(b"Binary:\n")
+    nan = tmp_path / "nan.raw"
+    nan.write_bytes(data[:header_end + 8] + np.array([np.nan]).tobytes() + data[header_end + 16:])
+    with pytest.raises(rawfile.RawFileError, match="point 0, vector v\\(src\\): value is not finite"):
+        rawfile.read(nan)
 
 
 def test_lookup_ignores_case_and_accepts_bare_names():

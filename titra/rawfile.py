@@ -1,9 +1,11 @@
-"""Reader for ngspice ASCII raw files.
+"""Reader for ngspice raw files.
 
 A deck writes one with ``set filetype=ascii`` followed by ``write FILE.raw
-vec1 vec2 ...`` in its ``.control`` block. Vectors are looked up without
-regard to case, and a node voltage may be named either ``v(node)`` or
-``node``, a source current either ``i(vsrc)`` or ``vsrc#branch``.
+vec1 vec2 ...`` in its ``.control`` block. A long record of many vectors is
+better left in ngspice's default binary form, which is read the same way.
+Vectors are looked up without regard to case, and a node voltage may be
+named either ``v(node)`` or ``node``, a source current either ``i(vsrc)``
+or ``vsrc#branch``.
 """
 
 import re
@@ -73,7 +75,7 @@ def _parse_number(token, is_complex, where):
         raise RawFileError(f"{where}: non-numeric value '{token}'") from None
 
 
-def _read_plot(path, lines, start):
+def _read_header(path, lines, start):
     header = {}
     index = start
     while index < len(lines):
@@ -111,7 +113,11 @@ def _read_plot(path, lines, start):
             raise RawFileError(f"{path}:{index}: garbled variable line '{lines[index - 1].strip()}'")
         names.append(fields[1])
         kinds.append(fields[2])
+    return header, count, points, names, kinds, index
 
+
+def _read_plot(path, lines, start):
+    header, count, points, names, kinds, index = _read_header(path, lines, start)
     while index < len(lines) and not lines[index].strip():
         index += 1
     if index < len(lines) and lines[index].strip().lower().startswith("binary:"):
@@ -174,16 +180,64 @@ def _read_plot(path, lines, start):
     return plot, index
 
 
+def _binary_plots(path, data):
+    plots = []
+    position = 0
+    while data[position:].strip():
+        marker = data.find(b"\nBinary:", position)
+        if marker < 0:
+            raise RawFileError(f"{path}: plot at byte {position} of a binary raw file has no 'Binary:' line")
+        lines = data[position:marker].decode("utf-8", errors="replace").splitlines()
+        header, count, points, names, kinds, index = _read_header(path, lines, 0)
+        extra = [line.strip() for line in lines[index:] if line.strip()]
+        if extra:
+            raise RawFileError(f"{path}: unexpected line '{extra[0]}' before 'Binary:'")
+        start = data.find(b"\n", marker + 1) + 1 or len(data)
+        is_complex = "complex" in header["flags"].lower().split()
+        width = count * (2 if is_complex else 1)
+        size = 8 * points * width
+        if len(data) - start < size:
+            raise RawFileError(
+                f"{path}: binary Values block is truncated: {(len(data) - start) // (8 * width)} complete points "
+                f"of {points} declared"
+            )
+        position = start + size
+        following = data[position:].lstrip()
+        if following and not following[:6].lower() == b"title:":
+            raise RawFileError(
+                f"{path}: binary Values block of {points} points is followed by bytes that start no plot; "
+                "the point count or the data is garbled"
+            )
+        values = np.frombuffer(data, dtype="<f8", count=points * width, offset=start).reshape(points, width)
+        if is_complex:
+            values = values[:, 0::2] + 1j * values[:, 1::2]
+        bad = np.argwhere(~np.isfinite(values))
+        if bad.size:
+            point, column = bad[0]
+            raise RawFileError(f"{path}: point {point}, vector {names[column]}: value is not finite")
+        arrays = [values[:, column].copy() for column in range(count)]
+        if is_complex and kinds[0].lower() in ("frequency", "time"):
+            arrays[0] = arrays[0].real.copy()
+        plots.append(Plot(path, header.get("title", ""), header["plotname"], header["flags"], names, kinds, arrays))
+        position = len(data) - len(following)
+    return plots
+
+
 def read_plots(path):
+    """Every plot of an ASCII raw file, or of a binary one as ngspice writes it by default."""
     try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            lines = handle.read().splitlines()
+        with open(path, "rb") as handle:
+            data = handle.read()
     except FileNotFoundError:
         raise RawFileError(f"{path}: raw file not found") from None
     except IsADirectoryError:
         raise RawFileError(f"{path}: is a directory, not a raw file") from None
-    if not any(line.strip() for line in lines):
+    if not data.strip():
         raise RawFileError(f"{path}: raw file is empty")
+    # A long record of many nodes is written binary, because its ASCII form runs to gigabytes.
+    if b"\nBinary:" in data:
+        return _binary_plots(path, data)
+    lines = data.decode("utf-8", errors="replace").splitlines()
     plots = []
     index = 0
     while index < len(lines):

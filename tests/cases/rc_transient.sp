@@ -1,4 +1,4 @@
-* generates rc_transient.raw, a 10 MHz sine into an RC low-pass inside a two-level hierarchy
+* generates rc_transient.raw and its binary twin rc_transient_binary.raw, a 10 MHz sine into an RC low-pass inside a two-level hierarchy
 .subckt stage in out
 x1 in mid half
 rout mid out 500
@@ -15,6 +15,7 @@ cload load 0 15.9p
 set num_threads=1
 tran 2n 600n
 linearize
+write rc_transient_binary.raw v(src) v(load) i(vpa) v(xdut.mid)
 set filetype=ascii
 write rc_transient.raw v(src) v(load) i(vpa) v(xdut.mid)
 .endc

@@ -5,10 +5,17 @@ from pathlib import Path
 # signoff starts bench scripts by path, so the repository root is put on the import path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from titra import bench, driver, kick, pushing, readout, sparam, stress, sweep
+from titra import bench, driver, enable, kick, pushing, readout, sparam, stress, sweep
 
 
 environment = bench.reader("benches/post.py", "this script runs after a signoff bench")
+
+
+def stress_cells():
+    cells = sorted(os.path.join("cells", name) for name in os.listdir("cells")
+                   if name.startswith("titra_") and name.endswith(".spice"))
+    kit_cells = os.path.join(environment("PDK_ROOT"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    return cells + [kit_cells]
 
 
 def main(bench):
@@ -31,10 +38,14 @@ def main(bench):
     if bench == "kick":
         return kick.main([raw, "differential=v(outp)-v(outn)@20", "common=v(outp)+v(outn)@150"])
     if bench == "stress":
-        cells = sorted(os.path.join("cells", name) for name in os.listdir("cells")
-                       if name.startswith("titra_") and name.endswith(".spice"))
-        kit_cells = os.path.join(environment("PDK_ROOT"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-        return stress.main(["benches/amplifier.inc", "--cells", *cells, kit_cells, "--raw", raw])
+        return stress.main(["benches/amplifier.inc", "--cells", *stress_cells(), "--raw", raw])
+    # drive 0 raises pa_en at 300 ns and ends at 1300 ns, drive 1 drops it at 150 ns and raises it at 750 ns
+    if bench == "enable":
+        if float(environment("SIGNOFF_DRIVE")) < 0.5:
+            return enable.main(["rising", raw, "--power-down-ns", "200", "300", "--settled-ns", "1100", "1300",
+                                "--reference", "i(v.xsink.vmeter)"])
+        return enable.main(["falling", raw, "--on-ns", "100", "150", "--power-down-ns", "650", "750",
+                            "--stress", "benches/amplifier.inc", "--cells", *stress_cells()])
     if bench == "readout":
         return readout.main([raw, "benches/readout.json"])
     if bench == "readout_dc":

@@ -371,8 +371,12 @@ def run(argv):
         raise NetlistError(f"MIM rating {args.mim_rating} V is not positive")
     if args.nodes:
         return [f"v({node})" for node in nodes_needed(args.top, args.cells)]
-    netlist = flatten(args.top, args.cells)
-    results = device_stress(rawfile.read(args.raw), netlist, args.mim_rating)
+    return report(rawfile.read(args.raw), flatten(args.top, args.cells), args.mim_rating)
+
+
+def report(plot, netlist, mim_rating=MIM_DEFAULT_V):
+    """The worst ratio as a figure, then the worst devices and the unrated count as comments."""
+    results = device_stress(plot, netlist, mim_rating)
     lines = [f"rating_ratio = {results[0].ratio:.6g}"]
     for stress in results[:WORST_SHOWN]:
         a, b = stress.pair

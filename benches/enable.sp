@@ -1,0 +1,79 @@
+TITRA power-down and turn-on through pa_en
+.include benches/amplifier.inc
+
+* A row sets drive and reference, and the values here serve a run by hand. drive 0 is the
+* back-off run, which starts in power-down and raises pa_en at 300 ns. drive 1 is the saturation
+* run, which starts on, drops pa_en at 150 ns and raises it again at 750 ns. reference 0 switches
+* the sink's feed with pa_en, and reference 1 leaves it on.
+.param drive=0
+.param reference=0
+.param saturation={drive > 0.5 ? 1 : 0}
+* back-off 10 dB below the typical input compression point, as on the pushing bench, and
+* saturation 6 dB above it, as on the stress bench, both as available power in dBm
+.param level={saturation ? 5.3 : -12.7}
+.param amplitude={sqrt(0.4*pwr(10, level/10))}
+.param first_edge={saturation ? 150n : 300n}
+.param second_edge=750n
+.param start_level={saturation ? vdd : 0}
+.param middle_level={saturation ? 0 : vdd}
+
+bsource s0 0 v = {amplitude} * sin(2*pi*2.45e9*time)
+rsource s0 src 50
+rload load 0 50
+vsel0 sel0_drive 0 0
+vsel1 sel1_drive 0 0
+vsel2 sel2_drive 0 0
+* pa_en with 1 ns edges
+vpa_en pa_en_drive 0 pwl(0 {start_level} {first_edge} {start_level} {first_edge + 1n} {middle_level}
++ {second_edge} {middle_level} {second_edge + 1n} {vdd})
+vreference reference_flag 0 {reference}
+vdrive drive_flag 0 {saturation}
+
+.save v(load) v(s0) v(pa_en) i(vvdd) i(vpabias) i(vpa) i(v.xsink.vmeter)
+* every node that the terminal-voltage measurement reads, as
+* python3 -m titra.stress benches/amplifier.inc --cells cells/titra_*.spice KIT_CELLS --nodes
+* lists them, which tests/test_enable.py checks
+.save v(drvn) v(drvp) v(inn) v(inp) v(iref) v(outn) v(outp) v(sel0)
+.save v(sel1) v(sel2) v(test) v(vdd) v(vpabias) v(xdut.cas_n1) v(xdut.cas_n2) v(xdut.cas_n3)
+.save v(xdut.cas_n4) v(xdut.cas_p1) v(xdut.cas_p2) v(xdut.cas_p3) v(xdut.cas_p4) v(xdut.cas_return_n) v(xdut.cas_return_p) v(xdut.det_out)
+.save v(xdut.det_ref) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en_b0)
+.save v(xdut.en_b1) v(xdut.en_b2) v(xdut.en_b3) v(xdut.en_b4) v(xdut.en_b5) v(xdut.g_n) v(xdut.g_p) v(xdut.replica0)
+.save v(xdut.replica1) v(xdut.replica2) v(xdut.replica3) v(xdut.replica_b0) v(xdut.replica_b1) v(xdut.replica_b2) v(xdut.replica_b3) v(xdut.tap_n)
+.save v(xdut.tap_p) v(xdut.vb_aux) v(xdut.vb_cas) v(xdut.vb_det) v(xdut.vb_drv) v(xdut.vb_main) v(xdut.vs_aux) v(xdut.vs_drv)
+.save v(xdut.vs_main) v(xdut.vs_ref) v(xdut.xbias.amplifier_load) v(xdut.xbias.amplifier_tail) v(xdut.xbias.aux_sense) v(xdut.xbias.aux_top) v(xdut.xbias.drv_sense) v(xdut.xbias.drv_top)
+.save v(xdut.xbias.input_level) v(xdut.xbias.main_sense) v(xdut.xbias.main_top) v(xdut.xbias.mirror_gate) v(xdut.xbias.ra) v(xdut.xbias.ra_gate) v(xdut.xbias.ra_hold) v(xdut.xbias.ra_off)
+.save v(xdut.xbias.rac) v(xdut.xbias.rc) v(xdut.xbias.rcc) v(xdut.xbias.rd) v(xdut.xbias.rd_gate) v(xdut.xbias.rd_hold) v(xdut.xbias.rd_off) v(xdut.xbias.rdc)
+.save v(xdut.xbias.reference_cascode) v(xdut.xbias.reference_sense_drain) v(xdut.xbias.reference_switched) v(xdut.xbias.rm) v(xdut.xbias.rm_gate) v(xdut.xbias.rm_hold) v(xdut.xbias.rm_off) v(xdut.xbias.rmc)
+.save v(xdut.xbias.sense_cascode) v(xdut.xbias.vb_feed) v(xdut.xdecoder.net00) v(xdut.xdecoder.net01) v(xdut.xdecoder.x0.a_113_47#) v(xdut.xdecoder.x10.a_150_355#) v(xdut.xdecoder.x10.a_68_355#) v(xdut.xdecoder.x11.a_109_93#)
+.save v(xdut.xdecoder.x11.a_215_53#) v(xdut.xdecoder.x11.a_297_297#) v(xdut.xdecoder.x11.a_369_297#) v(xdut.xdecoder.x13.a_113_297#) v(xdut.xdecoder.x13.a_199_47#) v(xdut.xdecoder.x14.a_113_47#) v(xdut.xdecoder.x15.a_232_47#) v(xdut.xdecoder.x15.a_316_47#)
+.save v(xdut.xdecoder.x15.a_53_93#) v(xdut.xdecoder.x17.a_109_297#) v(xdut.xdecoder.x18.a_123_47#) v(xdut.xdecoder.x18.a_40_47#) v(xdut.xdecoder.x19.a_113_47#) v(xdut.xdecoder.x2.a_109_93#) v(xdut.xdecoder.x2.a_215_53#) v(xdut.xdecoder.x2.a_297_297#)
+.save v(xdut.xdecoder.x2.a_369_297#) v(xdut.xdecoder.x20.a_109_297#) v(xdut.xdecoder.x21.a_206_47#) v(xdut.xdecoder.x21.a_27_93#) v(xdut.xdecoder.x4.a_123_47#) v(xdut.xdecoder.x4.a_40_47#) v(xdut.xdecoder.x6.a_109_47#) v(xdut.xdecoder.x6.a_193_47#)
+.save v(xdut.xdecoder.x7.a_113_297#) v(xdut.xdecoder.x7.a_199_47#) v(xdut.xdecoder.x8.a_113_47#) v(xdut.xdecoder.x9.a_109_297#) v(xdut.xdetector.bias) v(xdut.xdetector.gate_n) v(xdut.xdetector.gate_p) v(xdut.xdetector.level)
+.save v(xdut.xdetector.middle_n) v(xdut.xdetector.middle_p) v(xdut.xdetector.mirror) v(xdut.xdetector.peak) v(xdut.xdetector.replica) v(xdut.xdriver.cas) v(xdut.xdriver.cd_n) v(xdut.xdriver.cd_p)
+.save v(xdut.xdriver.g_n) v(xdut.xdriver.g_p) v(xdut.xoutput.cs_n) v(xdut.xoutput.cs_p) v(xdut.xoutput.ga_n) v(xdut.xoutput.ga_p) v(xdut.xoutput.gm_n) v(xdut.xoutput.gm_p)
+.save v(xdut.xoutput.snubber_n) v(xdut.xoutput.snubber_p) v(xdut.xoutput.stabilize) v(xsink.diode) v(xsink.drain)
+.control
+* In the switched case the sink's feed follows pa_en, 50 uA at vdd, so that the reference is
+* off at the operating point of a run that starts in power-down.
+let enable_wave = @vpa_en[pwl]
+let feed_wave = enable_wave
+let full = @vvdd[dc]
+let left_on = @vreference[dc]
+if left_on < 0.5
+  let index = 1
+  while index < length(enable_wave)
+    let feed_wave[index] = 50u * enable_wave[index] / full
+    let index = index + 2
+  end
+  alter @i.xsink.ifeed[pwl] = feed_wave
+end
+let saturated = @vdrive[dc]
+tran 10p 1300n 0 10p
+* The saturation run keeps every node for the terminal voltages, about 150 MB in binary.
+if saturated > 0.5
+  write enable.raw
+else
+  write enable.raw v(load) v(s0) v(pa_en) i(vvdd) i(vpabias) i(vpa) i(v.xsink.vmeter)
+end
+.endc
+.end

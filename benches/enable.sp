@@ -2,9 +2,10 @@ TITRA power-down and turn-on through pa_en
 .include benches/amplifier.inc
 
 * A row sets drive and reference, and the values here serve a run by hand. drive 0 is the
-* back-off run, which starts in power-down and raises pa_en at 300 ns. drive 1 is the saturation
-* run, which starts on, drops pa_en at 150 ns and raises it again at 750 ns. reference 0 switches
-* the sink's feed with pa_en, and reference 1 leaves it on.
+* back-off run, which starts in power-down, raises pa_en at 300 ns and ends at 1300 ns. drive 1
+* is the saturation run, which starts on, drops pa_en at 100 ns, raises it again at 600 ns and
+* ends at 1100 ns. reference 0 switches the sink's feed with pa_en, and reference 1 leaves it on.
+* Both take 10 ps steps. benches/post.py reads the same times.
 .param drive=0
 .param reference=0
 .param saturation={drive > 0.5 ? 1 : 0}
@@ -12,8 +13,8 @@ TITRA power-down and turn-on through pa_en
 * saturation 6 dB above it, as on the stress bench, both as available power in dBm
 .param level={saturation ? 5.3 : -12.7}
 .param amplitude={sqrt(0.4*pwr(10, level/10))}
-.param first_edge={saturation ? 150n : 300n}
-.param second_edge=750n
+.param first_edge={saturation ? 100n : 300n}
+.param second_edge=600n
 .param start_level={saturation ? vdd : 0}
 .param middle_level={saturation ? 0 : vdd}
 
@@ -68,7 +69,8 @@ if left_on < 0.5
   alter @i.xsink.ifeed[pwl] = feed_wave
 end
 let saturated = @vdrive[dc]
-tran 10p 1300n 0 10p
+let stop_time = 1300n - 200n * saturated
+tran 10p $&stop_time 0 10p
 * The saturation run keeps every node for the terminal voltages, about 150 MB in binary.
 if saturated > 0.5
   write enable.raw

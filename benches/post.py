@@ -39,12 +39,13 @@ def main(bench):
         return kick.main([raw, "differential=v(outp)-v(outn)@20", "common=v(outp)+v(outn)@150"])
     if bench == "stress":
         return stress.main(["benches/amplifier.inc", "--cells", *stress_cells(), "--raw", raw])
-    # drive 0 raises pa_en at 300 ns and ends at 1300 ns, drive 1 drops it at 150 ns and raises it at 750 ns
+    # drive 0 raises pa_en at 300 ns and ends at 1300 ns, drive 1 drops it at 100 ns and raises it
+    # at 600 ns, and the settled and power-down windows end at the edges or the record's end
     if bench == "enable":
         if float(environment("SIGNOFF_DRIVE")) < 0.5:
             return enable.main(["rising", raw, "--power-down-ns", "200", "300", "--settled-ns", "1100", "1300",
                                 "--reference", "i(v.xsink.vmeter)"])
-        return enable.main(["falling", raw, "--on-ns", "100", "150", "--power-down-ns", "650", "750",
+        return enable.main(["falling", raw, "--on-ns", "60", "100", "--power-down-ns", "500", "600",
                             "--stress", "benches/amplifier.inc", "--cells", *stress_cells()])
     if bench == "readout":
         return readout.main([raw, "benches/readout.json"])

@@ -1631,3 +1631,55 @@ readout_dc --corner ss_cold --samples 100 --seed 1``) passed 100 of 100 draws. T
 sat at +0.11%, +0.29% and +0.11% on average for main, auxiliary and driver, with sigmas of
 1.64%, 1.44% and 1.28% and worst draws of +4.95%, +4.41% and +2.86%. The DC readout does not
 see the replica gate capacitors that the next commit removed.
+
+Power-down on the reference alone
+---------------------------------
+
+The enable bench, ``benches/enable.sp``, was first run while pa_en was a port of the top level
+that reached no circuit. Only the bench's reference feed, which steps with pa_en when the
+reference is switched, could then power the amplifier down. Each figure below is from
+``signoff sim signoff/titra.toml enable --corner tt --samples 0`` with the ``--at`` values
+given, on commit f405b9f, except the run with the reference left on, which is from commit
+89811a3, whose back-off run was the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - figure
+     - value
+     - budget
+   * - ``--at drive=0 --at reference=0``
+     - off current
+     - 111.9 uA
+     - at most 10 uA
+   * - ``--at drive=0 --at reference=0``
+     - turn-on
+     - 712 ns
+     - at most 500 ns
+   * - ``--at drive=0 --at reference=1``
+     - turn-on
+     - none, the gain moved 0.0001 dB at the edge
+     - at most 500 ns
+   * - ``--at drive=1 --at reference=0``
+     - isolation
+     - 72.1 dB
+     - at least 30 dB
+   * - ``--at drive=1 --at reference=0``
+     - turn-off
+     - 222 ns
+     - at most 500 ns
+   * - ``--at drive=1 --at reference=0``
+     - terminal voltage over rating
+     - 1.158
+     - at most 1
+
+With the reference off, vb_feed falls and xmrb stops, so the diode xmhb lifts sense_cascode to
+about 2.3 V from vdd_pa, all of it across xmrb's drain and source (2.29 V at 635 ns, about 35
+ns after pa_en rises). The iref pin rises to 2.08 V in power-down, above vdd, which puts 2.08 V
+across the bench sink's drain and source and across xmsense's gate and body. The enable plan's
+switches are not in this tree, and the fix belongs with them: xmrb's drain held below its
+rating in power-down, or xmrb made thick, and the iref pin held in power-down.
+
+The saturation run keeps every node that the terminal-voltage measurement reads, about 150 MB
+a run, so it writes ngspice's binary raw file, which ``titra/rawfile.py`` reads as well.

@@ -179,7 +179,7 @@ def turn_off(t, enable, load, on, power_down, f_carrier=CARRIER_HZ, isolation_li
     except EnableError:
         following = t[-1]
     _require_window(power_down[0], power_down[1], fall, following, "power-down")
-    on_times, on_phasors = cycles(t, load, *on, f_carrier, "on-state output")
+    _, on_phasors = cycles(t, load, *on, f_carrier, "on-state output")
     times, phasors = cycles(t, load, fall, power_down[1], f_carrier, "power-down output")
     on_power = float(np.mean(np.abs(on_phasors) ** 2))
     power = np.abs(phasors) ** 2

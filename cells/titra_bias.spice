@@ -1,5 +1,6 @@
 .subckt titra_bias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref replica0 replica1
-+ replica2 replica3 replica_b0 replica_b1 replica_b2 replica_b3 vdd vdd_pa vss
++ replica2 replica3 replica_b0 replica_b1 replica_b2 replica_b3 power_on power_off boost boost_b on_delayed vdd
++ vdd_pa vss
 
 * reference input
 * The system sinks 50 uA from iref through an nMOS mirror, which holds its current within 1% only
@@ -7,8 +8,9 @@
 * the level of a copy of that diode and drives the bank's gate, so the whole pin current flows
 * through xmpref and no pMOS diode sets the pin.
 xmpref iref mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=2 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ l = 2 for a quarter of the offset of an l = 1 pair, w = 22 for the l = 1 bank's currents at ss_cold
-* level, a copy of a w = 4, l = 1 sink diode fed from vdd so that it needs no bank current to start
-xrlevel vdd input_level vss sky130_fd_pr__res_high_po w=1 l=24 $ about 9.3 kohm, 60 to 120 uA, a third of it to xmcl
+* level, a copy of a w = 4, l = 1 sink diode fed from vdd through its header so that it needs no
+* bank current to start
+xrlevel level_supply input_level vss sky130_fd_pr__res_high_po w=1 l=24 $ about 9.3 kohm, 60 to 120 uA, a third of it to xmcl
 xmq input_level input_level vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * amplifier, nMOS pair on a resistor tail, lvt loads for headroom at 1.62 V
 * The tail is a resistor, because the pair leaves it only 0.22 to 0.37 V above vss and a copy of
@@ -18,9 +20,10 @@ xmsense amplifier_load iref amplifier_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 n
 xmlevel mirror_gate input_level amplifier_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmload amplifier_load amplifier_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdrive mirror_gate amplifier_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Miller capacitor across xmpref, 8.7 pF, keeps the loop 0.3 to 0.6 MHz wide, below the pole that
-* the bank gate makes with xmpref, with at least 57 degrees of phase margin beside 10 pF on the pin
-xcc mirror_gate iref sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
+* Miller capacitor across xmpref through the plate switches below, 8.7 pF, keeps the loop 0.3 to
+* 0.6 MHz wide, below the pole that the bank gate makes with xmpref, with at least 57 degrees of
+* phase margin beside 10 pF on the pin
+xcc mirror_gate miller_plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 
 * pMOS bank, lvt at l = 1 and 5 uA/um so that the gate holds 0.5 to 1.0 V of headroom below vdd
 xmpm vb_main mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58 $ 2.5 mA
@@ -163,5 +166,74 @@ xmhc1 vb_cas rcc vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8 ad=11.
 * in triode over the troughs, and higher at fast and hot, where the main pair needs the
 * cascode source headroom at low supplies.
 xmcb vb_cas vb_cas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+
+* power-down switches
+* Each switch gate takes the logic's drive through a kit resistor, so that RF on a bias line
+* does not reach the standard cells through the gate overlap.
+xron power_on on_gate vss sky130_fd_pr__res_high_po w=1 l=5
+xroff power_off off_gate vss sky130_fd_pr__res_high_po w=1 l=5
+xmlevel_header level_supply off_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ opens the level branch, which also stops the amplifier's tail
+* bank gate to vdd and the output stage's lines to vss about 15 ns after the driver's line, so
+* that the output stage never sees drive on a gate whose bias has gone
+xmbank_off mirror_gate bank_off_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrbank_off power_on bank_off_gate vss sky130_fd_pr__res_high_po w=1 l=25
+xcbank_off bank_off_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmdriver_off vb_drv off_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmmain_off vb_main stage_off_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmaux_off vb_aux stage_off_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmdetector_off vb_det stage_off_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstage_off power_off stage_off_gate vss sky130_fd_pr__res_high_po w=1 l=50
+xcstage_off stage_off_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmcascode_off vb_cas off_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ thick, since vb_cas rests at 2.0 to 2.4 V
+xmpin_off iref off_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pin at vss, so a sink left on draws nothing
+
+* turn-on pulse
+* The logic raises boost with pa_en and drops it when on_delayed crosses its threshold, about
+* 200 ns at ff_hot to 320 ns at ss_hot. For that time the reference loop runs on a boosted tail,
+* the pin is clamped through 5 kohm to a stiff copy of the level, and xcc's free plate sits
+* on that copy, so that the bank gate lands where the pin current is met and xcc already holds
+* its operating charge when it returns across xmpref. vb_aux and vb_cas get fast paths of their own.
+xrdelay power_on on_delayed vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm into 1.9 pF
+xcdelay on_delayed vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrboost boost boost_gate vss sky130_fd_pr__res_high_po w=1 l=5
+xrboost_b boost_b boost_b_gate vss sky130_fd_pr__res_high_po w=1 l=5
+* level copy, eight times the level branch, on only with the pulse and opened a few ns after
+* the clamp, so that its fall does not drag the pin
+xmhold_switch hold_supply hold_gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xrhold hold_supply plate_hold vss sky130_fd_pr__res_high_po w=8 l=24
+xrhold_switch boost_b hold_gate vss sky130_fd_pr__res_high_po w=1 l=25
+xchold_switch hold_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmhold plate_hold plate_hold vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ twelve xmq, since xmcl takes a third of the level current
+* pin clamp
+xrclamp iref clamp vss sky130_fd_pr__res_high_po w=1 l=12 $ 5 kohm, where 1 mV of amplifier offset costs 0.4% of the bank current
+xmclamp_n clamp boost_gate plate_hold vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmclamp_p clamp boost_b_gate plate_hold vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Miller plate on iref in operation, on the level copy during the pulse and on the bank gate in
+* power-down, so that the plate falls with the gate at turn-on. The switches are lvt, because
+* they pass about 0.93 V at ss and -40 C, except the pMOS that stands off in power-down.
+xmplate_n miller_plate boost_b_gate plate_series vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmplate_p miller_plate boost_gate plate_series vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmplate_on_n plate_series on_gate iref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmplate_on_p plate_series off_gate iref vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmplate_short_n miller_plate off_gate mirror_gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmplate_short_p miller_plate on_gate mirror_gate vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmplate_hold_n miller_plate boost_gate plate_hold vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmplate_hold_p miller_plate boost_b_gate plate_hold vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmtail_boost amplifier_tail boost_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ slew current at the bank gate
+* vb_aux copy, nine times xmpa into nine times xmda, switched onto vb_aux
+* The copy settles in a few ns at the density of vb_aux, so the switch carries the charge of
+* the 100 pF while vb_aux is off its level and almost nothing when the pulse ends.
+xmpa_boost aux_boost mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=1 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
+xmaux_feed_switch aux_boost boost_gate aux_replica vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmda_boost aux_replica aux_replica vss vss sky130_fd_pr__nfet_01v8 w=450 l=0.15 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.68
+xmaux_switch aux_replica boost_gate vb_aux vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* vb_cas feed at four times its current into four times its diode
+xmrc_boost rc vb_feed feed_boost vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmfeed_switch feed_boost boost_gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xmcb_boost vb_cas vb_cas cascode_boost vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xmcascode_switch cascode_boost cascode_boost_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xrcascode_boost boost cascode_boost_gate vss sky130_fd_pr__res_high_po w=1 l=2
+xccascode_boost cascode_boost_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends titra_bias

@@ -138,7 +138,8 @@ xmhd2 vs_drv sense_cascode drv_sense drv_sense sky130_fd_pr__pfet_g5v0d10v5 w=40
 * sense_cascode sits one long diode below vdd_pa, about 2.3 V at ss_cold, which puts the mirror
 * drains between the input cascode's and the mirror's saturation edges and leaves xmrb saturated.
 xmhb sense_cascode sense_cascode vdd_pa vdd_pa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrb sense_cascode vb_feed vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA
+xmrbc sense_cascode vdd sense_feed vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps xmrb's drain below vdd in power-down, when sense_cascode rises toward vdd_pa
+xmrb sense_feed vb_feed vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA
 
 * sense resistors, about 1.8 kohm each, drawn alike so their spread cancels in V/V(ref), at
 * 4 x 20.8 um so that their mismatch is a quarter of what 1 um wide ones would give
@@ -185,8 +186,14 @@ xmaux_off vb_aux stage_off_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 xmdetector_off vb_det stage_off_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrstage_off power_off stage_off_gate vss sky130_fd_pr__res_high_po w=1 l=50
 xcstage_off stage_off_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xmcascode_off vb_cas off_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ thick, since vb_cas rests at 2.0 to 2.4 V
+xmcascode_off vb_cas stage_off_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ thick, since vb_cas rests at 2.0 to 2.4 V, and weak, so that the replica
+* cascodes' sources follow vb_cas down rather than being pulled below vss through their gates
 xmpin_off iref off_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pin at vss, so a sink left on draws nothing
+* The bank gate's rise at power-down lifts floating pMOS drains above vdd through their overlap,
+* so those drains are held in power-down, the reference copy's at vdd, where it rests when its
+* cascode is off, and the vb_aux copy's feed at vss.
+xmsense_drain_hold reference_sense_drain on_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaux_boost_off aux_boost off_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * turn-on pulse
 * The logic raises boost with pa_en and drops it when on_delayed crosses its threshold, about

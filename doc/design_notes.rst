@@ -1631,3 +1631,213 @@ readout_dc --corner ss_cold --samples 100 --seed 1``) passed 100 of 100 draws. T
 sat at +0.11%, +0.29% and +0.11% on average for main, auxiliary and driver, with sigmas of
 1.64%, 1.44% and 1.28% and worst draws of +4.95%, +4.41% and +2.86%. The DC readout does not
 see the replica gate capacitors that the next commit removed.
+
+Power-down and turn-on of the bias generator
+--------------------------------------------
+
+The bias generator takes four drives from the logic block and returns one. power_on and
+power_off follow pa_en and its complement. boost and boost_b are a pulse that starts when pa_en
+rises and ends when on_delayed crosses the logic's input threshold. The bias generator makes
+on_delayed from power_on through about 200 kohm of high-resistance poly into one 1.9 pF MIM
+unit, so the pulse lasts about 205 ns at ff_hot, 255 ns at tt, 305 ns at ss_cold and 325 ns at
+ss_hot. Every switch gate takes its drive through a kit resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - power-down state
+     - switch
+   * - bank gate (mirror_gate)
+     - vdd
+     - pfet_01v8, released about 10 ns after power_on rises
+   * - level branch (xrlevel)
+     - open
+     - pfet_01v8 header, which also stops the amplifier's tail
+   * - vb_drv
+     - vss
+     - nfet_01v8, at once
+   * - vb_main, vb_aux, vb_det
+     - vss
+     - nfet_01v8, about 15 ns after vb_drv
+   * - vb_cas
+     - vss
+     - weak nfet_g5v0d10v5, after vb_drv
+   * - iref pin
+     - vss
+     - nfet_01v8, so that a sink left on draws nothing
+   * - Miller plate of xcc
+     - on the bank gate
+     - lvt transmission gate
+
+In operation xcc's free plate reaches iref through two transmission gates in series, one opened
+by boost and one by power-down. During the pulse the reference loop keeps its sense pair, but
+its tail gains an nMOS switch, the pin is clamped through 5 kohm to a copy of the level node,
+and xcc's free plate sits on that copy. The copy is a resistor and diode eight times the level
+branch, on only with the pulse. With the pin nearly held, the loop is a single integrator on the
+bank gate, and it stops where xmpref delivers the pin's current, less the amplifier's offset
+over 5 kohm. When the pulse ends, xcc returns across xmpref already holding its operating
+charge, so the slow loop of normal operation has almost nothing left to move. In power-down
+the plate is shorted to the bank gate, so that at the pulse start it falls from vdd to the copy
+and takes the bank gate most of the way down by charge sharing.
+
+vb_aux and vb_cas have fast paths of their own, on only with the pulse. vb_aux has a copy of
+its branch, nine times xmpa into nine times xmda, which settles in a few ns and is switched onto
+vb_aux, so that the switch carries the 100 pF's charge while vb_aux is off its level and almost
+nothing when the pulse ends. vb_cas has its feed at four times its current into four times its
+diode.
+
+Charge budget
+~~~~~~~~~~~~~
+
+Capacitances are the kit's gate capacitances at the operating point and the MIM units. Swings
+run from tt to ss_cold, with ff_hot the smallest. Currents are the transistor currents of a
+copy of the quiescent deck with the enable drive at tt and ss_cold, during the pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - capacitance
+     - swing
+     - current that moves it
+     - time
+   * - bank gate
+     - 10.7 pF of bank gates and 8.7 pF of xcc to the copy
+     - 0.76 to 1.02 V from vdd
+     - charge sharing with xcc's plate for the first 0.6 to 0.7 V, then 48 to 60 uA through xmlevel
+     - 70 to 170 ns of slew after the first 30 ns, within 3 mV by 200 ns at tt and 300 ns at ss_cold
+   * - iref pin
+     - 10 pF of board and pad
+     - 0 to 0.92 to 1.0 V
+     - the copy through 5 kohm, against the sink's 50 uA
+     - 50 ns time constant
+   * - xcc's free plate
+     - 8.7 pF
+     - vdd to 0.93 to 1.0 V
+     - the copy, 750 to 800 uA
+     - under 20 ns
+   * - vb_main
+     - 100 pF
+     - 0 to 0.87 to 0.96 V
+     - xmpm, 2.5 mA as the bank gate lands
+     - follows the bank gate within 40 ns
+   * - vb_drv
+     - the driver's gate feed
+     - 0 to 0.92 to 1.01 V
+     - xmpd, 3.5 mA
+     - follows the bank gate within a few ns
+   * - vb_aux
+     - 100 pF
+     - 0 to 0.60 to 0.75 V
+     - xmpa's 100 uA, and up to 650 to 690 uA through the copy's switch
+     - 600 to 750 ns without the copy, about 100 ns with it once the bank gate lands
+   * - vb_cas
+     - about 20 pF of decoupling, filter and cascode gates
+     - 0 to 2.0 to 2.4 V
+     - xmhc1, 250 uA alone and up to 900 uA during the pulse
+     - 160 to 190 ns without the boost, about 50 ns with it
+
+Figures
+~~~~~~~
+
+The turn-on figures come from copies of ``benches/quiescent.sp`` that start in power-down from
+their operating point, with -12.7 dBm available at 2.45 GHz as the pushing bench drives it and
+the enable drives from bench sources through 300 ohm, boost ending when on_delayed crosses
+vdd/2. pa_en rises at 20 ns, and each run lasts 700 ns after it at a 10 ps step. Gain and phase
+are taken each RF cycle by a one-cycle DFT of v(load) against the source, and compared with a
+run of the same deck held on. The turn-on time is the end of the last cycle outside 0.2 dB or
+1 degree. On commit 7ba4f85 these runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pulse (ns)
+     - turn-on, reference switched with pa_en (ns)
+     - turn-on, reference left on (ns)
+     - largest gain error after the turn-on (dB)
+   * - tt
+     - 254
+     - 217
+     - 216
+     - 0.05
+   * - ss_cold
+     - 304
+     - 331
+     - 331
+     - 0.18
+   * - ss_hot
+     - 324
+     - 324
+     - 324
+     - 0.04
+   * - ff_hot
+     - 205
+     - 193
+     - 193
+     - 0.03
+
+At ss_cold the gain rises to 0.18 dB above its settled value about 50 ns after the pulse, when
+the pin moves by 35 mV as the plate switches return to iref, and falls to 0.06 dB by 700 ns,
+so the margin there is small. The same decks without RF, read as device currents, put the
+main current within 1% of its settled value 260, 590, 320 and 270 ns after pa_en at tt,
+ss_cold, ss_hot and ff_hot.
+
+With pa_en low and the reference off, vdd and vdd_pa together draw 0.02 uA at tt, 0.00 uA at
+ss_cold, 0.08 uA at ss_hot and 4.42 uA at ff_hot (operating points of the same deck in
+power-down, on the tree after commit 7ba4f85). With the reference left on, the pin sits at
+0.01 mV and the sink carries 3 nA at ff_hot. The on-state rows move little:
+``signoff sim signoff/titra.toml quiescent --corner tt --samples 0`` gave 174.49 mW against
+174.61 mW before, with the main current at 19.234 mA against 19.247 mA, and ``signoff sim
+signoff/titra.toml loop`` gave phase margins of 64.3, 89.4, 74.5 and 54.0 degrees at tt,
+ss_cold, ss_hot and ff_hot, with every start within 0.007%. The loop at ss_cold is now 1.17 MHz
+wide with 89 degrees, because the plate switches add about a kilohm in series with xcc there.
+These runs used a working copy of ``cells/titra.spice`` that ties power_on to vdd, power_off
+and boost to vss and boost_b to vdd, until the logic block drives them.
+
+Failures met
+~~~~~~~~~~~~
+
+A clamp of about 7 kohm from the pin to the level node itself, with xcc left across xmpref,
+settled nothing in the pulse. xcc's current through the clamp fed the amplifier's input in the
+same sense as the error, the pin fell 0.4 V below the level and the bank gate overshot by
+20 mV. The plate now sits on the copy during the pulse, so xcc's current never reaches the
+sense input, and the level node carries no clamp current, because with 19 pF on it and 9.3 kohm
+above it the level needed 180 ns to charge.
+
+With the plate pulled to vss in power-down and switched onto the copy at the pulse start, xcc
+lifted the bank gate to 2.28 V, 0.5 V above vdd, and the gate took 300 ns to come back. The
+plate is now shorted to the bank gate in power-down, so it falls at the pulse start and takes
+the gate down with it.
+
+Transmission gates of standard devices passed the copy's 0.95 V poorly at ss_cold, where the
+plate stayed at 0.78 V during the pulse. The plate and clamp gates are lvt. The lvt pMOS that
+stand off in power-down leaked 3.6 uA at ff_hot, 7.6 uA in all, so those two are standard pMOS,
+which gave 4.1 uA.
+
+When the copy's supply switch opened with the clamp, the copy fell and dragged the pin 85 mV
+down through the closing clamp. The copy's switch now opens a few ns after the clamp.
+
+A vb_aux boost made of a switched extra feed and a switched extra diode on vb_aux left a 20 mV
+step on vb_aux at the pulse end, because the two switches did not open at the same instant, and
+a pMOS feed switch at 0.8 V of gate drive starved the feed at ss_cold. The self-biased copy on
+one nMOS switch replaced them.
+
+A vb_cas boost whose extra diode returned through a thick nMOS switch with 0.5 V of gate drive
+at ss_cold left vb_cas 98 mV high after the pulse, and the main current 3% high through the
+main device's drain. The switch is now four times wider.
+
+At saturation drive across both edges, at ff and -40 C, the project's stress measurement first
+read 1.463: xmrb's drain followed sense_cascode toward vdd_pa in power-down (2.90 V), the
+strong vb_cas pull-down took the main replica's source below vss through its cascode's gate
+(xmkm at 2.11 V), and the bank gate's rise lifted the floating drains of xmpr and of the vb_aux
+copy's feed above vdd (2.21 and 2.14 V). xmrb now sits under a thick cascode gated from vdd,
+the vb_cas pull-down is weak and delayed, and the two drains are held in power-down.
+With those changes the same run reads 1.061, which is not met. The bank gate still rises fast
+enough at power-down to lift xmpr's drain to 2.10 V past its small pull-up, against xmcr's
+1.98 V, and at the pulse start the pin's step to the copy lifts the amplifier's load node to
+2.06 V through xmsense's overlap. Both need the bank gate's rise and the pin's step slowed, or
+the plate and pin switches sequenced, which is not done yet. The run is a copy of the enable deck
+at ff_hot and -40 C with 5.3 dBm available, pa_en rising at 20 ns and falling at 420 ns, read by
+``python3 -m titra.stress`` on its raw file, on the tree of this entry's commit.

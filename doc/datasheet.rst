@@ -71,6 +71,12 @@ The top cell is ``titra`` in ``cells/titra.spice``.
        small amplifier holds the pin near 0.9 V, the level of the system's own w = 4, l = 1
        sink diode at 50 uA, so that the sink delivers its current within 1%, and every bias
        branch copies the pin current.
+   * - pa_en
+     - input
+     - vdd, digital
+     - Enable, active high. Low or open, TITRA is powered down, with every bias line off,
+       the test pin open and the reference input held at vss. A weak pull-down holds an open
+       pin low.
    * - tm_sel0, tm_sel1, tm_sel2
      - input
      - vdd, digital

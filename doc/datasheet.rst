@@ -907,6 +907,62 @@ Largest error from 5 to 16 dBm after each corner's calibration, in dB.
 
 .. end detector
 
+Power-down
+----------
+
+pa_en low, or left open, powers TITRA down. The logic block turns every bias line off: the
+driver's line first, then about 15 ns later the pMOS bank gate, which is pulled to vdd, and
+the output stage's lines, which are pulled to vss with vb_cas. The reference amplifier's level
+branch is opened by a header, which also stops its tail, and the iref pin is held at vss, so a
+reference left on draws its current from its own supply and no junction is forward-biased. The
+test pin is open and every replica is off in power-down, whatever the code on tm_sel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pa_en
+     - tm_sel
+     - amplifier
+     - test pin
+   * - 0 or open
+     - any
+     - powered down
+     - open
+   * - 1
+     - 000
+     - on
+     - open
+   * - 1
+     - 001 to 110
+     - on
+     - the code's source, as the section Test mode gives it
+   * - 1
+     - 111
+     - on, every replica running
+     - open
+
+When pa_en rises, the logic also raises a turn-on pulse that lasts until a delayed copy of
+pa_en, about 200 kohm into 1.9 pF, crosses its threshold, 205 ns at ff_hot to 324 ns at
+ss_hot. For that time the reference amplifier runs on a boosted tail, the iref pin is clamped
+to a stiff copy of its level, the Miller capacitor's free plate sits on that copy, and vb_aux
+and vb_cas each get a fast feed of their own, so that every bias line lands near its operating
+point when the pulse ends. The design notes give the charge budget node by node.
+
+The enable bench (``benches/enable.sp``) starts in power-down at 10 dB below compression and
+raises pa_en at 300 ns, with the reference switched on with pa_en or left on, and reads the
+off-state current before the edge. Its saturation run drops pa_en and raises it again with
+the input at saturation drive. The turn-on time runs from pa_en's 50% crossing until gain
+stays within 0.2 dB and phase within 1 degree of their settled values.
+
+.. enable: written by scripts/datasheet.py; do not edit by hand
+.. end enable
+
+.. figure:: datasheet_turn_on.png
+
+   Gain and phase of each RF cycle after pa_en rises, less their settled values, with the
+   reference switched on with pa_en, from the same run. The shaded bands are the turn-on
+   limits and the dashed line the 500 ns budget.
+
 Supply pushing
 --------------
 

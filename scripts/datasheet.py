@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "scripts"))
 
 import results_table
-from titra import InputError, detector, rawfile, readout, sparam, stress
+from titra import InputError, detector, enable, rawfile, readout, sparam, stress
 
 LIMITS = ROOT / "signoff" / "titra.limits.toml"
 CONFIG = ROOT / "signoff" / "titra.toml"
@@ -665,6 +665,63 @@ def evm_plot(models, corners):
     return finish(figure, axes, handles, corners)
 
 
+ENABLE_ROWS = (
+    ("off_current", "off-state current, reference off", "uA"),
+    ("turn_on_switched_reference", "turn-on, reference switched with pa_en", "ns"),
+    ("turn_on_reference_left_on", "turn-on, reference left on", "ns"),
+    ("turn_off", "turn-off to 30 dB of isolation", "ns"),
+    ("power_down_isolation", "isolation at saturation drive", "dB"),
+    ("enable_rating", "terminal voltage over rating across both edges", ""),
+)
+# the back-off run with the reference switched, whose edge the bench puts at 300 ns
+TURN_ON_RUN = "drive_0_reference_0"
+TURN_ON_EDGE_S, TURN_ON_STOP_S, SETTLED_S = 300e-9, 1300e-9, (1100e-9, 1300e-9)
+
+
+def enable_section(run, corners):
+    rows = []
+    for name, words, unit in ENABLE_ROWS:
+        entries = run.values.get(name, [])
+        cells = []
+        for corner in corners:
+            found = [entry for entry in entries if entry["where"].split()[0] == corner]
+            if len(found) != 1:
+                raise DatasheetError(f"row {name} has {len(found)} values at {corner}, not one")
+            cells.append(number(float(found[0]["value"])))
+        rows.append([words, unit] + cells)
+    return [f"From {run.name}.", ""] + list_table(["figure", "unit"] + list(corners), rows)
+
+
+def turn_on_plot(run, corners):
+    figure, axes = new_figure(2)
+    handles = []
+    for index, corner in enumerate(corners):
+        path = run.folder / "spec" / "enable" / f"{corner}_{TURN_ON_RUN}" / "enable.raw"
+        try:
+            plot = rawfile.read(path)
+            t = np.real(plot[plot.names[0]])
+            times, gain, ratio = enable.gain_and_phase(t, np.real(plot["v(load)"]), np.real(plot["v(s0)"]),
+                                                       TURN_ON_EDGE_S, TURN_ON_STOP_S)
+        except (InputError, KeyError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        settled = (times >= SETTLED_S[0]) & (times <= SETTLED_S[1])
+        phase = np.degrees(np.angle(ratio / np.mean(ratio[settled])))
+        gain = gain - np.mean(gain[settled])
+        # the phase of an amplifier that is still off is noise, so it is drawn from 20 dB below settled
+        phase[gain < -20] = np.nan
+        since = (times - TURN_ON_EDGE_S) * 1e9
+        handles.append(axes[0].plot(since, gain, color=f"C{index}", linewidth=0.9)[0])
+        axes[1].plot(since, phase, color=f"C{index}", linewidth=0.9)
+    for axis, band, label in ((axes[0], 0.2, "gain less its settled value (dB)"),
+                              (axes[1], 1.0, "phase less its settled value (deg)")):
+        axis.axhspan(-band, band, color="0.9")
+        axis.axvline(500, color="0.3", linestyle="--", linewidth=0.9)
+        axis.set_ylim(-4 * band, 4 * band)
+        axis.set_xlabel("time after pa_en rises (ns)", fontsize=8)
+        axis.set_ylabel(label, fontsize=8)
+    return finish(figure, axes, handles, corners)
+
+
 CURVES = (
     ("datasheet_sweep.png", "Output power, gain and AM-PM against available input power, from the transistor "
      "sweep of the model bench. AM-PM is the output phase less its value at the lowest step."),
@@ -737,6 +794,7 @@ def build(args):
         "detector": detector_section(detector_runs, corners, main),
         "readout": readout_section(main, description),
         "pushing": pushing_section(main, corners),
+        "enable": enable_section(main, corners),
     }
     pictures = {
         "datasheet_sweep.png": sweep_plot(models, corners),
@@ -744,6 +802,7 @@ def build(args):
         "datasheet_sparam.png": sparam_plot(networks, corners),
         "datasheet_detector.png": detector_plot(detector_runs, corners, detector_limit),
         "datasheet_evm.png": evm_plot(models, corners),
+        "datasheet_turn_on.png": turn_on_plot(main, corners),
     }
     try:
         text = datasheet.read_text(encoding="utf-8")

@@ -174,6 +174,40 @@ def printed_lines(folder, config):
     return lines
 
 
+# rows whose figure at each corner the README gives beside the worst
+BY_CORNER = {
+    "titra": [
+        ("off_current", "off-state current, reference off", "uA"),
+        ("turn_on_switched_reference", "turn-on, reference switched with pa_en", "ns"),
+        ("turn_on_reference_left_on", "turn-on, reference left on", "ns"),
+        ("turn_off", "turn-off to 30 dB of isolation", "ns"),
+        ("power_down_isolation", "isolation at saturation drive", "dB"),
+    ],
+}
+
+
+def by_corner_lines(found, config):
+    rows = BY_CORNER.get(Path(config).stem, [])
+    if not rows:
+        return []
+    lines = [
+        "",
+        "Power-down figures of the same run at each corner.",
+        "",
+        "| figure | unit | " + " | ".join(PRINTED_CORNERS) + " |",
+        "| --- | --- | " + " | ".join("---" for _ in PRINTED_CORNERS) + " |",
+    ]
+    for name, words, unit in rows:
+        values = []
+        for corner in PRINTED_CORNERS:
+            entries = [entry for entry in found.get(name, []) if entry["where"].split()[0] == corner]
+            if len(entries) != 1:
+                raise ReportError(f"row {name} has {len(entries)} values at {corner}, not one")
+            values.append(f"{float(entries[0]['value']):.4g}")
+        lines.append(f"| {words} | {unit} | " + " | ".join(values) + " |")
+    return lines
+
+
 def markers(config):
     """The README markers of a configuration's table; signoff/titra.toml keeps the plain ones."""
     name = Path(config).stem
@@ -207,7 +241,7 @@ def table(limits, report_path, values_path, config="signoff/titra.toml"):
             cells = ["", row.get("unit", ""), "", ""]
         status = status_of(row, items, stretch, values)
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
-    return lines + printed_lines(report_path.parent, config) + fault_lines(report)
+    return lines + printed_lines(report_path.parent, config) + by_corner_lines(found, config) + fault_lines(report)
 
 
 def main(readme, limits_path, build, config="signoff/titra.toml"):

@@ -58,6 +58,14 @@ DROPS = {"tt": "0.794819", "ss_cold": "0.78906", "ss_hot": "0.76664", "ff_hot": 
 SIDEBANDS = {"tt": "-42.06", "ss_cold": "-39.56", "ss_hot": "-41.004", "ff_hot": "-46.455"}
 
 
+# each power-down row at each corner, the value counting up so that a swapped column shows
+ENABLE_VALUES = [
+    (name, f"{corner} drive=0 reference=0", f"{10 * row + column + 0.5}", "ns", "schematic")
+    for row, (name, _, _) in enumerate(results_table.BY_CORNER["titra"])
+    for column, corner in enumerate(("tt", "ss_cold", "ss_hot", "ff_hot"))
+]
+
+
 def report(**changes):
     items = [
         {"name": "gain", "status": "pass", "text": "21 dB (at least 10) at ff_hot"},
@@ -83,7 +91,7 @@ def build(tmp_path, data, values=VALUES):
     folder = tmp_path / "build" / "signoff" / "titra"
     (folder / "spec").mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps(data))
-    lines = ["row,where,value,unit,netlist"] + [",".join(entry) for entry in values]
+    lines = ["row,where,value,unit,netlist"] + [",".join(entry) for entry in values + ENABLE_VALUES]
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     for corner, drop in DROPS.items():
         (folder / "spec" / "sweep" / corner).mkdir(parents=True)
@@ -245,3 +253,20 @@ def test_a_configuration_without_printed_figures_adds_no_table(tmp_path):
     readme.write_text(readme.read_text() + f"\n{begin}\nold\n{end}\n")
     results_table.main(readme, limits, folder, "signoff/titra_crossing.toml")
     assert "driver gain drop" not in readme.read_text().split(begin, 1)[1]
+
+
+def test_power_down_figures_stand_by_corner(tmp_path):
+    readme, limits, folder = build(tmp_path, report())
+    results_table.main(readme, limits, folder)
+    found = rows(readme)[1]
+    assert found["off-state current, reference off"][1:] == ["uA", "0.5", "1.5", "2.5", "3.5"]
+    assert found["turn-off to 30 dB of isolation"][1:] == ["ns", "30.5", "31.5", "32.5", "33.5"]
+
+
+def test_a_power_down_figure_missing_at_a_corner_fails(tmp_path):
+    values = [entry for entry in ENABLE_VALUES if not (entry[0] == "turn_off" and entry[1].startswith("ss_hot"))]
+    readme, limits, folder = build(tmp_path, report())
+    lines = ["row,where,value,unit,netlist"] + [",".join(entry) for entry in VALUES + values]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit, match="row turn_off has 0 values at ss_hot, not one"):
+        results_table.main(readme, limits, folder)

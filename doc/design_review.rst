@@ -364,3 +364,60 @@ README's first command.
      - The tail is a resistor, and the sense cascodes' gate comes from one long diode, which
        leaves the sink about 0.7 V.
      - The loop bench at every corner and the readout benches.
+
+Review of the enable plan
+-------------------------
+
+The power-down mode was planned against two reviews, one of the plan's additions and one of
+the enable plan on the repaired bias generator. These rows take their findings on the enable
+mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - Out of power-down each bias line slews on its own current, so the small-signal time
+       constants said nothing of the turn-on time, and the plan's 500 ns was missed by about
+       two.
+     - A turn-on pulse from the logic block, ended by an RC copy of pa_en, during which the
+       reference amplifier runs on a boosted tail, the iref pin is clamped to a stiff copy of
+       its level, and vb_aux and vb_cas get fast feeds. The design notes give the charge
+       budget node by node.
+     - turn_on_switched_reference and turn_on_reference_left_on at every corner with the
+       enable bench.
+   * - E2
+     - Pulling the iref node to vdd while the reference still sinks 50 uA draws those 50 uA
+       from vdd, and an ideal bench source with its path opened drives the pin far below vss.
+     - The reference is a kit nMOS sink on its own bench supply in every bench, switched with
+       pa_en or left on. In power-down the iref pin is held at vss, so a reference left on
+       draws its current from its own supply, which the bench counts apart.
+     - off_current with the reference off, and the enable bench's run with the reference left
+       on, which prints the reference's own current in power-down.
+   * - E4
+     - A 1.8 V pull-down on vb_cas would see about 2.4 V, a pMOS to vdd would forward-bias its
+       drain, and the thick pMOS mirrors cannot be turned off from vdd.
+     - vb_cas is pulled down by nfet_g5v0d10v5, the thick mirrors have no switch because their
+       nMOS feeds stop, and every switch gate takes its drive through a kit resistor.
+     - enable_rating at every corner and enable_rating_cold at ff and -40 C, across both edges
+       at saturation drive.
+   * - H1
+     - With the plan's switch table the level branch stayed on in power-down, 95.4 uA at
+       ff_hot against 10 uA.
+     - A pfet_01v8 header between vdd and the level branch, which also stops the amplifier's
+       tail.
+     - off_current at every corner, and the planted fault level_header_left_out, which it
+       catches.
+   * - H2
+     - The reference reached the bank gate only through the Miller capacitor, whose charge the
+       amplifier's tail of 1.3 to 3 uA moved, so the main current settled 0.96 us after pa_en
+       at tt and 8.6 us at ss_cold.
+     - The Miller capacitor's free plate is held on the bank gate in power-down and on the
+       level copy during the pulse, so that it holds its operating charge when it returns
+       across the reference copy, and the boosted tail carries the bank gate.
+     - turn_on_switched_reference and turn_on_reference_left_on at every corner, and the loop
+       bench's rows with the turn-on path in place.

@@ -19,7 +19,8 @@ bias currents and the output power through one analog pin.
              | vs_main, vs_aux, vs_drv, vs_ref                                                         |
              +-------------------------------------------> [ titra_test_mux ] <------------------------+
  tm_sel[2:0] --> [ titra_test_decoder ] --en, en_b-->              |
-                                                                  test
+                                                                   test
+ pa_en ----------------^   power_on, power_off, boost to titra_bias
 ```
 
 The input balun, the driver coil and the output transformer are lumped bench models with
@@ -213,6 +214,7 @@ with the pin open, so the replicas cost no quiescent power.
 
 | code | test pin | replicas on |
 | --- | --- | --- |
+| pa_en low or open, any code | open | none, the amplifier powered down |
 | 000 | open | none |
 | 001 | vs_main | main |
 | 010 | vs_aux | auxiliary |
@@ -233,6 +235,25 @@ The reference amplifier that holds the iref pin is a feedback loop. The loop ben
 (`benches/loop.py`) breaks it at its sense gate in `.ac` to give the phase margin with the kit
 sink and 10 pF on the pin, and ramps every supply from zero in 100 ns and in 1 ms to show that
 the currents reach their operating point.
+
+### Power-down
+
+pa_en, active high with a weak pull-down, powers TITRA down when it is low or open. The logic
+block drives switches on every bias line, each of the device that its node needs: pfet_01v8 on
+the pMOS bank gate, a pfet_01v8 header on the reference amplifier's level branch, nfet_01v8 on
+vb_main, vb_aux, vb_drv and vb_det, and nfet_g5v0d10v5 on vb_cas. The driver's line goes first.
+The test pin is open and every replica off in power-down, and the iref pin is held at vss. On
+pa_en rising, a pulse of about 200 to 320 ns, ended by an RC copy of pa_en, boosts the
+reference amplifier, clamps the iref pin to a copy of its level and gives vb_aux and vb_cas
+fast feeds, so that turn-on is set by design rather than by the reference loop's slew. The
+datasheet's section Power-down gives the turn-on plot at every corner and the design notes the
+charge budget.
+
+The enable bench (`benches/enable.sp`) runs at every corner at 10 dB below compression with
+the reference switched with pa_en and left on, and at saturation drive across both edges. Its
+rows are off_current, turn_on_switched_reference, turn_on_reference_left_on,
+power_down_isolation, turn_off, enable_rating and enable_rating_cold. The results section gives
+their figures by corner.
 
 ### Model, decoder and planted faults
 
@@ -259,6 +280,7 @@ project. signoff's finding on each stands under the results table of its configu
 | main_bias_half | main bias diode drawn at half its width | quiescent_power |
 | aux_diode_whole_device | auxiliary bias diode drawn as the whole auxiliary device, so that the auxiliary pair carries a tenth of its current | aux_current_mismatch |
 | decoder_codes_swapped | decoder codes 001 and 010 exchanged in the RTL | logic_bench |
+| level_header_left_out | the reference amplifier's level branch fed from vdd without its header | off_current |
 | aux_gate_on_main_trunk | auxiliary gate feed drawn onto the main gate trunk, in `signoff/titra_output_stage.toml` | LVS |
 | filter_bypassed_to_vb_cas | driver's cascode gate spine strapped to the vb_cas head of its filter resistor, in `signoff/titra_driver.toml` | LVS |
 

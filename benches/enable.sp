@@ -5,7 +5,7 @@ TITRA power-down and turn-on through pa_en
 * back-off run, which starts in power-down, raises pa_en at 300 ns and ends at 1300 ns. drive 1
 * is the saturation run, which starts on, drops pa_en at 100 ns, raises it again at 600 ns and
 * ends at 1100 ns. reference 0 switches the sink's feed with pa_en, and reference 1 leaves it on.
-* Both take 10 ps steps. benches/post.py reads the same times.
+* benches/post.py reads the same times.
 .param drive=0
 .param reference=0
 .param saturation={drive > 0.5 ? 1 : 0}
@@ -75,7 +75,10 @@ if left_on < 0.5
 end
 let saturated = @vdrive[dc]
 let stop_time = 1300n - 200n * saturated
-tran 10p $&stop_time 0 10p
+* The back-off run takes 20 ps steps, 20 a carrier cycle, since its figures are read against its
+* own settled values, and the saturation run 10 ps for the terminal voltages' peaks.
+let step = 20p - 10p * saturated
+tran $&step $&stop_time 0 $&step
 * The saturation run keeps every node for the terminal voltages, about 150 MB in binary.
 if saturated > 0.5
   write enable.raw

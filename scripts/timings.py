@@ -3,7 +3,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 BENCHES = (
@@ -11,7 +10,7 @@ BENCHES = (
     ("signoff/titra.toml", "stress"), ("signoff/titra.toml", "quiescent"), ("signoff/titra.toml", "detector"),
     ("signoff/titra.toml", "readout"), ("signoff/titra.toml", "readout_dc"), ("signoff/titra.toml", "model"),
     ("signoff/titra.toml", "logic"), ("signoff/titra.toml", "flow"), ("signoff/titra.toml", "pushing"),
-    ("signoff/titra.toml", "loop"), ("signoff/titra.toml", "load_scan"), ("signoff/titra_output_stage.toml", "stage"),
+    ("signoff/titra.toml", "loop"), ("signoff/titra.toml", "load_scan"), ("signoff/titra.toml", "enable"), ("signoff/titra_output_stage.toml", "stage"),
     ("signoff/titra_driver.toml", "driver"), ("signoff/titra_crossing.toml", "stress"),
     ("signoff/titra_crossing.toml", "readout"),
 )
@@ -48,7 +47,7 @@ def judged(output):
 def bench_rows():
     rows = []
     for config, bench in BENCHES:
-        before, start = child_cpu(), time.monotonic()
+        before = child_cpu()
         # a configuration without a tt corner runs at its own corners, and a bench whose rows sit
         # at one other corner runs there, since at tt signoff judges those rows against limits
         # that are set for that corner
@@ -61,21 +60,21 @@ def bench_rows():
         result = subprocess.run(["signoff", "sim", config, bench, *corner], capture_output=True, text=True)
         if result.returncode != 0 and not judged(result.stdout):
             raise SystemExit(f"scripts/timings.py: signoff sim {bench} failed:\n{result.stdout}{result.stderr}")
-        cpu, wall = child_cpu() - before, time.monotonic() - start
+        cpu = child_cpu() - before
         folder = Path("build/signoff") / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
         runs = len([entry for entry in folder.iterdir() if entry.is_dir()])
         if runs == 0:
             raise SystemExit(f"scripts/timings.py: no runs found in {folder}")
         planned = PLANNED.get(bench, "none")
-        rows.append(f"| {Path(config).stem} | {bench} | {runs} | {cpu:.0f} | {cpu / runs:.0f} | {planned} | {wall:.0f} |")
+        rows.append(f"| {Path(config).stem} | {bench} | {runs} | {cpu:.0f} | {cpu / runs:.0f} | {planned} |")
     return [
         f"CPU time of `signoff sim CONFIG BENCH --corner tt` on commit {commit()}, "
-        f"one bench at a time on {os.cpu_count()} cores. The runs are every tt run of the bench's "
+        f"one bench at a time. The runs are every tt run of the bench's "
         "rows, mismatch samples included, for quiescent and readout_dc every ss_cold run, where their "
         "mismatch rows sit, for load_scan every ff_hot run, and for titra_crossing the runs at its corners.",
         "",
-        "| configuration | bench | runs | CPU s | CPU s a run | planned CPU s a run | wall s |",
-        "| --- | --- | --- | --- | --- | --- | --- |",
+        "| configuration | bench | runs | CPU s | CPU s a run | planned CPU s a run |",
+        "| --- | --- | --- | --- | --- | --- |",
         *rows,
     ]
 

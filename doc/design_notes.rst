@@ -1893,3 +1893,53 @@ enough at power-down to lift xmpr's drain to 2.10 V past its small pull-up, agai
 the plate and pin switches sequenced, which is not done yet. The run is a copy of the enable deck
 at ff_hot and -40 C with 5.3 dBm available, pa_en rising at 20 ns and falling at 420 ns, read by
 ``python3 -m titra.stress`` on its raw file, on the tree of this entry's commit.
+
+Enable rows at every corner
+---------------------------
+
+``signoff sim signoff/titra.toml enable -j 5 --out build/signoff/enable_all`` on the tree of
+commit 5c42661, with the back-off runs at 10 ps steps, gave these figures. Every row is met except the
+two terminal-voltage rows, whose worst devices sit inside the logic block's standard cells
+when pa_en falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - off-state current, reference off
+     - 0.025 uA
+     - 0.0002 uA
+     - 0.12 uA
+     - 6.92 uA
+   * - turn-on, reference switched
+     - 220 ns
+     - 360 ns
+     - 306 ns
+     - 195 ns
+   * - turn-on, reference left on
+     - 220 ns
+     - 360 ns
+     - 306 ns
+     - 196 ns
+   * - terminal voltage over rating across both edges
+     - 1.107
+     - 1.022
+     - 0.997
+     - 1.163
+
+At ff and -40 C the ratio is 1.213. The worst device is the pMOS X5 of the nor4bb_1 cell that
+drives en1, whose internal stack node is lifted to 2.40 V about 1 ns after pa_en falls, and
+next the nMOS X0 of the nand2b_1 cell that drives boost_b, whose stack node falls below vss
+by 0.23 V. The third is in the bias block, xmcr or xmsense at 1.06.
+
+The back-off run then went to 20 ps steps to save CPU time. At tt it gave a turn-on of
+219.5 ns against 219.9 ns and a settled gain 0.04 dB lower, with 165 CPU seconds a run
+(``signoff sim signoff/titra.toml enable --corner tt --at drive=0 --at reference=0`` on the
+working tree of commit d15826e).
+
+The planted fault level_header_left_out, applied to a clean clone of commit 68fa0f7, gave an
+off-state current of 104.9 uA at tt, against the limit of 10 uA.

@@ -58,9 +58,15 @@ lwcn34 wcn34 cas_n4 44p
 * joint of the two sides beyond the load column, 48 um along the last gate plate and 47 um
 * down to the centre line a side, 5 um of metal 3 and metal 4, 19 sq at 0.0235
 rwcjp cas_p4 wcjp 0.45
-lwcjp wcjp cas_joint 95p
+lwcjp wcjp cas_joint_p 95p
 rwcjn cas_n4 wcjn 0.45
-lwcjn wcjn cas_joint 95p
+lwcjn wcjn cas_joint_n 95p
+* joint resistors, about 290 ohm a side at the centre line
+* A metal joint held the two sides' gates together, so they stayed still while the drains
+* swung. Through these resistors each side's gates follow about 9% of their own drain swing,
+* which takes that much off the cascodes' gate-drain peak into a mismatched load.
+xrcjp cas_joint_p cas_joint vss sky130_fd_pr__res_high_po w=3 l=1.4
+xrcjn cas_joint_n cas_joint vss sky130_fd_pr__res_high_po w=3 l=1.4
 * feed from the bias, 300 um of 1 um metal 3
 rwcf vb_cas wcf 14.1
 lwcf wcf cas_joint 0.3n

@@ -11,7 +11,7 @@ set shift_main_units 2
 set shift_aux_units 2
 set shift_unit_width 30.0
 set shift_unit_length 25.0
-set neutral_size 7.0
+set neutral_size 11.0
 set decap_size 29.0
 set feed_width 3.0
 set feed_length 1.4
@@ -101,10 +101,13 @@ set neutral_half [expr {$neutral_size / 2.0 + 0.93}]
 set neutral_centre [expr {$trunk_top + 1.0 + $neutral_size / 2.0}]
 set neutral_first [expr {$row_width + 2.0 + $neutral_half}]
 set neutral_second [expr {$neutral_first + 2 * $neutral_half + 2.0}]
+# The strap to the top plate stays 0.6 um below the link pads, whatever the unit's size.
+set neutral_strap [expr {min($neutral_centre, $cascode_source_high + 1.1 - 3.0)}]
 foreach {xn s} [list $neutral_first 1 $neutral_second -1] {
     set yn [expr {$s * $neutral_centre}]
+    set ys [expr {$s * $neutral_strap}]
     place $neutral_cell $xn $yn
-    rect m4 [expr {$row_width - 3.0}] [expr {$yn - 3.0}] [expr {$xn - 2.0}] [expr {$yn + 3.0}]
+    rect m4 [expr {$row_width - 3.0}] [expr {$ys - 3.0}] [expr {$xn - 2.0}] [expr {$ys + 3.0}]
     rect via3 [expr {$row_width - 2.8}] [expr {$s * max($neutral_centre - 2.8, $cascode_source_low + 0.2)}] \
         [expr {$row_width - 0.2}] [expr {$s * min($neutral_centre + 2.8, $cascode_source_high - 0.2)}]
     rect m3 [expr {$xn - 1.5}] [expr {$s * ($neutral_centre - $neutral_size / 2.0)}] [expr {$xn + 1.5}] \

@@ -1475,8 +1475,8 @@ tree, gave these figures.
 
 The cascode holds its 5.5 V only above about 2.65 V of vb_cas, and the auxiliary device
 holds its 1.98 V only below about 2.52 V, so no vb_cas meets the rating at 45 degrees at ff
-and -40 C. The row stays on the pending list. What is left is the drain swing itself at fast
-and cold, which the cascode bias does not set.
+and -40 C. A static vb_cas cannot close the row, and attempt 3 below closes it with gates that
+move with the drains.
 
 A feed from vdd_pa through a resistor of about 3.8 kohm in place of the constant 250 uA feed,
 with the same diode, was tried for the other phases and later withdrawn (below). It follows vdd_pa by about 0.5 V/V and rises at ff, where
@@ -1599,6 +1599,259 @@ where every phase but 45 and 90 degrees is set by the same switches.
    * - 315 deg
      - 1.0028
      - 4.64 V
+
+
+Attempt 2, the two sides' gates joined through resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The metal joint of ``titra_cascode_gate``, 0.45 ohm and 95 pH from each side's last gate group
+to the centre line, is a far lower impedance between the p and n gates than the decoupling
+units are to vss, about 1.5 ohm a side against 9.5 ohm at 2.45 GHz. The differential drain
+swing therefore leaves the gates almost still. In the raw file of the 45 degree run of
+``signoff sim signoff/titra.toml load_scan --corner ff_hot --at temp=-40 --at load_phase=45``
+on commit 825baa3, the differential gate voltage at 2.45 GHz is 5% of the differential drain
+voltage and leads it by 129 degrees, so at the drain's peak the gate sits 70 mV below its mean.
+
+Attempt 2 puts a kit high-resistance poly resistor, w = 3 and l = 1.4 (about 290 ohm), between
+each side's joint wire and the centre line, where the vb_cas feed arrives. The gates still see
+their decoupling units and the vb_cas feed in common mode, and they carry no direct current,
+so vb_cas is unchanged. Each side's gates now follow about 9% of their own drain swing in phase,
+the stacked-FET principle, and the cascode sources follow them. Copies of the 45 degree deck
+with the joint replaced by 20, 60, 200 and 2000 ohm gave a cascode gate-drain peak of 5.17 to
+5.23 V, so the figure does not hang on the value above about 20 ohm.
+
+``signoff sim signoff/titra.toml load_scan --corner ff_hot --at temp=-40 --at
+load_phase=0,45,90,135,180,225,270,315`` on the working tree of commit 825baa3 with only this
+change gave these figures. The ratio is the row's, and the voltages are read from the same raw
+files. Every ratio of 0.9995 or 0.9996 comes from a device across the 1.98 V rail, a decoder
+device or a replica switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load phase
+     - ratio
+     - cascode gate-drain
+     - drain peak
+     - cascode source peak
+     - auxiliary drain-gate
+   * - 0 deg
+     - 0.9995
+     - 4.45 V
+     - 6.78 V
+     - 1.49 V
+     - 1.41 V
+   * - 45 deg
+     - 0.9996
+     - 5.22 V
+     - 7.60 V
+     - 1.53 V
+     - 1.50 V
+   * - 90 deg
+     - 0.9996
+     - 4.93 V
+     - 7.28 V
+     - 1.43 V
+     - 1.46 V
+   * - 135 deg
+     - 0.9996
+     - 4.10 V
+     - 6.38 V
+     - 1.32 V
+     - 1.37 V
+   * - 180 deg
+     - 0.9995
+     - 3.26 V
+     - 5.48 V
+     - 1.26 V
+     - 1.29 V
+   * - 225 deg
+     - 0.9995
+     - 2.85 V
+     - 5.05 V
+     - 1.27 V
+     - 1.25 V
+   * - 270 deg
+     - 0.9995
+     - 3.26 V
+     - 5.50 V
+     - 1.38 V
+     - 1.25 V
+   * - 315 deg
+     - 0.9995
+     - 3.95 V
+     - 6.25 V
+     - 1.48 V
+     - 1.30 V
+
+The row was met at every phase, but the stage's input changed. The cascode sources swing more,
+so more of the thin devices' gate-drain capacitance reaches their gates, and the stage loads
+the driver's tank with more capacitance. ``signoff sim signoff/titra.toml sparam --corner tt
+--at temp=-40,27,85`` gave a gain peak of 2.3988, 2.3943 and 2.3881 GHz against 2.4425, 2.4355
+and 2.4273 GHz on commit 825baa3, so gain_peak was lost, with 1.0 dB less gain. ``signoff sim
+signoff/titra_driver.toml driver --corner tt,ss_cold,ff_hot --at temp=-40,85`` put the driver's
+peak at 2.382 to 2.400 GHz, so driver_peak was lost too, and the driver gain at ff and 85 C fell
+from 9.72 to 9.17 dB. Smaller joint resistances were tried in the same working tree. With an
+ideal 4 ohm in place of each resistor the row held at 45 degrees (0.9999) and the gain peak at tt and 85 C was 2.4006 GHz, too close
+to its limit to keep. Attempt 2 is not kept.
+
+Attempt 3, the resistors with a larger neutralization
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 3 keeps the joint resistors of attempt 2 and enlarges the cross-coupled neutralization
+capacitors of the output stage from 7 x 7 um to 11 x 11 um units, which takes back the gate
+capacitance that the larger source swing adds. With the units edited in the schematic and in
+the extracted netlist alike, ``signoff sim signoff/titra_driver.toml driver --corner tt,ff_hot
+--at temp=-40,85`` on the working tree of attempt 2 left the driver's peak at 2.416 to 2.424 GHz
+with 9 um units and put it at 2.454 to 2.459 GHz with 11 um units. The
+layout draws the larger units from the same parameter, with the strap to their top plates held
+below the link pads, and ``signoff run signoff/titra_output_stage.toml`` on the tree of commit
+d2e5d66 passed DRC, LVS and its fault, with a stage drain efficiency of 22.29% at its worst
+corner, against 26.34% in the same run on commit bb0ec55.
+
+The load scan on the tree of commit d2e5d66, with the same command as above, met the row at
+every phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load phase
+     - ratio
+     - cascode gate-drain
+     - drain peak
+     - cascode source peak
+     - auxiliary drain-gate
+   * - 0 deg
+     - 0.9995
+     - 4.48 V
+     - 6.82 V
+     - 1.49 V
+     - 1.45 V
+   * - 45 deg
+     - 0.9996
+     - 5.24 V
+     - 7.62 V
+     - 1.54 V
+     - 1.53 V
+   * - 90 deg
+     - 0.9996
+     - 4.94 V
+     - 7.30 V
+     - 1.44 V
+     - 1.49 V
+   * - 135 deg
+     - 0.9996
+     - 4.10 V
+     - 6.39 V
+     - 1.33 V
+     - 1.40 V
+   * - 180 deg
+     - 0.9996
+     - 3.27 V
+     - 5.49 V
+     - 1.28 V
+     - 1.32 V
+   * - 225 deg
+     - 0.9995
+     - 2.86 V
+     - 5.06 V
+     - 1.27 V
+     - 1.28 V
+   * - 270 deg
+     - 0.9995
+     - 3.28 V
+     - 5.52 V
+     - 1.35 V
+     - 1.29 V
+   * - 315 deg
+     - 0.9995
+     - 3.99 V
+     - 6.28 V
+     - 1.44 V
+     - 1.34 V
+
+These runs on the tree of commit d2e5d66, compared with the same runs on commit 825baa3, give
+the rows that moved. Sweep figures come from ``signoff sim signoff/titra.toml sweep --corner
+tt,ss_cold,ff_hot --samples 0``, which also runs the p1db_low_supplies crossing at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - before
+     - attempt 3
+   * - P1dB
+     - tt
+     - 19.48 dBm
+     - 18.48 dBm
+   * - P1dB
+     - ss_cold
+     - 18.42 dBm
+     - 17.26 dBm
+   * - P1dB
+     - ff_hot
+     - 18.05 dBm
+     - 17.08 dBm
+   * - P1dB, vdd 1.62 V and vdd_pa 3.0 V
+     - ff_hot
+     - 16.88 dBm
+     - 16.15 dBm
+   * - drain efficiency
+     - tt
+     - 32.5%
+     - 27.8%
+   * - drain efficiency
+     - ss_cold
+     - 31.7%
+     - 26.6%
+   * - drain efficiency
+     - ff_hot
+     - 23.4%
+     - 20.0%
+   * - AM-PM
+     - tt
+     - 3.28 deg
+     - 1.73 deg
+   * - AM-PM
+     - ss_cold
+     - 3.32 deg
+     - 2.18 deg
+   * - stage AM-PM
+     - ss_cold
+     - 3.84 deg
+     - 2.65 deg
+   * - gain at 2.45 GHz, sparam
+     - tt
+     - 23.19 dB
+     - 22.99 dB
+   * - gain peak, sparam, -40, 27 and 85 C
+     - tt
+     - 2.443, 2.436, 2.427 GHz
+     - 2.438, 2.439, 2.437 GHz
+   * - driver peak, -40 and 85 C
+     - ff_hot
+     - 2.480, 2.462 GHz
+     - 2.460, 2.459 GHz
+   * - driver gain, 85 C
+     - ff_hot
+     - 9.72 dB
+     - 9.71 dB
+
+The other rows that were run held. ``signoff sim signoff/titra.toml sparam --corner
+ss_cold,ff_hot --at temp=-40,85`` and the tt run above gave a lowest mu of 1.049 (ss_cold at
+85 C) and at most 0.108 dB of ripple, and ``signoff sim signoff/titra.toml kick --corner
+ss_cold,ff_hot --at temp=-40,85`` a largest ring ratio of 4.2e-6. ``signoff sim
+signoff/titra.toml stress --corner ff_hot --at temp=-40,85`` gave 0.99955 and 0.99952, and
+``signoff sim signoff/titra_crossing.toml stress`` 0.99956. ``signoff sim signoff/titra.toml
+quiescent --corner tt --samples 0`` gave 174.6 mW and ``readout --corner tt --samples 0`` no
+error. ``signoff sim signoff/titra.toml pushing --corner ss_cold --samples 0`` gave -44.1 dBc.
+The driver gain and peak rows held at every corner at both temperature ends, from 9.71 dB and
+from 2.453 to 2.460 GHz. The detector, model, mismatch and crossing readout rows were not run.
+
+Attempt 3 is kept. It costs about 1 dB of P1dB and 3 to 5 points of drain efficiency at every
+corner, because the gates that follow the drain let the cascodes' sources and the thin drains
+swing, and it leaves p1db_low_supplies 0.15 dB above its limit.
 
 Off replicas over their rating
 ------------------------------

@@ -83,9 +83,9 @@ Each planted fault, as signoff ran it on a patched copy of the project, with its
 <!-- end results -->
 
 `signoff/pending` lists any row, part or planted fault not built or not met yet, with its
-reason. It holds rated_voltage_vswr, the load scan of `benches/load_scan.sp` into a 3:1 load
-at eight phases at ff and -40 C, whose 45 degree phase takes the output cascodes over their
-rating (design notes, "Cascode rating into a 3:1 load"). Every bench of the whole amplifier
+reason, and is empty. The row rated_voltage_vswr judges the load scan of `benches/load_scan.sp`
+into a 3:1 load at eight phases at ff and -40 C (design notes, "Cascode rating into a 3:1
+load"). Every bench of the whole amplifier
 simulates the output stage and the driver as drawn and extracted (capacitance only, with their
 fingers merged by `make extract`), and the other blocks on their schematics. signoff labels a figure as met on the schematic while
 any block of the run is a schematic, and its report's notes name the bias, detector, test mux
@@ -95,7 +95,9 @@ The extraction sees no resistance or inductance, so the straps that join the out
 cascode gate groups, their p and n joint, the vb_cas feed and the decoupling returns are a
 hand-written R-L network, `titra_cascode_gate` in `cells/titra.spice`, whose values are
 computed beside each element from the drawn geometry. The stage brings each cascode group's
-gate and each side's decoupling return out as ports for it.
+gate and each side's decoupling return out as ports for it. The p and n joint also holds a kit
+poly resistor of about 290 ohm a side, so that each side's cascode gates follow about 9% of
+their own drain swing and the cascodes keep their gate-drain rating into a 3:1 load.
 
 ### Schematic against extracted
 

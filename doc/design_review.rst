@@ -349,11 +349,13 @@ README's first command.
        corner with the loop bench.
    * - G5
      - A 3:1 load at ff and -40 C took the output cascodes' gate-drain voltage over 5.5 V.
-     - Not mended. No vb_cas holds both the cascode and the auxiliary device within their
-       ratings at 45 degrees, and a resistor feed that lifted vb_cas at fast and cold raised
-       the quiescent power and was withdrawn.
-     - rated_voltage_vswr at eight phases at ff and -40 C, which stands in the pending list
-       with its figure.
+     - No static vb_cas holds both the cascode and the auxiliary device within their ratings
+       at 45 degrees. The cascode gates of each side now meet the other side's through a kit
+       resistor of about 290 ohm, so that they follow about 9% of their own drain swing, with
+       the neutralization units grown to keep the driver's peak in the channels. It costs
+       about 1 dB of P1dB and 3 to 5 points of drain efficiency, and AM-PM falls.
+     - rated_voltage_vswr at eight phases at ff and -40 C. The design notes record the three
+       attempts.
    * - M1
      - ``make`` on a clean clone judged the ss_cold mismatch rows at tt and failed.
      - ``scripts/typical.py`` runs its benches without mismatch samples.

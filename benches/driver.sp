@@ -16,9 +16,9 @@ rpa vpa_source vpa 0.05
 * reference current, sunk from the iref pin by the system's kit nMOS mirror
 xsink iref titra_reference_sink
 
-* replicas off, as in mission mode
-xbias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref 0 0 0 0 vdd vdd vdd vdd vdd vpabias 0
-+ titra_bias
+* replicas off and pa_en high, as in mission mode
+xbias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref 0 0 0 0 vdd vdd vdd vdd vdd 0 0 vdd
++ on_delayed vdd vpabias 0 titra_bias
 xdut inp inn drvp drvn vb_drv vb_cas vdd 0 titra_driver
 xcoil drvp drvn coil_tap vdd titra_driver_coil
 

@@ -17,9 +17,9 @@ rpa vpa_source vpa 0.05
 * reference current, sunk from the iref pin by the system's kit nMOS mirror
 xsink iref titra_reference_sink
 
-* replicas off, as in mission mode
-xbias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref 0 0 0 0 vdd vdd vdd vdd vdd vpabias 0
-+ titra_bias
+* replicas off and pa_en high, as in mission mode
+xbias iref vb_drv vb_main vb_aux vb_det vb_cas vs_main vs_aux vs_drv vs_ref 0 0 0 0 vdd vdd vdd vdd vdd 0 0 vdd
++ on_delayed vdd vpabias 0 titra_bias
 xdut drvp drvn vb_main vb_aux cas_p1 cas_p2 cas_p3 cas_p4 cas_n1 cas_n2 cas_n3 cas_n4 cas_return_p cas_return_n
 + outp outn 0 titra_output_stage
 xcascode vb_cas cas_p1 cas_p2 cas_p3 cas_p4 cas_n1 cas_n2 cas_n3 cas_n4 cas_return_p cas_return_n 0

@@ -48,16 +48,14 @@ vdrive drive_flag 0 {saturation}
 .save v(xdut.xbias.on_gate) v(xdut.xbias.plate_hold) v(xdut.xbias.plate_series) v(xdut.xbias.ra) v(xdut.xbias.ra_gate) v(xdut.xbias.ra_hold) v(xdut.xbias.ra_off) v(xdut.xbias.rac)
 .save v(xdut.xbias.rc) v(xdut.xbias.rcc) v(xdut.xbias.rd) v(xdut.xbias.rd_gate) v(xdut.xbias.rd_hold) v(xdut.xbias.rd_off) v(xdut.xbias.rdc) v(xdut.xbias.reference_cascode)
 .save v(xdut.xbias.reference_sense_drain) v(xdut.xbias.reference_switched) v(xdut.xbias.rm) v(xdut.xbias.rm_gate) v(xdut.xbias.rm_hold) v(xdut.xbias.rm_off) v(xdut.xbias.rmc) v(xdut.xbias.sense_cascode)
-.save v(xdut.xbias.sense_feed) v(xdut.xbias.stage_off_gate) v(xdut.xbias.vb_feed) v(xdut.xdecoder.net00) v(xdut.xdecoder.net01) v(xdut.xdecoder.x1.a_109_47#) v(xdut.xdecoder.x1.a_193_47#) v(xdut.xdecoder.x10.a_113_47#)
-.save v(xdut.xdecoder.x11.a_205_93#) v(xdut.xdecoder.x11.a_27_410#) v(xdut.xdecoder.x11.a_393_297#) v(xdut.xdecoder.x11.a_477_297#) v(xdut.xdecoder.x11.a_573_297#) v(xdut.xdecoder.x13.a_113_297#) v(xdut.xdecoder.x13.a_199_47#) v(xdut.xdecoder.x14.a_113_47#)
-.save v(xdut.xdecoder.x15.a_232_47#) v(xdut.xdecoder.x15.a_316_47#) v(xdut.xdecoder.x15.a_41_93#) v(xdut.xdecoder.x15.a_423_47#) v(xdut.xdecoder.x17.a_109_297#) v(xdut.xdecoder.x17.a_193_297#) v(xdut.xdecoder.x18.a_111_297#) v(xdut.xdecoder.x18.a_183_297#)
-.save v(xdut.xdecoder.x18.a_29_53#) v(xdut.xdecoder.x19.a_109_297#) v(xdut.xdecoder.x20.a_150_355#) v(xdut.xdecoder.x20.a_68_355#) v(xdut.xdecoder.x21.a_206_47#) v(xdut.xdecoder.x21.a_27_93#) v(xdut.xdecoder.x23.a_109_297#) v(xdut.xdecoder.x24.a_206_47#)
-.save v(xdut.xdecoder.x24.a_27_93#) v(xdut.xdecoder.x25.a_27_47#) v(xdut.xdecoder.x3.a_205_93#) v(xdut.xdecoder.x3.a_27_410#) v(xdut.xdecoder.x3.a_393_297#) v(xdut.xdecoder.x3.a_477_297#) v(xdut.xdecoder.x3.a_573_297#) v(xdut.xdecoder.x5.a_113_47#)
-.save v(xdut.xdecoder.x6.a_109_47#) v(xdut.xdecoder.x6.a_181_47#) v(xdut.xdecoder.x6.a_27_47#) v(xdut.xdecoder.x8.a_109_47#) v(xdut.xdecoder.x8.a_193_47#) v(xdut.xdecoder.x8.a_277_47#) v(xdut.xdecoder.x9.a_113_297#) v(xdut.xdecoder.x9.a_199_47#)
-.save v(xdut.xdetector.bias) v(xdut.xdetector.gate_n) v(xdut.xdetector.gate_p) v(xdut.xdetector.level) v(xdut.xdetector.middle_n) v(xdut.xdetector.middle_p) v(xdut.xdetector.mirror) v(xdut.xdetector.peak)
-.save v(xdut.xdetector.replica) v(xdut.xdriver.cas) v(xdut.xdriver.cd_n) v(xdut.xdriver.cd_p) v(xdut.xdriver.g_n) v(xdut.xdriver.g_p) v(xdut.xoutput.cs_n) v(xdut.xoutput.cs_p)
-.save v(xdut.xoutput.ga_n) v(xdut.xoutput.ga_p) v(xdut.xoutput.gm_n) v(xdut.xoutput.gm_p) v(xdut.xoutput.snubber_n) v(xdut.xoutput.snubber_p) v(xdut.xoutput.stabilize) v(xsink.diode)
-.save v(xsink.drain)
+.save v(xdut.xbias.sense_feed) v(xdut.xbias.stage_off_gate) v(xdut.xbias.vb_feed) v(xdut.xdecoder.net00) v(xdut.xdecoder.net01) v(xdut.xdecoder.net02) v(xdut.xdecoder.net03) v(xdut.xdecoder.x10.a_113_47#)
+.save v(xdut.xdecoder.x11.a_113_297#) v(xdut.xdecoder.x11.a_199_47#) v(xdut.xdecoder.x12.a_113_47#) v(xdut.xdecoder.x13.a_109_297#) v(xdut.xdecoder.x13.a_191_297#) v(xdut.xdecoder.x13.a_297_297#) v(xdut.xdecoder.x15.a_113_297#) v(xdut.xdecoder.x15.a_199_47#)
+.save v(xdut.xdecoder.x16.a_113_47#) v(xdut.xdecoder.x17.a_109_297#) v(xdut.xdecoder.x17.a_193_297#) v(xdut.xdecoder.x19.a_109_297#) v(xdut.xdecoder.x19.a_193_297#) v(xdut.xdecoder.x21.a_109_297#) v(xdut.xdecoder.x23.a_109_297#) v(xdut.xdecoder.x25.a_109_297#)
+.save v(xdut.xdecoder.x27.a_27_47#) v(xdut.xdecoder.x3.a_109_47#) v(xdut.xdecoder.x3.a_193_47#) v(xdut.xdecoder.x5.a_109_297#) v(xdut.xdecoder.x5.a_191_297#) v(xdut.xdecoder.x5.a_297_297#) v(xdut.xdecoder.x7.a_113_47#) v(xdut.xdecoder.x8.a_109_47#)
+.save v(xdut.xdecoder.x8.a_181_47#) v(xdut.xdecoder.x8.a_27_47#) v(xdut.xdetector.bias) v(xdut.xdetector.gate_n) v(xdut.xdetector.gate_p) v(xdut.xdetector.level) v(xdut.xdetector.middle_n) v(xdut.xdetector.middle_p)
+.save v(xdut.xdetector.mirror) v(xdut.xdetector.peak) v(xdut.xdetector.replica) v(xdut.xdriver.cas) v(xdut.xdriver.cd_n) v(xdut.xdriver.cd_p) v(xdut.xdriver.g_n) v(xdut.xdriver.g_p)
+.save v(xdut.xoutput.cs_n) v(xdut.xoutput.cs_p) v(xdut.xoutput.ga_n) v(xdut.xoutput.ga_p) v(xdut.xoutput.gm_n) v(xdut.xoutput.gm_p) v(xdut.xoutput.snubber_n) v(xdut.xoutput.snubber_p)
+.save v(xdut.xoutput.stabilize) v(xsink.diode) v(xsink.drain)
 .control
 * In the switched case the sink's feed follows pa_en, 50 uA at vdd, so that the reference is
 * off at the operating point of a run that starts in power-down.

@@ -177,7 +177,9 @@ xroff power_off off_gate vss sky130_fd_pr__res_high_po w=1 l=5
 xmlevel_header level_supply off_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ opens the level branch, which also stops the amplifier's tail
 * bank gate to vdd and the output stage's lines to vss about 15 ns after the driver's line, so
 * that the output stage never sees drive on a gate whose bias has gone
-xmbank_off mirror_gate bank_off_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* The bank gate's pull-up is weak, because a fast rise dumps the channel charge of xmpr into its
+* drain and lifted that drain above vdd.
+xmbank_off mirror_gate bank_off_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, so that the bank gate takes about 30 ns to rise
 xrbank_off power_on bank_off_gate vss sky130_fd_pr__res_high_po w=1 l=25
 xcbank_off bank_off_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmdriver_off vb_drv off_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -192,7 +194,7 @@ xmpin_off iref off_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 * The bank gate's rise at power-down lifts floating pMOS drains above vdd through their overlap,
 * so those drains are held in power-down, the reference copy's at vdd, where it rests when its
 * cascode is off, and the vb_aux copy's feed at vss.
-xmsense_drain_hold reference_sense_drain on_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsense_drain_hold reference_sense_drain on_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ wide enough to sink xmpr's channel charge
 xmaux_boost_off aux_boost off_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * turn-on pulse

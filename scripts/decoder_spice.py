@@ -26,6 +26,23 @@ PULLED_DOWN = ("sel0", "sel1", "sel2", "pa_en")
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 # l=20 fails to converge at ss and -40 C near zero drain voltage, so the pull-down stops at l=18.
 PULL_DOWN = "w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+# A stack node between an off transistor and one that pa_en turns off is left floating, and the
+# gate's overlap kicks it past the rail, so pa_en and power_off go on the interchangeable input
+# whose transistor sits next to the output. Each entry lists those inputs from the output inward.
+EDGE_NETS = ("pa_en", "power_off")
+OUTPUT_PINS = ("X", "Y")
+STACK_ORDER = {
+    "sky130_fd_sc_hd__clkinv_1": ("A",),
+    "sky130_fd_sc_hd__buf_2": ("A",),
+    "sky130_fd_sc_hd__nand2_1": ("A", "B"),
+    "sky130_fd_sc_hd__nand3_1": ("A", "B", "C"),
+    "sky130_fd_sc_hd__nand4_1": ("A", "B", "C", "D"),
+    "sky130_fd_sc_hd__and2_1": ("A", "B"),
+    "sky130_fd_sc_hd__and3_1": ("A", "B", "C"),
+    "sky130_fd_sc_hd__nor2_1": ("B", "A"),
+    "sky130_fd_sc_hd__nor3_1": ("C", "B", "A"),
+    "sky130_fd_sc_hd__nor4_1": ("D", "C", "B", "A"),
+}
 
 
 class GeneratorError(Exception):
@@ -140,6 +157,23 @@ def parse_instance(statement):
     return cell, name, connections
 
 
+def edge_net_outward(cell, name, connections, edge_nets):
+    """The connections with an edge net moved onto the input next to the output."""
+    edges = [pin for pin, net in connections.items()
+             if pin not in OUTPUT_PINS and net is not None and port_node(net) in edge_nets]
+    if not edges:
+        return connections
+    order = STACK_ORDER.get(cell)
+    if order is None or not set(edges) <= set(order):
+        raise GeneratorError(f"instance {name} of {cell} takes {connections[edges[0]]}, and no stack order is known for that cell")
+    if len(edges) > 1:
+        raise GeneratorError(f"instance {name} of {cell} takes more than one of {', '.join(edge_nets)}")
+    moved = dict(connections)
+    outermost = order[0]
+    moved[outermost], moved[edges[0]] = connections[edges[0]], connections[outermost]
+    return moved
+
+
 def port_node(name):
     match = re.fullmatch(r"(sel|en|en_b|replica|replica_b)\[(\d+)\]", name)
     if match:
@@ -168,7 +202,7 @@ def resolve_nets(ports, aliases):
     return find
 
 
-def build_subcircuit(text, kit_pins, top=CELL, signals=PORTS[:-2]):
+def build_subcircuit(text, kit_pins, top=CELL, signals=PORTS[:-2], edge_nets=EDGE_NETS):
     ports, aliases, instances = parse_netlist(text, top)
     expected = set(signals)
     nodes = {port: port_node(port) for port in ports}
@@ -185,12 +219,14 @@ def build_subcircuit(text, kit_pins, top=CELL, signals=PORTS[:-2]):
             internal[root] = "net" + re.sub(r"[^A-Za-z0-9]+", "_", root).strip("_")
         return internal[root]
 
+    for cell, name, _ in instances:
+        if cell not in kit_pins:
+            raise GeneratorError(f"cell {cell} (instance {name}) has no .subckt in the kit SPICE")
     uses = {}
     lines = []
     for index, (cell, name, connections) in enumerate(instances):
-        if cell not in kit_pins:
-            raise GeneratorError(f"cell {cell} (instance {name}) has no .subckt in the kit SPICE")
         order = kit_pins[cell]
+        connections = edge_net_outward(cell, name, connections, edge_nets)
         extra = set(connections) - set(order)
         if extra:
             raise GeneratorError(f"instance {name} of {cell} names pins {sorted(extra)} that the kit cell lacks")

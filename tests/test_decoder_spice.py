@@ -102,3 +102,41 @@ def test_generator_writes_the_decoder_subcircuit(tmp_path):
     )
     assert not any(line.lower().startswith(".include") for line in lines)
     assert [line.split()[1] for line in lines if line.startswith("xpull")] == ["sel0", "sel1", "sel2", "pa_en"]
+
+
+@pytest.mark.parametrize("cell, connections, moved", [
+    ("sky130_fd_sc_hd__nor2_1", {"A": "power_off", "B": "on_delayed", "Y": "boost"},
+     {"A": "on_delayed", "B": "power_off", "Y": "boost"}),
+    ("sky130_fd_sc_hd__nand2_1", {"A": "sel2", "B": "pa_en", "Y": "net00"},
+     {"A": "pa_en", "B": "sel2", "Y": "net00"}),
+    ("sky130_fd_sc_hd__nor4_1", {"A": "power_off", "B": "x", "C": "y", "D": "z", "Y": "en1"},
+     {"A": "z", "B": "x", "C": "y", "D": "power_off", "Y": "en1"}),
+    ("sky130_fd_sc_hd__nor4_1", {"A": "w", "B": "x", "C": "y", "D": "power_off", "Y": "en1"},
+     {"A": "w", "B": "x", "C": "y", "D": "power_off", "Y": "en1"}),
+    ("sky130_fd_sc_hd__clkinv_1", {"A": "pa_en", "Y": "power_off"}, {"A": "pa_en", "Y": "power_off"}),
+])
+def test_edge_net_goes_next_to_the_output(cell, connections, moved):
+    assert decoder_spice.edge_net_outward(cell, "_00_", connections, decoder_spice.EDGE_NETS) == moved
+
+
+def test_edge_net_on_a_cell_of_unknown_stack_fails():
+    connections = {"A_N": "sel1", "B": "pa_en", "Y": "boost_b"}
+    with pytest.raises(decoder_spice.GeneratorError, match="no stack order"):
+        decoder_spice.edge_net_outward("sky130_fd_sc_hd__nand2b_1", "_07_", connections, decoder_spice.EDGE_NETS)
+
+
+def test_two_edge_nets_on_one_cell_fail():
+    connections = {"A": "pa_en", "B": "power_off", "Y": "net00"}
+    with pytest.raises(decoder_spice.GeneratorError, match="more than one"):
+        decoder_spice.edge_net_outward("sky130_fd_sc_hd__nand2_1", "_07_", connections, decoder_spice.EDGE_NETS)
+
+
+def test_committed_decoder_keeps_edge_nets_next_to_the_output():
+    for line in (ROOT / "cells" / "titra_test_decoder.spice").read_text().splitlines():
+        fields = line.split()
+        if not line.startswith("x") or not fields[-1].startswith("sky130_fd_sc_hd__"):
+            continue
+        order = decoder_spice.STACK_ORDER.get(fields[-1])
+        if any(net in decoder_spice.EDGE_NETS for net in fields[1:-6]):
+            assert order is not None, line
+            assert fields[1 + ["A", "B", "C", "D"].index(order[0])] in decoder_spice.EDGE_NETS, line

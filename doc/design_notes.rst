@@ -1893,3 +1893,100 @@ enough at power-down to lift xmpr's drain to 2.10 V past its small pull-up, agai
 the plate and pin switches sequenced, which is not done yet. The run is a copy of the enable deck
 at ff_hot and -40 C with 5.3 dBm available, pa_en rising at 20 ns and falling at 420 ns, read by
 ``python3 -m titra.stress`` on its raw file, on the tree of this entry's commit.
+
+Terminal voltages across the pa_en edges
+----------------------------------------
+
+The enable bench's saturation run drops pa_en at 100 ns and raises it at 600 ns, and its two
+rating rows judge every transistor across both edges. At ff_hot and -40 C vdd sits at 1.98 V,
+the thin devices' rating, so a node that passes either rail by a few millivolts fails the row.
+Each figure below is from ``signoff sim signoff/titra.toml enable --corner ff_hot --at temp=-40
+--at drive=1 --at reference=0``, whose five worst devices its post.log lists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tree
+     - ratio
+     - five worst devices
+   * - commit 5c42661, before this work
+     - 1.2126
+     - x3.x5 (nor4bb_1) d-s 2.401 V at 100.8 ns, x21.x0 (nand2b_1) d-s 2.23 V at 105 ns, xmcr d-s
+       2.10 V at 105.3 ns, xmsense_drain_hold d-g 2.072 V at 105.3 ns, x3.x4 d-g 2.055 V at 100.7 ns
+   * - commit 54b356e, both changes below
+     - 1.0085
+     - xmcr d-s 1.997 V at 601.1 ns, x27.x0 and x27.x2 (buf_2, power_on) d-s 1.996 V at 100.7 ns,
+       xmplate_p g-b 1.992 V at 101.3 ns, xmsrn s-b 1.992 V at 601 ns
+
+Bank gate at power-down
+~~~~~~~~~~~~~~~~~~~~~~~
+
+xmbank_off raised the bank gate from 1.09 V to vdd in about 5 ns. xmpr, w = 110 and l = 2, is
+in triode with its drain near vdd in power-down, and its channel charge went into
+reference_sense_drain faster than the 1 um hold could take it, which lifted the drain to 2.10 V
+and xmcr's source with it. A copy of the run's deck stopped at 250 ns, on the tree of commit
+5c42661, tried two changes. With the hold at w = 10 alone, xmcr read 2.002 V. With xmbank_off
+also at w = 1 and l = 1, xmcr read 1.980 V, but the bank gate was still 0.27 V below vdd at
+240 ns. xmbank_off is now w = 2 and l = 0.5 and the hold w = 10, which is kept. The turn-off on
+the same run took 9.7 ns, against 6.8 ns before.
+
+Stack nodes in the logic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+When pa_en turns a transistor off that sits between a stack node and the rail that holds it,
+while another transistor of the same stack is already off, the node floats and the falling
+gate's overlap kicks it past the rail. In x3 (nor4bb_1) the inverted C_N input's pMOS sits in
+the middle of the stack, and in x21 (nand2b_1) pa_en drove the nMOS on vss, under the inverted
+input's nMOS at the output.
+
+The kit's standard-cell SPICE gives the cells' transistors no junction areas. A decoder-only
+deck at ff and -40 C with pa_en through 50 ohm, on the tree of commit 5c42661, took the cells
+extracted by Magic from the kit's layout in their place, first with their diffusion areas and
+perimeters only and then with their wiring capacitance as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - x3's stack node (V)
+     - x21's stack node (V)
+     - devices over rating
+   * - kit SPICE, no junctions
+     - 2.402
+     - -0.248
+     - 122
+   * - extracted junctions
+     - 2.313
+     - -0.186
+     - 122
+   * - extracted junctions and wiring
+     - 2.301
+     - -0.183
+     - 122
+   * - kit SPICE, pa_en through 16 kohm and 1.9 pF
+     - 2.329
+     - -0.199
+     - 116
+   * - kit SPICE, x3's C_N and D_N swapped, x21 a nor2b_1 and an inverter
+     - 0.920
+     - 0.568, the nor2b_1's stack node
+     - 121
+
+The junctions take only a quarter of the kick, because a floating node keeps the overlap
+charge whatever its capacitance to the well, and a slower edge leaves the charge the same. The
+filter is not kept, and the kicks come from the logic's structure. The decoder is now mapped without cells that have an
+inverted input, and scripts/decoder_spice.py puts pa_en and power_off on the interchangeable
+input whose transistor sits next to the cell's output. Such a transistor, when it turns off,
+leaves below it a node that is either held by the rest of the stack or was already at the
+output's level, for every code. The logic and flow benches still meet their rows, and the
+mapping is kept.
+
+What is left
+~~~~~~~~~~~~
+
+About a hundred devices stay a few millivolts over 1.98 V at ff and -40 C. They are the logic
+outputs' overshoot through the gate-drain overlap when their inputs switch, at most 16 mV on
+power_on (x27, buf_2), the switch gates behind the 5 kohm resistors, which follow that overshoot,
+and xmcr at turn-on, when the hold's gate rises with power_on. With vdd at the rating, no
+overshoot is allowed at all, and the extracted junctions above leave it in place. The two rows
+stay open in the pending list with the best figure, 1.0085.

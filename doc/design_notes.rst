@@ -1984,9 +1984,17 @@ mapping is kept.
 What is left
 ~~~~~~~~~~~~
 
+At tt the same changes meet both rows. ``signoff sim signoff/titra.toml enable --corner tt --at
+drive=1 --at reference=0`` on commit 54b356e read 0.9185 at 27 C and 0.9407 at -40 C, where
+main had read 1.107 and 1.116, with isolation at 103.9 dB and turn-off at 19.5 ns. The back-off
+runs on the same tree (``--corner tt``) read 0.025 uA in power-down and 331 ns of turn-on with
+the reference switched and left on.
+
 About a hundred devices stay a few millivolts over 1.98 V at ff and -40 C. They are the logic
 outputs' overshoot through the gate-drain overlap when their inputs switch, at most 16 mV on
 power_on (x27, buf_2), the switch gates behind the 5 kohm resistors, which follow that overshoot,
-and xmcr at turn-on, when the hold's gate rises with power_on. With vdd at the rating, no
+and xmcr at turn-on, when the hold's gate rises with power_on. A hold of w = 2 with the slow bank
+gate took xmcr down to 1.987 V, but the run read 1.00856 on x27 (the same command on the tree of
+commit 5f9e165 with that one change), so the hold stays at w = 10. With vdd at the rating, no
 overshoot is allowed at all, and the extracted junctions above leave it in place. The two rows
 stay open in the pending list with the best figure, 1.0085.

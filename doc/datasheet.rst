@@ -253,7 +253,7 @@ Behavioural model.
 
 .. characteristics: written by scripts/datasheet.py; do not edit by hand
 
-Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN and the output stage's row from ``signoff run signoff/titra_output_stage.toml`` on commit a0b4336, finished 2026-12-23 13:37 UTC, verdict PASS. Min and max are taken over every corner, condition and sample that the row names, and typ is the figure at tt with nominal supplies and 27 C, which a row measured only at other conditions or samples does not have. Worst at names where the run gave the figure nearest the limit. The status is the one that signoff's report gives the row.
+Figures from ``signoff run signoff/titra.toml`` on commit e50d4b0, finished 2026-12-23 19:00 UTC, verdict OPEN and the output stage's row from ``signoff run signoff/titra_output_stage.toml`` on commit e50d4b0, finished 2026-12-23 18:25 UTC, verdict PASS. Min and max are taken over every corner, condition and sample that the row names, and typ is the figure at tt with nominal supplies and 27 C, which a row measured only at other conditions or samples does not have. Worst at names where the run gave the figure nearest the limit. The status is the one that signoff's report gives the row.
 
 .. list-table::
    :header-rows: 1
@@ -271,9 +271,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - small-signal gain at 2.45 GHz
      - every corner
      - at least 10
-     - 20.52
-     - 23.19
-     - 24.36
+     - 20.04
+     - 22.99
+     - 24.30
      - dB
      - ff_hot
      - extracted
@@ -281,19 +281,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - output 1 dB compression point
      - every corner
      - at least 16
-     - 17.88
-     - 19.48
-     - 19.48
+     - 17.08
+     - 18.48
+     - 18.48
      - dBm
-     - ss_hot
+     - ff_hot
      - extracted
      - met on the schematic
    * - AM-PM, 10 dB below P1dB up to P1dB
      - every corner
      - at most 6
-     - 1.804
-     - 3.279
-     - 3.322
+     - 0.7864
+     - 1.731
+     - 2.178
      - deg
      - ss_cold
      - extracted
@@ -301,9 +301,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - drain efficiency at P1dB
      - every corner
      - at least 15
-     - 23.42
-     - 32.46
-     - 32.46
+     - 19.96
+     - 27.82
+     - 27.82
      - %
      - ff_hot
      - extracted
@@ -311,19 +311,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - average OFDM output power at -25 dB EVM
      - every corner
      - at least 9
-     - 13.66
-     - 15.14
-     - 15.14
+     - 12.84
+     - 14.13
+     - 14.13
      - dBm
-     - ss_hot
+     - ss_cold
      - model
      - met on the schematic
    * - detector error after calibration, 5 to 16 dBm
      - every corner, vdd 1.62 V and 1.98 V, -40 C and 85 C
      - at most 1.5
-     - 0.5514
+     - 0.5379
      -
-     - 0.8769
+     - 0.8735
      - dB
      - tt temp=-40 vdd=1.98
      - extracted
@@ -331,9 +331,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - quiescent supply power, both domains
      - tt
      - at most 200
-     - 174.6
-     - 174.6
-     - 174.6
+     - 174.5
+     - 174.5
+     - 174.5
      - mW
      - tt
      - extracted
@@ -341,17 +341,17 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - largest terminal voltage over its rating
      - every corner, -40 C and 85 C
      - at most 1
-     - 0.8938
+     - 0.9091
      -
      - 0.9999
      -
-     - ff_hot temp=-40
+     - ff_hot temp=85
      - extracted
      - met on the schematic
    * - input return loss at 2.45 GHz
      - every corner
      - at least 8
-     - 14.94
+     - 14.95
      - 16.72
      - 16.73
      - dB
@@ -361,11 +361,11 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - average OFDM output power at -28 dB EVM
      - every corner
      - at least 9
-     - 12.58
-     - 14.06
-     - 14.06
+     - 11.78
+     - 13.07
+     - 13.07
      - dBm
-     - ss_hot
+     - ss_cold
      - model
      - met on the schematic (stretch)
    * - test-pin codes or currents beyond tolerance
@@ -381,9 +381,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - lowest stability factor mu, 0.1 to 10 GHz
      - every corner, -40 C and 85 C
      - at least 1
-     - 1.053
+     - 1.049
      -
-     - 1.065
+     - 1.061
      -
      - ss_cold temp=85
      - extracted
@@ -391,9 +391,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - ring ratio after a current kick
      - every corner, -40 C and 85 C
      - at most 0.1
-     - 8.387e-07
+     - 8.186e-07
      -
-     - 4.161e-06
+     - 4.197e-06
      -
      - ff_hot temp=-40
      - extracted
@@ -401,31 +401,31 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - model P1dB against the transistor sweep
      - every corner
      - at most 0.5
-     - 0.04394
-     - 0.04394
-     - 0.1928
+     - 0.1481
+     - 0.1925
+     - 0.2516
      - dB
-     - ff_hot
+     - ss_cold
      - model
      - met on the schematic
    * - detector error with local mismatch
      - tt, -40 C and 85 C, 8 mismatch samples
      - at most 1.5
-     - 0.5999
+     - 0.5987
      -
-     - 0.8003
+     - 0.7875
      - dB
-     - tt temp=-40 sample 2
+     - tt temp=-40 sample 6
      - extracted
      - met on the schematic
    * - AM-PM with local mismatch
      - tt, 4 mismatch samples
      - at most 6
-     - 3.136
+     - 1.692
      -
-     - 3.302
+     - 1.710
      - deg
-     - tt sample 4
+     - tt sample 2
      - extracted
      - met on the schematic
    * - decoder bench mismatches and unknown outputs
@@ -441,9 +441,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - decoder slack at the slow corner
      - tt
      - at least 0
-     - 4.362
-     - 4.362
-     - 4.362
+     - 4.385
+     - 4.385
+     - 4.385
      - ns
      - tt
      - routed decoder
@@ -451,9 +451,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - decoder slack at the fast corner
      - tt
      - at least 0
-     - 4.226
-     - 4.226
-     - 4.226
+     - 4.197
+     - 4.197
+     - 4.197
      - ns
      - tt
      - routed decoder
@@ -471,9 +471,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - P1dB at ff, 85 C, 1.62 V and vdd_pa 3.0 V
      - ff_hot, vdd 1.62 V, vdd_pa 3 V
      - at least 16
-     - 16.88
+     - 16.15
      -
-     - 16.88
+     - 16.15
      - dBm
      - ff_hot vdd=1.62 vdd_pa=3.0
      - extracted
@@ -481,19 +481,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - largest minus smallest two-port gain from 2.400 to 2.4835 GHz, 10 MHz steps
      - every corner
      - at most 0.5
-     - 0.07036
-     - 0.09827
-     - 0.1975
+     - 0.06559
+     - 0.08500
+     - 0.1084
      - dB
-     - ss_hot
+     - ss_cold
      - extracted
      - met on the schematic
    * - frequency of the two-port gain's peak, at both ends of the temperature range and at 27 C
      - tt, -40 C and 27 C and 85 C
      - at least 2.4 and at most 2.4835
-     - 2.427
-     - 2.435
-     - 2.443
+     - 2.437
+     - 2.439
+     - 2.439
      - GHz
      - tt temp=85
      - extracted
@@ -501,19 +501,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - largest terminal voltage of any transistor over its rating, at saturation drive into a 3:1 VSWR load at eight phases
      - ff_hot, -40 C, load_phase 0 deg and 45 deg and 90 deg and 135 deg and 180 deg and 225 deg and 270 deg and 315 deg
      - at most 1
-     - 0.9997
+     - 0.9999
      -
-     - 1.069
+     - 0.9999
      -
-     - ff_hot load_phase=45 temp=-40
+     - ff_hot load_phase=90 temp=-40
      - extracted
-     - pending
+     - met on the schematic
    * - phase change from the driver drains to the load over the am_pm row's window
      - every corner
      - at most 6
-     - 2.227
-     - 3.627
-     - 3.839
+     - 1.546
+     - 2.450
+     - 2.653
      - deg
      - ss_cold
      - extracted
@@ -521,19 +521,19 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - phase change from the source to the driver drains over the am_pm row's window
      - every corner
      - at least -1.5 and at most 1.5
-     - 0.4229
-     - 0.4687
-     - 0.7028
+     - 0.2912
+     - 0.7663
+     - 0.8043
      - deg
-     - ss_hot
+     - ss_cold
      - extracted
      - met on the schematic
    * - worst level of one amplitude-modulation sideband relative to the carrier at the load, over tones of 10 mV peak at 11, 20 and 42.5 MHz on vdd together with one at 82 MHz that is printed but not judged, at -12.7 dBm available input, 10 dB below the typical input compression point
      - every corner
      - at most -42
-     - -50.57
-     - -46.14
-     - -43.52
+     - -51.36
+     - -46.65
+     - -44.13
      - dBc
      - ss_cold
      - extracted
@@ -541,9 +541,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - iref pin voltage with 50 uA sunk by the bench's kit nMOS mirror on its own supply
      - every corner
      - at least 0.4
-     - 0.9182
-     - 0.9596
-     - 1.007
+     - 0.9115
+     - 0.9531
+     - 0.9990
      - V
      - ss_hot
      - extracted
@@ -551,9 +551,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - current that the bench's kit nMOS mirror, fed with 50 uA, delivers from the iref pin
      - every corner
      - at least 49.5 and at most 50.5
-     - 49.99
-     - 50.16
-     - 50.35
+     - 49.97
+     - 50.15
+     - 50.33
      - uA
      - ff_hot
      - extracted
@@ -561,31 +561,31 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - main device current of one side, within 10% of its 16.7 mA without mismatch
      - ss_cold, 4 mismatch samples
      - at least 15 and at most 18.4
-     - 15.70
+     - 16.02
      -
-     - 16.40
+     - 16.37
      - mA
-     - ss_cold sample 2
+     - ss_cold sample 3
      - extracted
      - met on the schematic
    * - auxiliary device current of one side, within 15% of its 0.98 mA without mismatch
      - ss_cold, 4 mismatch samples
      - at least 0.83 and at most 1.13
-     - 0.9060
+     - 0.9105
      -
-     - 0.9627
+     - 1.011
      - mA
-     - ss_cold sample 4
+     - ss_cold sample 3
      - extracted
      - met on the schematic
    * - driver device current of one side, within 10% of its 5.85 mA without mismatch
      - ss_cold, 4 mismatch samples
      - at least 5.26 and at most 6.43
-     - 5.514
+     - 5.580
      -
-     - 5.737
+     - 5.767
      - mA
-     - ss_cold sample 2
+     - ss_cold sample 1
      - extracted
      - met on the schematic
    * - readout errors at DC, each code's operating point through the multiplexer into the tester channel, with local mismatch of the bias diodes, replicas, mirrors, sense resistors and the devices they copy
@@ -601,9 +601,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - phase margin of the reference amplifier's loop broken at its sense gate, with the kit nMOS sink and 10 pF on the iref pin
      - every corner
      - at least 45
-     - 54.66
-     - 64.20
-     - 72.48
+     - 53.94
+     - 64.26
+     - 89.42
      - deg
      - ff_hot
      - extracted
@@ -611,9 +611,9 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - larger error of the pin and main-device currents against the operating point, 30 us after every supply and the sink's feed ramp from zero in 100 ns in a transient from zero
      - every corner
      - at most 1
-     - 0.0007722
-     - 0.001699
-     - 0.009143
+     - 0.001346
+     - 0.008500
+     - 0.01616
      - %
      - ss_cold
      - extracted
@@ -621,19 +621,89 @@ Figures from ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026
    * - larger error of the pin and main-device currents against the operating point, 50 us after every supply and the sink's feed end a 1 ms ramp from zero in a transient from zero
      - every corner
      - at most 1
-     - 2.012e-07
-     - 4.978e-07
-     - 1.300e-06
+     - 8.151e-08
+     - 8.151e-08
+     - 7.375e-07
      - %
-     - ff_hot
+     - ss_cold
      - extracted
      - met on the schematic
+   * - current from vdd and vdd_pa together in power-down, with the reference off, from a transient
+     - every corner, drive 0, reference 0
+     - at most 10
+     - 0.0002104
+     -
+     - 7.309
+     - uA
+     - ff_hot drive=0 reference=0
+     - extracted
+     - met on the schematic
+   * - pa_en rising to gain within 0.2 dB and phase within 1 degree of the settled values at 10 dB below compression, with the reference switched on with pa_en
+     - every corner, drive 0, reference 0
+     - at most 500
+     - 216.6
+     -
+     - 499.9
+     - ns
+     - ss_cold drive=0 reference=0
+     - extracted
+     - met on the schematic
+   * - pa_en rising to gain within 0.2 dB and phase within 1 degree of the settled values at 10 dB below compression, with the reference left on in power-down
+     - every corner, drive 0, reference 1
+     - at most 500
+     - 216.6
+     -
+     - 499.9
+     - ns
+     - ss_cold drive=0 reference=1
+     - extracted
+     - met on the schematic
+   * - output power in power-down with the input at saturation drive, below the on-state output
+     - every corner, drive 1, reference 0
+     - at least 30
+     - 114.4
+     -
+     - 127.8
+     - dB
+     - ff_hot drive=1 reference=0
+     - extracted
+     - met on the schematic
+   * - pa_en falling until the output is 30 dB below its on-state level, at saturation drive
+     - every corner, drive 1, reference 0
+     - at most 500
+     - 18.27
+     -
+     - 37.05
+     - ns
+     - ss_hot drive=1 reference=0
+     - extracted
+     - met on the schematic
+   * - largest terminal voltage of any transistor over its rating across pa_en falling and rising with the input at saturation drive
+     - every corner, drive 1, reference 0
+     - at most 1
+     - 0.9134
+     -
+     - 1.063
+     -
+     - ff_hot drive=1 reference=0
+     - extracted
+     - pending
+   * - largest terminal voltage of any transistor over its rating across pa_en falling and rising with the input at saturation drive, at -40 C
+     - ff_hot, drive 1, reference 0, -40 C
+     - at most 1
+     - 1.008
+     -
+     - 1.008
+     -
+     - ff_hot drive=1 reference=0 temp=-40
+     - extracted
+     - pending
    * - drain efficiency of the output stage alone
      - every corner
      - at least 15
-     - 26.90
-     - 35.82
-     - 35.82
+     - 22.28
+     - 30.11
+     - 30.11
      - %
      - ff_hot
      - extracted
@@ -648,7 +718,7 @@ Each plot draws each corner of the specification in its own colour.
 
 .. curves: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN.
+From ``signoff run signoff/titra.toml`` on commit e50d4b0, finished 2026-12-23 19:00 UTC, verdict OPEN.
 
 .. figure:: datasheet_sweep.png
 
@@ -702,7 +772,7 @@ degrees.
 
 .. model: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN.
+From ``signoff run signoff/titra.toml`` on commit e50d4b0, finished 2026-12-23 19:00 UTC, verdict OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -718,44 +788,44 @@ From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 1
      - c5 (deg)
      - r_top (dBm)
    * - tt
-     - 23.40
-     - 21.67
-     - 1.938
-     - 0.0212
-     - -169.00
-     - 646.12
-     - -818.65
-     - 340.72
+     - 23.19
+     - 20.74
+     - 1.842
+     - 0.0369
+     - -85.52
+     - 337.41
+     - -438.58
+     - 185.99
      - 8.99
    * - ss_cold
-     - 24.58
-     - 20.47
-     - 1.988
-     - 0.0433
-     - -137.96
-     - 561.22
-     - -745.27
-     - 321.59
+     - 24.53
+     - 19.43
+     - 1.858
+     - 0.0576
+     - -96.11
+     - 366.18
+     - -474.04
+     - 202.09
      - 8.99
    * - ss_hot
-     - 22.90
-     - 20.34
-     - 1.815
-     - 0.0231
-     - -117.06
-     - 466.85
-     - -610.09
-     - 259.98
+     - 23.20
+     - 19.66
+     - 1.768
+     - 0.0350
+     - -90.92
+     - 317.67
+     - -390.09
+     - 160.76
      - 8.99
    * - ff_hot
-     - 20.70
-     - 23.58
-     - 1.214
-     - -0.0937
-     - -62.72
-     - 174.68
-     - -171.15
-     - 57.21
+     - 20.21
+     - 22.49
+     - 1.225
+     - -0.0783
+     - -38.10
+     - 127.38
+     - -145.36
+     - 55.26
      - 8.99
 
 The compression points of the fit and of the transistor sweep it was fitted to, and the average powers of the OFDM frame where the model's EVM reaches -25 and -28 dB.
@@ -772,37 +842,37 @@ The compression points of the fit and of the transistor sweep it was fitted to, 
      - input at -28 dB (dBm)
      - output at -28 dB (dBm)
    * - tt
-     - 19.39
-     - 19.34
-     - -0.04
-     - -7.70
-     - 15.14
-     - -8.97
-     - 14.06
+     - 18.38
+     - 18.19
+     - -0.19
+     - -8.46
+     - 14.13
+     - -9.73
+     - 13.07
    * - ss_cold
-     - 18.34
-     - 18.27
-     - -0.08
-     - -9.98
-     - 14.05
-     - -11.20
-     - 13.02
+     - 17.04
+     - 16.79
+     - -0.25
+     - -11.10
+     - 12.84
+     - -12.35
+     - 11.78
    * - ss_hot
-     - 17.75
-     - 17.67
-     - -0.08
-     - -8.65
-     - 13.66
-     - -9.93
-     - 12.58
+     - 17.09
+     - 16.94
+     - -0.15
+     - -9.68
+     - 12.91
+     - -10.98
+     - 11.82
    * - ff_hot
-     - 18.00
-     - 18.20
-     - +0.19
-     - -4.98
-     - 14.90
-     - -6.67
-     - 13.48
+     - 17.05
+     - 17.28
+     - +0.22
+     - -5.39
+     - 13.98
+     - -7.04
+     - 12.60
 
 .. end model
 
@@ -843,7 +913,7 @@ conditions set, so their rows match.
 
 .. detector: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN.
+From ``signoff run signoff/titra.toml`` on commit e50d4b0, finished 2026-12-23 19:00 UTC, verdict OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -854,25 +924,25 @@ From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 1
      - a (mV)
      - b (mV per sqrt(mW))
    * - tt
-     - 31.67
-     - 124.82
-     - -29.94
-     - 27.520
+     - 31.59
+     - 124.70
+     - -29.99
+     - 27.508
    * - ss_cold
-     - 31.77
-     - 125.14
-     - -29.98
-     - 27.584
+     - 31.79
+     - 125.16
+     - -29.97
+     - 27.585
    * - ss_hot
-     - 31.77
-     - 125.14
-     - -29.98
-     - 27.584
+     - 31.79
+     - 125.16
+     - -29.97
+     - 27.585
    * - ff_hot
-     - 32.51
-     - 125.86
-     - -29.23
-     - 27.579
+     - 32.62
+     - 126.00
+     - -29.14
+     - 27.587
 
 Largest error from 5 to 16 dBm after each corner's calibration, in dB.
 
@@ -885,25 +955,25 @@ Largest error from 5 to 16 dBm after each corner's calibration, in dB.
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 0.701
-     - 0.877
-     - 0.668
-     - 0.571
+     - 0.694
+     - 0.873
+     - 0.660
+     - 0.557
    * - ss_cold
-     - 0.746
-     - 0.865
-     - 0.702
+     - 0.740
+     - 0.861
+     - 0.709
      - 0.639
    * - ss_hot
-     - 0.746
-     - 0.865
-     - 0.702
+     - 0.740
+     - 0.861
+     - 0.709
      - 0.639
    * - ff_hot
-     - 0.572
-     - 0.782
-     - 0.738
-     - 0.551
+     - 0.538
+     - 0.787
+     - 0.730
+     - 0.565
 
 .. end detector
 
@@ -911,8 +981,9 @@ Power-down
 ----------
 
 pa_en low, or left open, powers TITRA down. The logic block turns every bias line off: the
-driver's line first, then about 15 ns later the pMOS bank gate, which is pulled to vdd, and
-the output stage's lines, which are pulled to vss with vb_cas. The reference amplifier's level
+driver's line first, then the output stage's lines, which are pulled to vss with vb_cas about
+15 ns later, and the pMOS bank gate, which a weak switch pulls to vdd over about 30 ns, so that
+the reference copy's drain is not lifted past its rating. The reference amplifier's level
 branch is opened by a header, which also stops its tail, and the iref pin is held at vss, so a
 reference left on draws its current from its own supply and no junction is forward-biased. The
 test pin is open and every replica is off in power-down, whatever the code on tm_sel.
@@ -955,6 +1026,55 @@ the input at saturation drive. The turn-on time runs from pa_en's 50% crossing u
 stays within 0.2 dB and phase within 1 degree of their settled values.
 
 .. enable: written by scripts/datasheet.py; do not edit by hand
+
+From ``signoff run signoff/titra.toml`` on commit e50d4b0, finished 2026-12-23 19:00 UTC, verdict OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - off-state current, reference off
+     - uA
+     - 0.02513
+     - 0.0002104
+     - 0.1199
+     - 7.309
+   * - turn-on, reference switched with pa_en
+     - ns
+     - 328.9
+     - 499.9
+     - 413.0
+     - 216.6
+   * - turn-on, reference left on
+     - ns
+     - 328.9
+     - 499.9
+     - 413.0
+     - 216.6
+   * - turn-off to 30 dB of isolation
+     - ns
+     - 19.50
+     - 30.11
+     - 37.05
+     - 18.27
+   * - isolation at saturation drive
+     - dB
+     - 114.7
+     - 125.3
+     - 127.8
+     - 114.4
+   * - terminal voltage over rating across both edges
+     -
+     - 0.9293
+     - 0.9316
+     - 0.9134
+     - 1.063
+
 .. end enable
 
 .. figure:: datasheet_turn_on.png
@@ -977,7 +1097,7 @@ relative to the carrier, in dBc.
 
 .. pushing: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN.
+From ``signoff run signoff/titra.toml`` on commit e50d4b0, finished 2026-12-23 19:00 UTC, verdict OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -988,25 +1108,25 @@ From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 1
      - ss_hot
      - ff_hot
    * - 11
-     - -53.6
-     - -51.6
-     - -52.9
-     - -56.9
+     - -54.0
+     - -52.2
+     - -53.0
+     - -57.5
    * - 20
-     - -50.5
-     - -48.2
-     - -49.5
-     - -54.2
+     - -51.0
+     - -48.9
+     - -49.8
+     - -55.0
    * - 42.5
-     - -46.1
-     - -43.5
-     - -44.9
-     - -50.6
+     - -46.6
+     - -44.1
+     - -45.1
+     - -51.4
    * - 82
-     - -42.1
-     - -39.6
-     - -41.0
-     - -46.5
+     - -42.6
+     - -40.2
+     - -41.3
+     - -47.3
 
 .. end pushing
 
@@ -1049,7 +1169,7 @@ read with the formula against the simulated drain currents.
 
 .. readout: written by scripts/datasheet.py; do not edit by hand
 
-From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN. The bench reads each level as the mean of the last 5 ns of its dwell and judges the pin against its source, read unloaded at the end of code 111, within 1 %.
+From ``signoff run signoff/titra.toml`` on commit e50d4b0, finished 2026-12-23 19:00 UTC, verdict OPEN. The bench reads each level as the mean of the last 5 ns of its dwell and judges the pin against its source, read unloaded at the end of code 111, within 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -1068,32 +1188,32 @@ From ``signoff run signoff/titra.toml`` on commit a0b4336, finished 2026-12-23 1
      - vs_main, the main replica's sense voltage
      - 720
      - 300 to 450
-     - 0.132
+     - 0.000
    * - 010
      - vs_aux, the auxiliary replica's sense voltage
      - 38.4
      - 450 to 700
-     - 0.422
+     - 0.428
    * - 011
      - vs_drv, the driver replica's sense voltage
      - 200
      - 700 to 850
-     - 0.297
+     - 0.277
    * - 100
      - det_out, the detector output
      -
      - 850 to 1000
-     - 0.287
+     - 0.294
    * - 101
      - det_ref, the detector replica's output
      -
      - 1000 to 1150
-     - 0.322
+     - 0.291
    * - 110
      - vs_ref, the reference copy's sense voltage
      -
      - 1150 to 1300
-     - 0.069
+     - 0.164
    * - 111
      - nothing, every gate open and every replica on
      -
@@ -1112,19 +1232,19 @@ The bench reads the currents with the reference current that its sink delivers, 
      - error (%)
    * - main pair, both sides
      - 720
-     - 38.740
-     - 38.779
-     - 0.10
+     - 38.701
+     - 38.794
+     - 0.24
    * - auxiliary pair, both sides
      - 38.4
-     - 2.517
+     - 2.514
      - 2.556
-     - 1.53
+     - 1.64
    * - driver pair, both sides
      - 200
-     - 12.967
-     - 12.988
-     - 0.16
+     - 12.955
+     - 12.992
+     - 0.28
 
 .. end readout
 

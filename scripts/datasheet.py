@@ -199,7 +199,8 @@ def origin(row, entries, stage):
     return "extracted" if stage == "extracted" or kinds == {"extracted"} else "schematic"
 
 
-SETTING_UNITS = {"vdd": "V", "vdd_pa": "V", "load_phase": "deg"}
+# the enable bench's drive and reference select a case and carry no unit
+SETTING_UNITS = {"vdd": "V", "vdd_pa": "V", "load_phase": "deg", "drive": "", "reference": ""}
 
 
 def conditions(row, entries, corners):
@@ -211,7 +212,7 @@ def conditions(row, entries, corners):
         if key == "temp":
             parts.append(" and ".join(f"{value:g} C" for value in settings))
         elif key in SETTING_UNITS:
-            parts.append(f"{key} " + " and ".join(f"{value:g} {SETTING_UNITS[key]}" for value in settings))
+            parts.append(f"{key} " + " and ".join(f"{value:g} {SETTING_UNITS[key]}".strip() for value in settings))
         else:
             raise DatasheetError(f"row {row['name']}: setting {key} has no unit")
     if "samples" in row:

@@ -31,68 +31,88 @@ as the system does, never through an ideal source.
 ## Results
 
 <!-- results: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra.toml` on commit a0b4336, finished 2026-12-23 13:51 UTC, verdict OPEN. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra.toml` on commit e50d4b0, finished 2026-12-23 19:00 UTC, verdict OPEN. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain | at least 10 | 20.52 | dB | ff_hot | schematic | met on the schematic |
-| p1db | at least 16 | 17.88 | dBm | ss_hot | schematic | met on the schematic |
-| am_pm | at most 6 | 3.322 | deg | ss_cold | schematic | met on the schematic |
-| drain_efficiency | at least 15 | 23.42 | % | ff_hot | schematic | met on the schematic |
-| pout_evm25 | at least 9 | 13.66 | dBm | ss_hot | model | met on the schematic |
-| detector_error | at most 1.5 | 0.8769 | dB | tt temp=-40 vdd=1.98 | schematic | met on the schematic |
-| quiescent_power | at most 200 | 174.6 | mW | tt | schematic | met on the schematic |
-| rated_voltage | at most 1 | 0.9999 |  | ff_hot temp=-40 | schematic | met on the schematic |
-| input_return_loss | at least 8 | 14.94 | dB | ss_hot | schematic | met on the schematic (stretch) |
-| pout_evm28 | at least 9 | 12.58 | dBm | ss_hot | model | met on the schematic (stretch) |
+| gain | at least 10 | 20.04 | dB | ff_hot | schematic | met on the schematic |
+| p1db | at least 16 | 17.08 | dBm | ff_hot | schematic | met on the schematic |
+| am_pm | at most 6 | 2.178 | deg | ss_cold | schematic | met on the schematic |
+| drain_efficiency | at least 15 | 19.96 | % | ff_hot | schematic | met on the schematic |
+| pout_evm25 | at least 9 | 12.84 | dBm | ss_cold | model | met on the schematic |
+| detector_error | at most 1.5 | 0.8735 | dB | tt temp=-40 vdd=1.98 | schematic | met on the schematic |
+| quiescent_power | at most 200 | 174.5 | mW | tt | schematic | met on the schematic |
+| rated_voltage | at most 1 | 0.9999 |  | ff_hot temp=85 | schematic | met on the schematic |
+| input_return_loss | at least 8 | 14.95 | dB | ss_hot | schematic | met on the schematic (stretch) |
+| pout_evm28 | at least 9 | 11.78 | dBm | ss_cold | model | met on the schematic (stretch) |
 | test_readout | at most 0 | 0 |  | tt | schematic | met on the schematic |
-| stability | at least 1 | 1.053 |  | ss_cold temp=85 | schematic | met on the schematic |
-| stability_kick | at most 0.1 | 4.161e-06 |  | ff_hot temp=-40 | schematic | met on the schematic |
-| model_agreement | at most 0.5 | 0.1928 | dB | ff_hot | model | met on the schematic |
-| detector_error_mismatch | at most 1.5 | 0.8003 | dB | tt temp=-40 sample 2 | schematic | met on the schematic |
-| am_pm_mismatch | at most 6 | 3.302 | deg | tt sample 4 | schematic | met on the schematic |
+| stability | at least 1 | 1.049 |  | ss_cold temp=85 | schematic | met on the schematic |
+| stability_kick | at most 0.1 | 4.197e-06 |  | ff_hot temp=-40 | schematic | met on the schematic |
+| model_agreement | at most 0.5 | 0.2516 | dB | ss_cold | model | met on the schematic |
+| detector_error_mismatch | at most 1.5 | 0.7875 | dB | tt temp=-40 sample 6 | schematic | met on the schematic |
+| am_pm_mismatch | at most 6 | 1.71 | deg | tt sample 2 | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | RTL and mapped netlist | met |
-| logic_slack_slow | at least 0 | 4.362 | ns | tt | routed decoder | met |
-| logic_slack_fast | at least 0 | 4.226 | ns | tt | routed decoder | met |
+| logic_slack_slow | at least 0 | 4.385 | ns | tt | routed decoder | met |
+| logic_slack_fast | at least 0 | 4.197 | ns | tt | routed decoder | met |
 | logic_violations | at most 0 | 0 |  | tt | routed decoder | met |
-| p1db_low_supplies | at least 16 | 16.88 | dBm | ff_hot vdd=1.62 vdd_pa=3.0 | schematic | met on the schematic |
-| gain_ripple | at most 0.5 | 0.1975 | dB | ss_hot | schematic | met on the schematic |
-| gain_peak | at least 2.4 and at most 2.4835 | 2.427 | GHz | tt temp=85 | schematic | met on the schematic |
-| rated_voltage_vswr | at most 1 | 1.069 |  | ff_hot load_phase=45 temp=-40 | schematic | pending |
-| ampm_stage | at most 6 | 3.839 | deg | ss_cold | schematic | met on the schematic |
-| ampm_driver | at least -1.5 and at most 1.5 | 0.7028 | deg | ss_hot | schematic | met on the schematic |
-| supply_pushing | at most -42 | -43.52 | dBc | ss_cold | schematic | met on the schematic |
-| reference_pin_headroom | at least 0.4 | 0.9182 | V | ss_hot | schematic | met on the schematic |
-| reference_current | at least 49.5 and at most 50.5 | 50.35 | uA | ff_hot | schematic | met on the schematic |
-| main_current_mismatch | at least 15 and at most 18.4 | 15.7 | mA | ss_cold sample 2 | schematic | met on the schematic |
-| aux_current_mismatch | at least 0.83 and at most 1.13 | 0.906 | mA | ss_cold sample 4 | schematic | met on the schematic |
-| driver_current_mismatch | at least 5.26 and at most 6.43 | 5.514 | mA | ss_cold sample 2 | schematic | met on the schematic |
+| p1db_low_supplies | at least 16 | 16.15 | dBm | ff_hot vdd=1.62 vdd_pa=3.0 | schematic | met on the schematic |
+| gain_ripple | at most 0.5 | 0.1084 | dB | ss_cold | schematic | met on the schematic |
+| gain_peak | at least 2.4 and at most 2.4835 | 2.437 | GHz | tt temp=85 | schematic | met on the schematic |
+| rated_voltage_vswr | at most 1 | 0.9999 |  | ff_hot load_phase=90 temp=-40 | schematic | met on the schematic |
+| ampm_stage | at most 6 | 2.653 | deg | ss_cold | schematic | met on the schematic |
+| ampm_driver | at least -1.5 and at most 1.5 | 0.8043 | deg | ss_cold | schematic | met on the schematic |
+| supply_pushing | at most -42 | -44.13 | dBc | ss_cold | schematic | met on the schematic |
+| reference_pin_headroom | at least 0.4 | 0.9115 | V | ss_hot | schematic | met on the schematic |
+| reference_current | at least 49.5 and at most 50.5 | 50.33 | uA | ff_hot | schematic | met on the schematic |
+| main_current_mismatch | at least 15 and at most 18.4 | 16.02 | mA | ss_cold sample 3 | schematic | met on the schematic |
+| aux_current_mismatch | at least 0.83 and at most 1.13 | 0.9105 | mA | ss_cold sample 3 | schematic | met on the schematic |
+| driver_current_mismatch | at least 5.26 and at most 6.43 | 5.58 | mA | ss_cold sample 1 | schematic | met on the schematic |
 | test_readout_mismatch | at most 0 | 0 |  | ss_cold sample 1 | schematic | met on the schematic |
-| reference_loop_phase_margin | at least 45 | 54.66 | deg | ff_hot | schematic | met on the schematic |
-| reference_start_fast | at most 1 | 0.009143 | % | ss_cold | schematic | met on the schematic |
-| reference_start_slow | at most 1 | 1.3e-06 | % | ff_hot | schematic | met on the schematic |
+| reference_loop_phase_margin | at least 45 | 53.94 | deg | ff_hot | schematic | met on the schematic |
+| reference_start_fast | at most 1 | 0.01616 | % | ss_cold | schematic | met on the schematic |
+| reference_start_slow | at most 1 | 7.375e-07 | % | ss_cold | schematic | met on the schematic |
+| off_current | at most 10 | 7.309 | uA | ff_hot drive=0 reference=0 | schematic | met on the schematic |
+| turn_on_switched_reference | at most 500 | 499.9 | ns | ss_cold drive=0 reference=0 | schematic | met on the schematic |
+| turn_on_reference_left_on | at most 500 | 499.9 | ns | ss_cold drive=0 reference=1 | schematic | met on the schematic |
+| power_down_isolation | at least 30 | 114.4 | dB | ff_hot drive=1 reference=0 | schematic | met on the schematic |
+| turn_off | at most 500 | 37.05 | ns | ss_hot drive=1 reference=0 | schematic | met on the schematic |
+| enable_rating | at most 1 | 1.063 |  | ff_hot drive=1 reference=0 | schematic | pending |
+| enable_rating_cold | at most 1 | 1.008 |  | ff_hot drive=1 reference=0 temp=-40 | schematic | pending |
 
 Figures that the benches of the same run print beside the rows, at each corner.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| driver gain drop at the whole amplifier's P1dB | dB | 0.76 | 0.81 | 0.78 | 0.42 |
-| supply pushing sideband, 11 MHz tone | dBc | -53.57 | -51.61 | -52.86 | -56.89 |
-| supply pushing sideband, 20 MHz tone | dBc | -50.48 | -48.23 | -49.55 | -54.24 |
-| supply pushing sideband, 42.5 MHz tone | dBc | -46.14 | -43.52 | -44.87 | -50.57 |
-| supply pushing sideband, 82 MHz tone (aim -42, no row) | dBc | -42.06 | -39.56 | -41.00 | -46.45 |
+| driver gain drop at the whole amplifier's P1dB | dB | 0.48 | 0.50 | 0.53 | 0.28 |
+| supply pushing sideband, 11 MHz tone | dBc | -54.01 | -52.16 | -53.03 | -57.50 |
+| supply pushing sideband, 20 MHz tone | dBc | -50.98 | -48.90 | -49.79 | -55.03 |
+| supply pushing sideband, 42.5 MHz tone | dBc | -46.65 | -44.13 | -45.12 | -51.36 |
+| supply pushing sideband, 82 MHz tone (aim -42, no row) | dBc | -42.58 | -40.19 | -41.30 | -47.25 |
+
+Power-down figures of the same run at each corner.
+
+| figure | unit | tt | ss_cold | ss_hot | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| off-state current, reference off | uA | 0.02513 | 0.0002104 | 0.1199 | 7.309 |
+| turn-on, reference switched with pa_en | ns | 328.9 | 499.9 | 413 | 216.6 |
+| turn-on, reference left on | ns | 328.9 | 499.9 | 413 | 216.6 |
+| turn-off to 30 dB of isolation | ns | 19.5 | 30.11 | 37.05 | 18.27 |
+| isolation at saturation drive | dB | 114.7 | 125.3 | 127.8 | 114.4 |
 
 Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
 
 | fault | status | finding |
 | --- | --- | --- |
-| decoder_codes_swapped | caught | caught by spec:logic_bench: 112 (at most 0) at tt |
-| main_bias_half | caught | caught by spec:quiescent_power: 295.975 mW (at most 200) at tt |
-| aux_diode_whole_device | caught | caught by spec:aux_current_mismatch: 0.106064 mA (at least 0.83, at most 1.13) at ss_cold sample 4 |
+| decoder_codes_swapped | caught | caught by spec:logic_bench: 128 (at most 0) at tt |
+| main_bias_half | caught | caught by spec:quiescent_power: 295.781 mW (at most 200) at tt |
+| aux_diode_whole_device | caught | caught by spec:aux_current_mismatch: 0.10542 mA (at least 0.83, at most 1.13) at ss_cold sample 3 |
+| level_header_left_out | caught | caught by spec:off_current: 144.524 uA (at most 10) at ff_hot drive=0 reference=0 |
 <!-- end results -->
 
 `signoff/pending` lists any row, part or planted fault not built or not met yet, with its
-reason, and is empty. The row rated_voltage_vswr judges the load scan of `benches/load_scan.sp`
+reason. It holds enable_rating and enable_rating_cold, the terminal voltages across the pa_en
+edges at ff_hot (design notes, "Terminal voltages across the pa_en edges"). The row
+rated_voltage_vswr judges the load scan of `benches/load_scan.sp`
 into a 3:1 load at eight phases at ff and -40 C (design notes, "Cascode rating into a 3:1
 load"). Every bench of the whole amplifier
 simulates the output stage and the driver as drawn and extracted (capacitance only, with their
@@ -140,11 +160,11 @@ whose row judges the stage's drain efficiency at its own compression on the stag
 and LVS of the drawn stage are checks of that configuration.
 
 <!-- results titra_output_stage: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_output_stage.toml` on commit a0b4336, finished 2026-12-23 13:37 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_output_stage.toml` on commit e50d4b0, finished 2026-12-23 18:25 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| stage_drain_efficiency | at least 15 | 26.9 | % | ff_hot | extracted | met |
+| stage_drain_efficiency | at least 15 | 22.28 | % | ff_hot | extracted | met |
 
 Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
 
@@ -163,12 +183,12 @@ differential drain voltage over the differential input-pin voltage, and the freq
 gain's peak.
 
 <!-- results titra_driver: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_driver.toml` on commit a0b4336, finished 2026-12-23 13:35 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_driver.toml` on commit e50d4b0, finished 2026-12-23 18:21 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| driver_gain | at least 9 | 9.717 | dB | ff_hot temp=85 | extracted | met |
-| driver_peak | at least 2.4 and at most 2.4835 | 2.48 | GHz | ff_hot temp=-40 | extracted | met |
+| driver_gain | at least 9 | 9.712 | dB | ff_hot temp=85 | extracted | met |
+| driver_peak | at least 2.4 and at most 2.4835 | 2.46 | GHz | ff_hot temp=-40 | extracted | met |
 
 Each planted fault, as signoff ran it on a patched copy of the project, with its finding up to the first semicolon.
 
@@ -199,11 +219,11 @@ transistors with high resistors and capacitors, and the readout at ff and 85 C w
 1.98 V and vdd_pa at 3.0 V, where the thick pMOS mirrors have least headroom.
 
 <!-- results titra_crossing: written by scripts/results_table.py from a signoff report; do not edit by hand -->
-Figures from `signoff run signoff/titra_crossing.toml` on commit a0b4336, finished 2026-12-23 13:39 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
+Figures from `signoff run signoff/titra_crossing.toml` on commit e50d4b0, finished 2026-12-23 18:29 UTC, verdict PASS. Each worst value is signoff's, taken over every corner, condition and sample that the row names, and each status is the one that signoff's report gives the row.
 
 | row | limit | worst | unit | where | from | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| rated_voltage_passives_high | at most 1 | 0.9997 |  | ff_hot_passives_high temp=-40 | schematic | met on the schematic |
+| rated_voltage_passives_high | at most 1 | 0.9999 |  | ff_hot_passives_high temp=85 | schematic | met on the schematic |
 | test_readout_low_pa | at most 0 | 0 |  | ff_hot vdd=1.98 vdd_pa=3.0 | schematic | met on the schematic |
 <!-- end results titra_crossing -->
 
@@ -316,8 +336,15 @@ The readout holds 1.3 us of transient at a 10 ps step with the amplifier at comp
 readout instead, 20 operating-point draws at ss_cold.
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
-A whole `bash .ci/run` in a fresh clone of commit a0b4336 with an empty HOME took 17.5 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
+A whole `bash .ci/run` in a fresh clone of commit e50d4b0 with an empty HOME took 40.5 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
 <!-- end ci time -->
+
+That run took 268 CPU minutes (15,881 s user and 179 s system), over the budget of 180 CPU
+minutes, and its wall time is over the 25 minutes that CI must stay within. The enable bench,
+with thirteen runs and a planted fault, is new since commit a0b4336, whose run took 17.5
+minutes, and how the growth splits among the benches was not measured. The per-bench CPU table above is from commit 5f4c2b1 and was not
+regenerated, because the run of `scripts/timings.py bench` on commit d15826e stopped at the
+stage bench, whose deck had not yet been given the bias block's enable ports.
 
 ## Sign-off
 
@@ -328,13 +355,13 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. A row or part
 met or not built yet stands in `signoff/pending` with its reason, and while one does the
 verdict is at best SIGNOFF OPEN.
 
-The results tables above come from `make test` in a fresh clone of commit a0b4336 with an
+The results tables above come from `make test` in a fresh clone of commit e50d4b0 with an
 empty HOME, the run whose wall time the run-time section gives. titra_output_stage,
-titra_driver and titra_crossing gave SIGNOFF PASS. titra gave SIGNOFF OPEN, because its row
-rated_voltage_vswr stands in `signoff/pending`, and every other row of it was met. `signoff run
---release` last gave SIGNOFF PASS for all four configurations on commits 86e1153 and fde92f2,
-before the bias generator was repaired, and has not been run since, because the pending list is
-not empty.
+titra_driver and titra_crossing gave SIGNOFF PASS. titra gave SIGNOFF OPEN, because its rows
+enable_rating and enable_rating_cold stand in `signoff/pending`, and every other row of it was
+met. `signoff run --release` last gave SIGNOFF PASS for all four configurations on commits
+86e1153 and fde92f2, before the bias generator was repaired, and has not been run since,
+because the pending list is not empty.
 
 The benches need ngspice, Yosys with its built-in `read_slang`, Icarus Verilog, OpenROAD with
 OpenROAD-flow-scripts at `$FLOW_HOME`, Magic and the SKY130 kit at `$PDK_ROOT`, all from the

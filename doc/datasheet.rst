@@ -1013,8 +1013,8 @@ test pin is open and every replica is off in power-down, whatever the code on tm
      - open
 
 When pa_en rises, the logic also raises a turn-on pulse that lasts until a delayed copy of
-pa_en, about 200 kohm into 1.9 pF, crosses its threshold, 205 ns at ff_hot to 324 ns at
-ss_hot. For that time the reference amplifier runs on a boosted tail, the iref pin is clamped
+pa_en, a kit resistor into a MIM capacitor, crosses its threshold. The design notes give its
+width by corner with the runs that measured it. For that time the reference amplifier runs on a boosted tail, the iref pin is clamped
 to a stiff copy of its level, the Miller capacitor's free plate sits on that copy, and vb_aux
 and vb_cas each get a fast feed of their own, so that every bias line lands near its operating
 point when the pulse ends. The design notes give the charge budget node by node.

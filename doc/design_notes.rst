@@ -2301,3 +2301,13 @@ gate took xmcr down to 1.987 V, but the run read 1.00856 on x27 (the same comman
 commit 5f9e165 with that one change), so the hold stays at w = 10. With vdd at the rating, no
 overshoot is allowed at all, and the extracted junctions above leave it in place. The two rows
 stay open in the pending list with the best figure, 1.0085.
+
+Turn-on at slow and cold after the power-down edge fixes
+--------------------------------------------------------
+
+The weak bank-gate pull-up and the wider hold on xmpr's drain, which brought the terminal
+voltages across the pa_en edges down, also lengthened the turn-on. The clean-clone CI run of
+commit e50d4b0 reads 329 ns at tt and 499.9 ns at ss_cold, against 220 ns and 360 ns in the
+enable run on the tree of commit 5c42661, so the ss_cold row holds by 0.1 ns. The cause was not
+traced in this round, and a run of the node voltages at ss_cold across the rising edge is the
+next step.

@@ -81,15 +81,17 @@ def bench_rows():
 
 def ci_rows(log):
     text = Path(log).read_text().strip().splitlines()
-    match = re.fullmatch(r"wall ([0-9.]+)", text[-1].strip()) if text else None
+    match = re.fullmatch(r"wall ([0-9.]+)(?: user ([0-9.]+) sys ([0-9.]+))?", text[-1].strip()) if text else None
     if not match:
-        raise SystemExit(f"scripts/timings.py: {log} does not end in 'wall SECONDS'")
+        raise SystemExit(f"scripts/timings.py: {log} does not end in 'wall SECONDS' or 'wall S user S sys S'")
     minutes = float(match.group(1)) / 60
-    return [
-        f"A whole `bash .ci/run` in a fresh clone of commit {commit()} with an empty HOME took "
-        f"{minutes:.1f} minutes of wall time on {os.cpu_count()} cores, timed with "
-        "`/usr/bin/time -f 'wall %e'`."
-    ]
+    line = (f"A whole `bash .ci/run` in a fresh clone of commit {commit()} with an empty HOME took "
+            f"{minutes:.1f} minutes of wall time on {os.cpu_count()} cores")
+    if match.group(2) is None:
+        return [line + ", timed with `/usr/bin/time -f 'wall %e'`."]
+    cpu = (float(match.group(2)) + float(match.group(3))) / 60
+    return [line + f" and {cpu:.0f} CPU minutes, user and system, timed with "
+            "`/usr/bin/time -f 'wall %e user %U sys %S'`."]
 
 
 def write(readme, part, lines):

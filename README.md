@@ -265,7 +265,7 @@ block drives switches on every bias line, each of the device that its node needs
 the pMOS bank gate, a pfet_01v8 header on the reference amplifier's level branch, nfet_01v8 on
 vb_main, vb_aux, vb_drv and vb_det, and nfet_g5v0d10v5 on vb_cas. The driver's line goes first.
 The test pin is open and every replica off in power-down, and the iref pin is held at vss. On
-pa_en rising, a pulse of about 200 to 320 ns, ended by an RC copy of pa_en, boosts the
+pa_en rising, a pulse ended by an RC copy of pa_en boosts the
 reference amplifier, clamps the iref pin to a copy of its level and gives vb_aux and vb_cas
 fast feeds, so that turn-on is set by design rather than by the reference loop's slew. The
 datasheet's section Power-down gives the turn-on plot at every corner and the design notes the
@@ -336,11 +336,11 @@ The readout holds 1.3 us of transient at a 10 ps step with the amplifier at comp
 readout instead, 20 operating-point draws at ss_cold.
 
 <!-- ci time: written by scripts/timings.py ci; do not edit by hand -->
-A whole `bash .ci/run` in a fresh clone of commit e50d4b0 with an empty HOME took 40.5 minutes of wall time on 8 cores, timed with `/usr/bin/time -f 'wall %e'`.
+A whole `bash .ci/run` in a fresh clone of commit e50d4b0 with an empty HOME took 40.5 minutes of wall time on 8 cores and 268 CPU minutes, user and system, timed with `/usr/bin/time -f 'wall %e user %U sys %S'`.
 <!-- end ci time -->
 
-That run took 268 CPU minutes (15,881 s user and 179 s system), over the budget of 180 CPU
-minutes, and its wall time is over the 25 minutes that CI must stay within. The enable bench,
+Both figures are over the budgets that CI must stay within, 25 minutes of wall time and 180
+CPU minutes. The enable bench,
 with thirteen runs and a planted fault, is new since commit a0b4336, whose run took 17.5
 minutes, and how the growth splits among the benches was not measured. The per-bench CPU table above is from commit 5f4c2b1 and was not
 regenerated, because the run of `scripts/timings.py bench` on commit d15826e stopped at the
@@ -384,10 +384,9 @@ tool is missing.
 
 `.ci/run` calls `make test`.
 
-`make` in a fresh clone of commit 825baa3 with an empty HOME took 4.5 minutes of wall time on
-8 cores and printed gain 23.19 dB, P1dB 19.48 dBm, AM-PM 3.28 degrees, drain efficiency
-32.46 % and quiescent power 174.61 mW. It runs at tt without mismatch samples, so the
-mismatch rows, whose limits are set for ss_cold, are left to `make test`.
+`make` runs at tt without mismatch samples, so the mismatch rows, whose limits are set for
+ss_cold, are left to `make test`. The results section gives the figures that it prints, at tt,
+from the whole run.
 
 ## Layout of the repository
 

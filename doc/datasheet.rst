@@ -1156,7 +1156,7 @@ onto its sense resistor and the reference copy's ratio to I_ref (``cells/titra_b
 The output power comes from V_det as the section Output power detector gives it.
 
 Under mismatch at ss_cold, 100 draws of the DC readout (``make readout-yield`` on the tree of
-commit bfd73f0) all read each current within 5%, with sigmas of 1.64%, 1.44% and 1.28% for
+commit 503daab) all read each current within 5%, with sigmas of 1.27%, 1.38% and 1.25% for
 main, auxiliary and driver.
 
 The readout bench (``benches/readout.sp``) first holds code 111, where every replica runs with

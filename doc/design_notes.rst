@@ -2311,3 +2311,12 @@ commit e50d4b0 reads 329 ns at tt and 499.9 ns at ss_cold, against 220 ns and 36
 enable run on the tree of commit 5c42661, so the ss_cold row holds by 0.1 ns. The cause was not
 traced in this round, and a run of the node voltages at ss_cold across the rising edge is the
 next step.
+
+Readout yield with the power-down mode
+--------------------------------------
+
+``make readout-yield`` on the tree of commit 503daab, with the enable logic, the bias switches
+and the cascode gate joint resistors in place, passed 100 of 100 draws at ss_cold. The
+currents read sat at -0.05%, +0.16% and +0.02% on average for main, auxiliary and driver, with
+sigmas of 1.27%, 1.38% and 1.25% and worst draws of +3.83%, +3.56% and -3.27%. The turn-on
+path was not run under mismatch.

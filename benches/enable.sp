@@ -9,8 +9,8 @@ TITRA power-down and turn-on through pa_en
 .param drive=0
 .param reference=0
 .param saturation={drive > 0.5 ? 1 : 0}
-* back-off 10 dB below the typical input compression point, as on the pushing bench, and
-* saturation 6 dB above it, as on the stress bench, both as available power in dBm
+* back-off at -12.7 dBm as on the pushing bench, and saturation drive at 5.3 dBm as on the
+* stress bench, both as available power
 .param level={saturation ? 5.3 : -12.7}
 .param amplitude={sqrt(0.4*pwr(10, level/10))}
 .param first_edge={saturation ? 100n : 300n}

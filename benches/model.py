@@ -15,7 +15,7 @@ STEP_NS = 50.0
 WINDOW_NS = 20.0
 # available source power of each step in dBm
 # The steps run from more than 20 dB below P1dB at every corner, 1 dB apart through compression,
-# past the saturation drive of 5.3 dBm (6 dB above the typical input compression point) to 9 dBm.
+# past the saturation drive of 5.3 dBm to 9 dBm.
 # The top three steps are there because the peaks of a frame at -25 dB EVM reach about 8 dBm at
 # ff_hot, where the gain is lowest, and the model must not be evaluated above its top step.
 LEVELS_DBM = (-34.0, -24.0, -17.0, -12.0, -8.0, -5.5, -3.5, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0,

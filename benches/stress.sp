@@ -1,7 +1,7 @@
 TITRA terminal voltages at saturation drive
 .include benches/amplifier.inc
 
-* saturation drive, 6 dB above the typical input compression point of -0.7 dBm, as 5.3 dBm available
+* saturation drive, 5.3 dBm available
 bsource s0 0 v = sqrt(0.4*pow(10, 5.3/10)) * sin(2*pi*2.45e9*time)
 rsource s0 src 50
 rload load 0 50

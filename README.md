@@ -130,6 +130,10 @@ their own drain swing and the cascodes keep their gate-drain rating into a 3:1 l
 
 ### Schematic against extracted
 
+Both tables below, the whole amplifier's and the driver's, give figures of the circuit of commit
+ce79aa6, which has changed since in the output stage, the driver, the cascode gate network and
+the bias generator.
+
 <!-- extraction: written by scripts/extraction_table.py from two signoff runs; do not edit by hand -->
 Schematic figures from `signoff sim signoff/titra.toml sweep sparam --schematic --samples 0` on commit ce79aa6, extracted figures from `signoff run signoff/titra.toml` on commit ce79aa6. The extracted netlists are the output stage and the driver as drawn, each with its wiring capacitance, inside the whole amplifier.
 
@@ -152,6 +156,21 @@ Schematic figures from `signoff sim signoff/titra.toml sweep sparam --schematic 
 | drain efficiency | ss_hot | 29.09 | 27.92 | -1.18 | % |
 | drain efficiency | ff_hot | 22.83 | 22.65 | -0.18 | % |
 <!-- end extraction -->
+
+<!-- extraction titra_driver: written by scripts/extraction_table.py from two signoff runs; do not edit by hand -->
+Schematic figures from `signoff sim signoff/titra_driver.toml driver --schematic --samples 0` on commit ce79aa6, extracted figures from `signoff run signoff/titra_driver.toml` on commit ce79aa6. The schematic run takes the driver and its output-stage load from their schematics, and the extracted run takes both as drawn, with their wiring capacitance.
+
+| figure | corner | schematic | extracted | change | unit |
+| --- | --- | --- | --- | --- | --- |
+| driver gain | tt | 10.02 | 11.59 | +1.57 | dB |
+| driver gain | ss_cold | 10.82 | 12.56 | +1.74 | dB |
+| driver gain | ss_hot | 10.16 | 11.79 | +1.63 | dB |
+| driver gain | ff_hot | 8.10 | 9.50 | +1.40 | dB |
+| driver gain peak | tt | 2.81 | 2.46 | -0.35 | GHz |
+| driver gain peak | ss_cold | 2.79 | 2.45 | -0.34 | GHz |
+| driver gain peak | ss_hot | 2.79 | 2.44 | -0.36 | GHz |
+| driver gain peak | ff_hot | 2.83 | 2.47 | -0.36 | GHz |
+<!-- end extraction titra_driver -->
 
 ### Drawn output stage
 
@@ -196,21 +215,6 @@ Each planted fault, as signoff ran it on a patched copy of the project, with its
 | --- | --- | --- |
 | filter_bypassed_to_vb_cas | caught | caught by lvs:titra_driver: in the layout, port vb_cas also has 1 cap_mim_m3_1 top plate, 2 nfet_g5v0d10v5 gate |
 <!-- end results titra_driver -->
-
-<!-- extraction titra_driver: written by scripts/extraction_table.py from two signoff runs; do not edit by hand -->
-Schematic figures from `signoff sim signoff/titra_driver.toml driver --schematic --samples 0` on commit ce79aa6, extracted figures from `signoff run signoff/titra_driver.toml` on commit ce79aa6. The schematic run takes the driver and its output-stage load from their schematics, and the extracted run takes both as drawn, with their wiring capacitance.
-
-| figure | corner | schematic | extracted | change | unit |
-| --- | --- | --- | --- | --- | --- |
-| driver gain | tt | 10.02 | 11.59 | +1.57 | dB |
-| driver gain | ss_cold | 10.82 | 12.56 | +1.74 | dB |
-| driver gain | ss_hot | 10.16 | 11.79 | +1.63 | dB |
-| driver gain | ff_hot | 8.10 | 9.50 | +1.40 | dB |
-| driver gain peak | tt | 2.81 | 2.46 | -0.35 | GHz |
-| driver gain peak | ss_cold | 2.79 | 2.45 | -0.34 | GHz |
-| driver gain peak | ss_hot | 2.79 | 2.44 | -0.36 | GHz |
-| driver gain peak | ff_hot | 2.83 | 2.47 | -0.36 | GHz |
-<!-- end extraction titra_driver -->
 
 ### Crossing kept as a row
 

@@ -214,10 +214,9 @@ characteristics gives them.
 The specification sets no absolute maximum ratings for the pins. It rates each device of the
 kit by the voltage across its terminals, and the row on rated voltage requires every rated
 device to stay within these ratings at saturation drive, at every corner and both
-temperature ends. Saturation drive is 5.3 dBm of available power from the 50 ohm source,
-about 9 dB above the typical input compression point. A stronger drive, with slow transistors
-and vdd at 1.98 V, takes the main pair's gates past their rating. The capacitors' rating is
-the one that the stress measurement applies.
+temperature ends. Saturation drive is 5.3 dBm of available power from the 50 ohm source. A
+stronger drive, with slow transistors and vdd at 1.98 V, takes the main pair's gates past
+their rating. The capacitors' rating is the one that the stress measurement applies.
 
 .. ratings: written by scripts/datasheet.py; do not edit by hand
 
